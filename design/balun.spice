@@ -12,7 +12,11 @@
 * Units (shared by every block, see architecture.md):
 *   NU = nfet_01v8_lvt w=7 l=0.35 at I_u = 100 uA (gm_u ~ 1.06 mS, gm/I ~ 10.6 /V)
 *   PU = pfet_01v8_lvt w=20 l=0.35 at I_u
-*   RU = res_high_po w=2 l=5.6, body to vss, ~1.11 kohm at tt
+*   RU = res_high_po w=2.85 l=8.5 (a kit generator width), body to vss, ~1.11 kohm at tt.
+*        The drawn core writes it as the kit's fixed-width res_high_po_2p85 (what Magic
+*        extracts); here, where copies are made with m=, as the scalable res_high_po at
+*        w=2.85, the same device: under `signoff sim` m= on the fixed-width wrapper did
+*        not multiply (docs/failures.md).
 * Every signal device is 10 x NU carrying 10 x I_u = 1 mA, and each load is
 * 8 x RU in parallel (~139 ohm), so each side's gain is gm*R_Lb = 10*gm_u*RU/8,
 * a ratio of like parts that the constant-gm bias (gm_u = 0.586/R_B) holds:
@@ -42,7 +46,7 @@
 * Rf, Cf: RC low-pass (~54 kohm x ~2.3 pF, corner ~1.3 MHz) so the sink's and the
 * CS gate's RF (through Cgd and the CS bias resistor) does not ride back onto vbn,
 * and vbn's noise is filtered before the sink; no DC flows, so vbnf = vbn.
-XRf vbn vbnf vss sky130_fd_pr__res_xhigh_po w=0.69 l=17
+XRf vbn vbnf vss sky130_fd_pr__res_xhigh_po_0p69 l=17
 * Cf: MOS cap, nfet_01v8 gate on vbnf (~0.7 V, inverted), 300 um^2 ~2.3 pF.
 XCf vss vbnf vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -54,11 +58,11 @@ XCcs in gcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 * so Mcs is a 10:1 mirror of the bias (1 mA). High enough that its noise current
 * into the gate (~55 ohm of coupler at 500 MHz) gives ~30 pV/rtHz, -32 dB under the
 * balun's 1.24 nV/rtHz (hand estimate: ngspice models no noise in xhigh_po's body).
-XRcs vbnf gcs vss sky130_fd_pr__res_xhigh_po w=0.69 l=17
+XRcs vbnf gcs vss sky130_fd_pr__res_xhigh_po_0p69 l=17
 * Mcs: 10 x NU at 10 x I_u = 1 mA: gm ~ 10.6 mS (noise share needs >= 9.7 mS).
 XMcs outn gcs vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=10 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * RLn: 8 x RU in parallel ~139 ohm: gain gm*R ~1.47; 1 mA drops ~0.14 V.
-XRLn vdd outn vss sky130_fd_pr__res_high_po w=2 l=5.6 m=8
+XRLn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.5 m=8
 
 * ---- CG path: in -> Ccg -> scg, Mcg drives outp ---------------------------
 * Ccg: MIM 22 x 30x30 um ~40 pF; the CG source is ~1/gm ~ 90 ohm (+ ~15 ohm of
@@ -69,7 +73,7 @@ XMsk scg vbnf vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=10 ad=2.03 as=2.0
 * Mcg: 10 x NU at 1 mA, equal to Mcs: gm ~ 10.6 mS, input ~1/(gm+gmb).
 XMcg outp ncg scg vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=10 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * RLp: 8 x RU in parallel ~139 ohm, as RLn.
-XRLp vdd outp vss sky130_fd_pr__res_high_po w=2 l=5.6 m=8
+XRLp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.5 m=8
 
 * ---- CG gate bias: replica of the CG over 3 RU ----------------------------
 * Mpg: PU on vbp sources I_u into the replica.
@@ -79,9 +83,9 @@ XMpg ncg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40
 XMrg ncg ncg srg vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * Rrg: 3 x RU in series (~3.3 kohm): I_u * 3 RU ~0.33 V = the sink's V_DS,
 * 0.20-0.24 V above its V_DSAT over the five corners (balun test).
-XRrg1 srg rg1 vss sky130_fd_pr__res_high_po w=2 l=5.6
-XRrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=2 l=5.6
-XRrg3 rg2 vss vss sky130_fd_pr__res_high_po w=2 l=5.6
+XRrg1 srg rg1 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
+XRrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
+XRrg3 rg2 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 * Cg: MOS cap holding the CG gate at AC ground: nfet_01v8 gate on ncg (~1.1 V),
 * 1200 um^2 ~9.3 pF: 80 ohm at 200 MHz against the stack's ~2 kohm, and the
 * Cgs(Mcg)/Cg feedthrough ~2 %. L 3 um keeps its channel resistance ~ a few ohm.

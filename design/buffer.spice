@@ -6,8 +6,8 @@
 .subckt elm_buffer x fb fbk rf0 rf1 vbn vdd vss
 * Follower gate coupler 2.5 pF with a ~20 kohm bias resistor: corner ~3 MHz, the one DOMINANT
 * coupling corner of the R_F loop (DR11); every other coupler sits a decade and more below it.
-XCsf x gsf sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XRgs stap gsf vss sky130_fd_pr__res_xhigh_po w=1 l=9
+XCsf x gsf sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
+XRgs stap gsf vss sky130_fd_pr__res_xhigh_po_0p69 l=6.2
 * Follower bias tap (replica): one NU on vbn pulls I_u through a diode PU; a second PU mirrors it into
 * a diode-connected finger of Msf (w=5 l=0.15 at I_u = Msf's own density) stacked on a diode NU.
 * stap = V_GS(NU) + V_GS(Msf finger, source at the same level), so fb = stap - V_GS(Msf) ~ V_GS(NU):
@@ -24,8 +24,8 @@ XMsf vdd gsf fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=30 ad=1.45 as=1.45 
 XMsk fb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=30 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * R_F array, DC-isolated from fb by C_F (16.7 pF, -j19 ohm at 500 MHz) and held at 0 V by ~2.9 Mohm
 * (with the pin open that hold sets a ~3 kHz corner against C_F + C_in, far under the dominant one).
-XCF fb nf sky130_fd_pr__cap_mim_m3_1 w=90 l=90
-XRhold nf vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=400
+XCF fb nf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+XRhold nf vss vss sky130_fd_pr__res_xhigh_po_0p35 l=400
 * Code map (rf1 rf0), nominal R_F from RU = 1.11 kohm (ratio to code 01):
 *   00: base only             1110 ohm (2.00)   highest, loop still closed
 *   01: base || branch 0       555 ohm (1.00)   default, ~50*(1+A)
@@ -37,16 +37,16 @@ XRhold nf vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=400
 * the impedance into the open fbk node at each code and fails a code more than 10 % off its ratio:
 * rf_ratio: 00=1.92 01=1.00 10=0.69 11=0.53
 * base branch: 1 RU, always in
-XRF0 nf fbk vss sky130_fd_pr__res_high_po w=2 l=5.6
+XRF0 nf fbk vss sky130_fd_pr__res_high_po_2p85 l=8.5
 * branch 0 (rf0): 1 RU + switch (nfet_01v8 w=20 l=0.15, source on fbk at 0 V: V_GS = vdd when on)
-XRF1 nf n1 vss sky130_fd_pr__res_high_po w=2 l=5.6
+XRF1 nf n1 vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XS0 n1 g0 fbk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRg0 rf0 g0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+XRg0 rf0 g0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * branch 1 (rf1): 2 RU in parallel + switch (w=40: half the on-resistance for half the branch resistance)
-XRF2a nf n2 vss sky130_fd_pr__res_high_po w=2 l=5.6
-XRF2b nf n2 vss sky130_fd_pr__res_high_po w=2 l=5.6
+XRF2a nf n2 vss sky130_fd_pr__res_high_po_2p85 l=8.5
+XRF2b nf n2 vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XS1 n2 g1 fbk vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRg1 rf1 g1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+XRg1 rf1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 Cw_fb fb vss 100f ; estimate: fb net
 Cw_gsf gsf vss 10f ; estimate: short net
 Cw_nf nf vss 10f ; estimate: short net

@@ -74,7 +74,7 @@ copies of the bias unit NU at 35 times its current, and the bias
 R_B, which sets the unit's gm to about (2 - sqrt 2)/R_B (0.51/R_B in these
 devices, which sit in moderate inversion; the product held within +-1.3 % over
 the corners in the bias's block test). R_B, R_L, R_F and the balun's loads are
-one res_high_po unit (RU, w 2 um, l 5.6 um), so gm_n R_L and R_F/R_B are
+one res_high_po unit (RU, w 2.85 um, a width the kit's generator draws, l 8.5 um), so gm_n R_L and R_F/R_B are
 ratios of like parts: A, and with it R_in, move only with what the bias does
 not set (Mp's gm, the pair's output conductance, the follower's gain). An
 extra amplifier in the bias forces its two mirror drains equal, so the mirror

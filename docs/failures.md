@@ -107,3 +107,23 @@ not kept in the project.
   about 32 dB under the balun's own noise; the self-bias resistors of the
   transconductor (Mohm, behind 7-10 pF couplers) less. The noise figures are
   therefore slightly low by that much; no bench adds it back.
+
+## Drawability (design review R7)
+
+- **The resistor unit could not be drawn as netlisted.** RU was res_high_po
+  w 2 um: the kit's generators draw 0.35, 0.69, 1.41, 2.85 and 5.73 um only.
+  Fix: RU is w 2.85 um, l 8.5 um (1110 ohm at tt against 1110 before, plain
+  ngspice op with the kit's combined models), in every block; the core writes
+  it as res_high_po_2p85, the name Magic extracts from that generator (a trial
+  cell drawn and extracted here). The follower's gate resistor (res_xhigh_po w
+  1 um) became w 0.69 um, l 6.2 um. The core's MIMs over 30 x 30 um became
+  arrays of equal units (30 x 30 um, and 25 x 25 um for the follower's coupler).
+  `ac`, `noise`, `startup`, `bias_loop` and `headroom` at ss_cold moved by
+  under 0.04 dB and 1 mV (signoff sim, schematic).
+- **m= on the fixed-width wrapper did not multiply under `signoff sim`.** The
+  balun's loads written as res_high_po_2p85 l=8.5 m=8 read as one unit: the
+  gain at tt rose from 26.2 to 38.0 dB. In plain ngspice 45 with the kit's
+  combined models the same line multiplies (a trial deck). Fix: where copies
+  are made with m= (the balun, not drawn), RU is written as the scalable
+  res_high_po w=2.85 l=8.5, the same device; the drawn core has no resistor
+  copies made with m=, each unit is its own instance.
