@@ -1,7 +1,12 @@
 * ELM Broadband bench: headroom - the whole amplifier's DC operating point
 *
 * head_margin_mv = V_SD - |V_DSAT| of the head device Mh (design review DR1),
-* judged at ss_cold (slow process, -40 C, 1.7 V); printed at any corner with
+* judged at ss_cold (slow process, -40 C, 1.7 V). Mh is inside elm_core, whose
+* devices are renumbered once it is extracted (design review R9), so its
+* V_DSAT is read from a replica in the bench: one finger of Mh's unit (PU,
+* pfet_01v8_lvt w 20 l 0.35) with its gate on vbp, its source and drain held
+* by ideal copies of the IP's vdd and of the core's hs node, so it sits at
+* Mh's V_SG and V_SD and draws nothing from the IP. Printed at any corner with
 * the DC point of every named node, for the README's DC table. Every printed
 * node must lie within the rails (res_xhigh_po can give a false operating point
 * of hundreds of volts); if one does not, the margin is printed as -1000 mV.
@@ -14,12 +19,16 @@ Vrf0 rf0 0 {vdd*(rfsel-2*floor(rfsel/2))}
 Vrf1 rf1 0 {vdd*floor(rfsel/2)}
 Vsrc src 0 dc 0
 xa src pin vraw en rf0 rf1 outp outn bench_amp
+* replica of the head device (bench element): V_SG and V_SD copied from Mh
+Erep_s rep_s 0 xa.vdd 0 1
+Erep_d rep_d 0 xa.xdut.xopen.xcore.xtc.hs 0 1
+xrep rep_d xa.xdut.xopen.vbp rep_s rep_s sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .control
 set num_threads=1
 op
 let vdd_ip = v(xa.vdd) - v(xa.vss)
-let vsd_mh = v(xa.vdd) - v(xa.xdut.xopen.xcore.xtc.hs)
-let vdsat_mh = abs(@m.xa.xdut.xopen.xcore.xtc.xmh.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vsd_mh = v(rep_s) - v(rep_d)
+let vdsat_mh = abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let head_margin_mv = 1e3*(vsd_mh - vdsat_mh)
 let v_rfin = v(xa.rfin)
 let v_x = v(xa.xdut.xopen.xcore.x)

@@ -4,8 +4,9 @@
 * at 12 us; the IP's own supply current (the stand-in mixer has its own source)
 * is written with v(vsup) and v(en). python3 -m elm.post startup: settle_us, the
 * worse of the settling times (5 %) after the ramp and after en rises, reading
-* 1000 when the settled current is under half its design value or differs by
-* 2 % between the two (design review DR7); power_mw, settled.
+* 1000 when the settled current is under a tenth of the supply-current budget
+* (a dead bias; design review R5) or differs by 2 % between the two (DR7);
+* power_mw, settled.
 .include ../design/lna.spice
 .include lib/amp.spice
 .param rfsel=1

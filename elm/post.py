@@ -26,10 +26,15 @@ S11_BAND = (200e6, 800e6)    # S11 row's band
 F_500 = 500e6
 F_1G = 1e9
 
-# Supply current of the whole IP at tt by the architecture's budget
-# (TC 3.5 mA + follower 3 mA + balun 2 mA + bias 0.4 mA); the start-up figure
-# reads 1000 when the settled current is under half of it (a dead bias).
-I_DESIGN_A = 8.9e-3
+# Start-up: a dead bias draws microamps (the planted start-up fault, `startup`
+# bench: 0.17 mA at tt, 3.6 uA at ss_cold), a live IP milliamps at every
+# corner. The figure reads 1000 when the settled current is under I_DEAD_A, a
+# tenth of the architecture's supply-current budget at tt (13.5 mA): far over
+# a dead bias and a small fraction of the least live current (ss_cold). A
+# fixed half of the typical current sat only 4 % under the live ss_cold
+# current of the first circuit (design review R5).
+I_BUDGET_A = 13.5e-3
+I_DEAD_A = 0.1 * I_BUDGET_A
 
 # R_F codes (rfsel = 2*rf1 + rf0): the ratio of each code's R_F to code 01 is
 # stated by the design, on the line '* rf_ratio: 00=... 01=... 10=... 11=...'
@@ -142,7 +147,7 @@ def startup_figures(d, hold_s=1.0e-6, guard_s=50e-9):
     enable = settle_time(t, i, t_on, (t[-1] - hold_s, t[-1]))
     if enable[1] <= 0:
         raise MeasurementError("supply current is not flowing into the IP")
-    return {"settle_us": startup_figure(ramp, enable, I_DESIGN_A),
+    return {"settle_us": startup_figure(ramp, enable, I_DEAD_A),
             "power_mw": enable[1] * vdd * 1e3,
             "idd_ma": enable[1] * 1e3,
             "settle_ramp_us": min(ramp[0] * 1e6, 1000.0),

@@ -42,20 +42,21 @@ def settle_time(t, i, t_event, t_final, tol=0.05):
     return float(times[last + 1] - t_event), final
 
 
-def startup_figure(ramp, enable, i_design, match=0.02):
+def startup_figure(ramp, enable, i_dead, match=0.02):
     """settle_us for the start-up row from (settle_s, final_A) after ramp and after enable.
 
     Reads 1000 when either current did not settle within its record, when
-    the settled current is under half the design value, or when the two
-    settled currents differ by more than `match` (a bias that did not start,
-    or did not restart after enable).
+    the settled current is under i_dead (a dead bias draws microamps, so
+    i_dead is a small fraction of the live current), or when the two settled
+    currents differ by more than `match` (a bias that did not start, or did
+    not restart after enable).
     """
     (s_ramp, i_ramp), (s_en, i_en) = ramp, enable
-    if i_design <= 0:
-        raise MeasurementError("design current must be positive")
+    if i_dead <= 0:
+        raise MeasurementError("dead-bias threshold must be positive")
     if math.isinf(s_ramp) or math.isinf(s_en):
         return 1000.0
-    if min(abs(i_ramp), abs(i_en)) < 0.5 * i_design:
+    if min(abs(i_ramp), abs(i_en)) < i_dead:
         return 1000.0
     if abs(i_ramp - i_en) > match * max(abs(i_ramp), abs(i_en)):
         return 1000.0

@@ -43,17 +43,30 @@ def test_not_settled_by_the_end_reads_infinite_and_1000():
     ramp = np.linspace(0, 1e-3, T.size)
     s, _ = settle_time(T, ramp, 1e-6, (19.99e-6, 20e-6), tol=1e-9)
     assert s == float("inf")
-    assert startup_figure((s, 8e-3), (1e-6, 8e-3), 8e-3) == 1000.0
-    assert startup_figure((1e-6, 8e-3), (s, 8e-3), 8e-3) == 1000.0
+    assert startup_figure((s, 8e-3), (1e-6, 8e-3), 0.8e-3) == 1000.0
+    assert startup_figure((1e-6, 8e-3), (s, 8e-3), 0.8e-3) == 1000.0
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_startup_figure_takes_the_worse_and_flags_dead_bias(order):
     a, b = (1.0e-6, 8e-3), (2.5e-6, 8e-3)
     ramp, enable = (a, b) if order == 0 else (b, a)
-    assert startup_figure(ramp, enable, 8e-3) == pytest.approx(2.5)
-    # a bias that did not restart: settled at a tenth of design
-    assert startup_figure(ramp, (0.0, 0.8e-3), 8e-3) == 1000.0
+    assert startup_figure(ramp, enable, 0.8e-3) == pytest.approx(2.5)
+    # a bias that did not restart: settled under the dead threshold
+    assert startup_figure(ramp, (0.0, 0.2e-3), 0.8e-3) == 1000.0
     # ramp and enable disagree by 3 %
-    assert startup_figure((1e-6, 8e-3), (1e-6, 8.24e-3), 8e-3) == 1000.0
-    assert startup_figure((1e-6, 8e-3), (1e-6, 8.1e-3), 8e-3) == pytest.approx(1.0)
+    assert startup_figure((1e-6, 8e-3), (1e-6, 8.24e-3), 0.8e-3) == 1000.0
+    assert startup_figure((1e-6, 8e-3), (1e-6, 8.1e-3), 0.8e-3) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_live_low_current_is_not_dead(order):
+    # design review R5: a live corner at 4.6 mA, under half of a 13.5 mA budget,
+    # settles and reads its time; 0.17 mA (a dead bias at tt) reads 1000
+    a, b = (2.0e-6, 4.6e-3), (3.0e-6, 4.6e-3)
+    ramp, enable = (a, b) if order == 0 else (b, a)
+    assert startup_figure(ramp, enable, 1.35e-3) == pytest.approx(3.0)
+    dead = (4.9e-6, 0.17e-3)
+    assert startup_figure(dead, dead, 1.35e-3) == 1000.0
+    with pytest.raises(MeasurementError):
+        startup_figure(ramp, enable, 0.0)
