@@ -20,9 +20,16 @@
 .subckt elm_core in fbk fb rf0 rf1 vbp vbn rba rbb vdd vss
 Xtc in x vbp vdd vss elm_tc
 Xbuf x fb fbk rf0 rf1 vbn vdd vss elm_buffer
-* R_B = two RU in parallel (~555 ohm at tt), same unit as R_L and R_F so gm*R tracks; body to vss.
+* R_B = eight RU in parallel (~139 ohm at tt), same unit as R_L and R_F so gm*R tracks; body
+* to vss. Eight, for the bias's four-unit core (four NU a side at I_u each, design/bias.spice).
 XRB1 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRB2 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
+XRB3 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
+XRB4 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
+XRB5 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
+XRB6 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
+XRB7 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
+XRB8 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
 Cw_x x vss 50f ; estimate: between blocks (tc to buffer)
 Cw_in in vss 10f ; estimate: short net (couplers)
 .ends elm_core
