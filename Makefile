@@ -3,6 +3,7 @@
 #   make run    the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
 #   make results  after a whole run: the README's tables and docs/curves.png
+#   make crossings  the crossings (signoff/crossings.toml), once, outside CI; docs/crossings.md
 CONFIG   := signoff/elm.toml
 CORNER   ?= tt
 BENCHES  := ac noise iip3 headroom startup tran stability bias_loop
@@ -10,7 +11,7 @@ PYTHON   ?= python3
 
 ALL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: test pytest signoff run dc results pending clean
+.PHONY: test pytest signoff run dc results pending clean crossings
 
 test: pytest signoff
 
@@ -44,6 +45,25 @@ dc:
 results: dc
 	$(PYTHON) tools/results.py
 	$(PYTHON) tools/plots.py
+
+# the crossings of the specification's ranges that the locked corners do not
+# hold: each block's short benches once at each corner of signoff/crossings.toml;
+# every line printed goes to build/crossings/crossings.log, and
+# tools/crossings.py writes it into docs/crossings.md (failures too)
+CROSS_CORNERS = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/crossings.toml','rb'))['corner']))")
+CROSS_BENCHES := ac noise startup bias_loop headroom iip3
+crossings:
+	@mkdir -p build/crossings
+	@rm -f build/crossings/crossings.log
+	@for c in $(CROSS_CORNERS); do \
+	  for b in $(CROSS_BENCHES); do \
+	    signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 2>&1 | tee -a build/crossings/crossings.log; \
+	  done; \
+	  for r in 0 1 2 3; do \
+	    signoff sim signoff/crossings.toml stability --corner $$c --samples 0 --at rfsel=$$r 2>&1 | tee -a build/crossings/crossings.log; \
+	  done; \
+	done
+	$(PYTHON) tools/crossings.py build/crossings/crossings.log docs/crossings.md
 
 clean:
 	rm -rf build
