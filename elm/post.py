@@ -16,7 +16,7 @@ import numpy as np
 from . import MeasurementError
 from .data import at_frequency, column, in_band, read_wrdata
 from .iip3 import available_power_dbm, iip3_two_levels, im3_frequencies, tone_amplitudes
-from .noise import nf_db
+from .noise import nf_db, noise_shares, read_noise_listing
 from .rf import db20, gain, s11
 from .settle import settle_time, startup_figure
 from .stability import phase_margin, tian_loop_gain
@@ -83,6 +83,22 @@ def noise_figures(d):
     nf = nf_db(np.abs(column(d, "inoise_spectrum")))
     band = in_band(f, *BAND)
     return {"nf_max_db": float(nf[band].max()), "nf_500_db": float(at_frequency(f, nf, F_500))}
+
+
+def noise_share_figures(listing):
+    """Parts of F - 1 at 500 MHz (elm/noise.py): by block always, by device on a schematic.
+
+    Returns (figures, note): note is a line without '=' when the core's devices
+    are not listed by their schematic names (an extracted core), else None.
+    """
+    f_minus_1, blocks, devices = noise_shares(listing, F_500)
+    fig = {"f1_500": f_minus_1}
+    fig.update({f"f1_blk_{k}": v for k, v in blocks.items()})
+    if devices is None:
+        return fig, ("noise: per-device parts of F-1 (Mn, Mp, R_F) not found in the listing: "
+                     "the core's devices are not under their schematic names; block parts only")
+    fig.update({f"f1_{k}": v for k, v in devices.items()})
+    return fig, None
 
 
 def iip3_figures(runs, f1=500e6, f2=510e6, window_s=200e-9):
@@ -197,7 +213,12 @@ def run(bench, folder):
     if bench == "ac":
         return ac_figures(read_wrdata(p("ac.dat")))
     if bench == "noise":
-        return noise_figures(read_wrdata(p("noise.dat")))
+        fig = noise_figures(read_wrdata(p("noise.dat")))
+        shares, note = noise_share_figures(read_noise_listing(p("noise_dev.dat")))
+        fig.update(shares)
+        if note:
+            print(note)
+        return fig
     if bench == "iip3":
         return iip3_figures([read_wrdata(p("iip3_1.dat")), read_wrdata(p("iip3_2.dat"))])
     if bench == "tran":

@@ -4,3 +4,11 @@ Small ngspice `wrdata` files (wr_singlescale, wr_vecnames) for the
 measurement code's tests: one well-formed file and three broken ones
 (an unparsed number, a short row, a value that is not finite), each of
 which must fail. Written by hand for these tests.
+
+Noise listings (`wrdata FILE all` of the noise1 plot, the layout the
+`noise` bench writes to noise_dev.dat), made for tests/test_noise_shares.py
+with F - 1 = 1.5 at 500 MHz and stated shares (see that file):
+noise_dev_ok.dat (schematic names), noise_dev_extracted.dat (the core's
+devices renumbered, its instance path kept), noise_dev_source_missing.dat
+(one source left out, so the rest add to 90 % of the output power) and
+noise_dev_garbled.dat (an unparsed number); the last two must fail.
