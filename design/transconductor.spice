@@ -1,4 +1,5 @@
-* elm_tc: complementary common-source transconductor of ELM Broadband (first cut, sized at tt).
+* elm_tc: complementary common-source transconductor of ELM Broadband (second cut: Mn and its head
+* widened 1.8x for the noise figure at the hot corners, design review R2, R10, R13).
 * Ports: in  (RF input, 0 V DC; MIM top plates), x (output; self-biased at V_GS(Mn), ~0.70 V at tt),
 *        vbp (head bias from elm_bias), vdd, vss.
 * Junction areas on every MOS, per finger of width W (um): ad=as=0.29*W, pd=ps=2*(W+0.29).
@@ -6,26 +7,42 @@
 * MIM: cap_mim_m3_1, ~2.06 fF/um2; c0 (top plate) on the driving side, bottom plate on the gate.
 * res_xhigh_po w=0.35: ~7.4 kohm per um of length at tt.
 .subckt elm_tc in x vbp vdd vss
-* Head Mh: 35 x PU (w=20 l=0.35 per I_u) on vbp: 35 I_u = 3.5 mA nominal (3.26 mA at tt with the
-* diode stand-in: Mh sits at V_SD ~0.47 V against the bias diode's 0.57 V), same L and density as PU.
+* Head Mh: 63 x PU (w=20 l=0.35 per I_u) on vbp, widened with Mn (was 35) so Mn keeps the bias
+* unit's density and gm_n stays a multiple of the bias's gm. Stack current (Mn's I_D, .op in a block
+* test deck on the whole amplifier, schematic): 4.87 mA tt, 2.47 ss_cold, 4.20 ss_hot, 5.49 ff_cold,
+* 8.35 ff_hot. Head margin (V_SD - V_DSAT) 219 mV at tt, `headroom` bench (signoff sim, schematic);
+* the ss_cold figure is in docs/failures.md and the README's DC table.
 XMh hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=63 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Mp: 10 fingers of 20 um (200 um): gm_p ~15 mS = 31 % of the pair; V_DSAT 0.34 V at tt, 0.24 V at
-* ss_cold (<= 0.45 V). Larger lowers g_o little (pfet_lvt L 0.35 keeps gds/Id ~0.45 /V) and costs C_x.
+* Mp: 10 fingers of 20 um (200 um), kept at its size (its Cgg per mS is about 1.5x Mn's, below) and
+* run at the larger stack current: gm_p 17.3 mS at tt, 14.4 ss_cold, 14.3 ss_hot, 21.0 ff_cold, 20.2
+* ff_hot, 24-26 % of the pair (block test deck, .op); V_DSAT 0.25 V at ss_cold (<= 0.45 V).
 * Body on its own source (own n-well), so hs keeps room for the head.
 XMp x gp hs hs sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Mn: 35 x NU (w=7 l=0.35 per I_u) at the head current: gm_n = 35 gm_u = 35 * 0.586/R_B (~33 mS at tt).
+* Mn: 63 x NU (w=7 l=0.35 per I_u) at the head current: gm_n = 63 gm_u (gm_u ~0.51/R_B measured):
+* 54.2 mS tt, 40.9 ss_cold, 44.0 ss_hot, 68.8 ff_cold, 64.7 ff_hot (block test deck, .op). 1.8x, not
+* 2x: at 70 units (R_L half an RU) S11 at ff_cold read -9.55 dB (ac bench) as the input's capacitance
+* grew; at 56 units NF at ss_hot read 4.00 dB (noise bench); docs/failures.md, NF attempts 1-4.
 XMn x gn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=63 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* Input couplers, ~20x and ~15x the gate capacitance of Mn (~0.45 pF) and Mp (~0.5 pF): < 10 % divider loss.
+* Input couplers, ~26x and ~19x the gate capacitance of Mn (Cgg 0.77 pF) and Mp (0.40 pF), ss_cold
+* .op: < 5 % divider loss. Ccn grew with Mn (6 -> 11 units).
+* Capacitance at rfin, tally per mS of gm added (ss_cold, .op Cgg, block test deck): Mn's 28 added
+* units add 18.2 mS and 0.34 pF of Cgg (19 fF/mS; Mp's is 28 fF/mS), plus their gate-drain overlap
+* times the x/in gain (~14), which the model's .op does not list. The budget (<= 2.1 pF) is judged by
+* its rows: S11 at 1 GHz at ss_cold -16.4 dB (was -10.1), s11 worst -10.7 dB at ff_cold over 0.2-0.8
+* GHz (ac bench, signoff sim, schematic): the input's capacitance is partly offset by the loop's
+* rising input impedance, and it is what stopped Mn at 63 units (ff_cold S11).
 XCcn in gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 XCcp in gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 * Mn self-bias, gate to drain: ~5.9 Mohm. Seen from gn it is divided by the x/in gain (~14), so its
-* high-pass corner with Ccn lands near 35 kHz: a decade and more under the dominant follower corner (DR11).
+* high-pass corner with Ccn (11 units) lands near 20 kHz (estimate, 35 kHz scaled by 6/11): well under the dominant
+* follower corner (DR11).
 XRgn x gn vss sky130_fd_pr__res_xhigh_po_0p35 l=800
 * Start-up clamp across Rgn: off in operation (V_GS = V_DS = 0, x = gn); at power-up Mn is off, x sits
 * near vdd and this diode charges gn in well under a microsecond instead of Rgn*Ccn ~60 us.
 XMcl x x gn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Mp gate tap: divider 0.327 vdd (~4.4 uA); gp ~0.59 V at tt puts hs ~1.33 V: Mp V_SD 0.62 V and
-* head margin 0.25 V at tt, >= 50 mV at ss_cold 1.7 V (DR1).
+* Mp gate tap: divider 0.273 vdd (~4.4 uA); gp 0.49 V at tt puts hs 1.37 V: Mp V_SD 0.69 V (headroom
+* bench, tt). Lowered from 0.327 vdd with the larger stack current: at 0.327 Mp's larger V_SG left Mh
+* 43 mV of margin at ss_hot, its current fell short and NF there read 3.90 dB (docs/failures.md).
 XRpt1 vdd ptap vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XRpt2 ptap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 * Series gate resistor ~0.15 Mohm (+ ~90 kohm of tap): corner with Ccp ~90 kHz, under the dominant
@@ -35,8 +52,14 @@ XRpt2 ptap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 * 2.8 % at ss_cold (startup row; docs/failures.md); the pin-open low-crossing margin at ss_cold
 * did not move (43.7 deg, code 11).
 XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-* Load R_L = 1 RU (~1.11 kohm) returned to vss through C_L = 20.6 pF (no DC out of x; corner ~7 MHz).
-* One RU, not fewer: the pair's g_o (~2.3 mS at tt) already exceeds 1/R_L; see the block report.
+* Load R_L = 2 RU in parallel (~555 ohm at tt), scaled with the stack current (R13), returned to vss
+* through C_L = 20.6 pF (no DC out of x; corner ~14 MHz).
+* The pair's output conductance g_o as a share of the x load, g_o / (g_o + 1/R_L), NOT the third
+* the architecture asks for (DR5, R6): 64 % tt, 56 % ss_cold, 63 % ss_hot, 60 % ff_cold, 74 % ff_hot
+* (block test deck, not kept: the whole amplifier at the corner with rfin AC-grounded through 1 F and
+* 1 A AC into x; Re Y_x at 500 MHz with and without R_L; schematic). .op gds_n + gds_p: 3.15 mS tt,
+* 1.99 ss_cold, 2.67 ss_hot, 3.75 ff_cold, 5.19 ff_hot. A fewer-unit R_L (0.4 RU) lowered the share
+* but raised NF at ss_hot to 3.98 dB (noise bench).
 XRL1 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRL2 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11

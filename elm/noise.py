@@ -67,8 +67,11 @@ def read_noise_listing(path):
     """{name: column} of a `wrdata FILE all` of the noise1 plot.
 
     The first column is the sweep (frequency); `all` repeats it as a vector,
-    which is dropped. Every row must have every column, and every number be
-    finite and not negative.
+    which is dropped. Every row must have every column. A generator's column
+    may hold nan (ngspice 45 writes -nan for the channel noise of a switch at
+    V_DS = 0 at ff_cold, and leaves it out of the device's total): that is
+    read as it is and judged in noise_shares, where every column that is used
+    must be finite and not negative.
     """
     import math
     import os
@@ -91,8 +94,8 @@ def read_noise_listing(path):
             raise MeasurementError(f"unparsed line in {path}: {err}") from None
         if len(row) != len(names):
             raise MeasurementError(f"{path} row {k + 2}: {len(row)} numbers for {len(names)} columns")
-        if not all(math.isfinite(x) and x >= 0 for x in row):
-            raise MeasurementError(f"{path} row {k + 2}: a value is not finite or is negative")
+        if any(math.isinf(x) for x in row):
+            raise MeasurementError(f"{path} row {k + 2}: a value is infinite")
         rows.append(row)
     table = np.array(rows)
     out = {"frequency": table[:, 0]}
@@ -125,6 +128,13 @@ def source_totals(names):
     return totals
 
 
+def unlisted_generators(listing):
+    """Generators whose column holds nan: ngspice left them out of their device's total."""
+    totals = set(source_totals(listing))
+    return sorted(n for n in listing if n.startswith(SOURCE_PREFIXES) and n not in totals
+                  and not np.all(np.isfinite(np.asarray(listing[n], dtype=float))))
+
+
 def _instance_path(name):
     """'onoise.m.xa.xdut.xopen.xcore.xtc.xmn.msky...' -> 'xa.xdut.xopen.xcore.xtc.xmn.msky...'."""
     for prefix in ("onoise.m.", "onoise_r.", "onoise."):
@@ -149,10 +159,15 @@ def noise_shares(listing, f0=500e6, r_s=50.0, t0=T0):
     if f.size < 2 or np.any(np.diff(f) <= 0):
         raise MeasurementError("noise listing: the sweep is not increasing")
 
+    totals = source_totals(listing)
+    for name in ["inoise_spectrum", "onoise_spectrum"] + totals:
+        col = np.asarray(listing[name], dtype=float)
+        if not np.all(np.isfinite(col)) or np.any(col < 0):
+            raise MeasurementError(f"noise listing: {name} is not finite or is negative")
+
     def power(name):
         return float(at_frequency(f, np.asarray(listing[name], dtype=float) ** 2, f0))
 
-    totals = source_totals(listing)
     if not totals:
         raise MeasurementError("noise listing: no noise source is listed (no points-per-summary?)")
     f_minus_1 = float(noise_factor(np.sqrt(power("inoise_spectrum")), r_s, t0)) - 1.0

@@ -16,7 +16,7 @@ import numpy as np
 from . import MeasurementError
 from .data import at_frequency, column, in_band, read_wrdata
 from .iip3 import available_power_dbm, iip3_two_levels, im3_frequencies, tone_amplitudes
-from .noise import nf_db, noise_shares, read_noise_listing
+from .noise import nf_db, noise_shares, read_noise_listing, unlisted_generators
 from .rf import db20, gain, s11
 from .settle import settle_time, startup_figure
 from .stability import phase_margin, tian_loop_gain
@@ -88,17 +88,21 @@ def noise_figures(d):
 def noise_share_figures(listing):
     """Parts of F - 1 at 500 MHz (elm/noise.py): by block always, by device on a schematic.
 
-    Returns (figures, note): note is a line without '=' when the core's devices
-    are not listed by their schematic names (an extracted core), else None.
+    Returns (figures, notes): lines without '=' saying what the listing leaves
+    out: the per-device parts when the core's devices are not listed by their
+    schematic names (an extracted core), and any generator ngspice wrote as nan.
     """
     f_minus_1, blocks, devices = noise_shares(listing, F_500)
     fig = {"f1_500": f_minus_1}
     fig.update({f"f1_blk_{k}": v for k, v in blocks.items()})
+    notes = [f"noise: ngspice gave nan for the generator {n}; its device's total "
+             "(and the noise figure) leave it out" for n in unlisted_generators(listing)]
     if devices is None:
-        return fig, ("noise: per-device parts of F-1 (Mn, Mp, R_F) not found in the listing: "
+        notes.append("noise: per-device parts of F-1 (Mn, Mp, R_F) not found in the listing: "
                      "the core's devices are not under their schematic names; block parts only")
-    fig.update({f"f1_{k}": v for k, v in devices.items()})
-    return fig, None
+    else:
+        fig.update({f"f1_{k}": v for k, v in devices.items()})
+    return fig, notes
 
 
 def iip3_figures(runs, f1=500e6, f2=510e6, window_s=200e-9):
@@ -214,9 +218,9 @@ def run(bench, folder):
         return ac_figures(read_wrdata(p("ac.dat")))
     if bench == "noise":
         fig = noise_figures(read_wrdata(p("noise.dat")))
-        shares, note = noise_share_figures(read_noise_listing(p("noise_dev.dat")))
+        shares, notes = noise_share_figures(read_noise_listing(p("noise_dev.dat")))
         fig.update(shares)
-        if note:
+        for note in notes:
             print(note)
         return fig
     if bench == "iip3":

@@ -56,15 +56,15 @@ def test_generators_are_not_counted_twice():
 
 
 def test_extracted_core_gives_blocks_and_says_so():
-    fig, note = noise_share_figures(listing("noise_dev_extracted.dat"))
+    fig, notes = noise_share_figures(listing("noise_dev_extracted.dat"))
     assert fig["f1_blk_core"] == pytest.approx(0.945, rel=1e-6)
     assert "f1_mn" not in fig and "f1_mp" not in fig
-    assert note is not None and "=" not in note
+    assert len(notes) == 1 and "=" not in notes[0]
 
 
 def test_schematic_figures_have_no_note():
-    fig, note = noise_share_figures(listing("noise_dev_ok.dat"))
-    assert note is None
+    fig, notes = noise_share_figures(listing("noise_dev_ok.dat"))
+    assert notes == []
     assert fig["f1_mn"] == pytest.approx(0.60, rel=1e-6)
     assert fig["f1_500"] == pytest.approx(1.5, rel=1e-6)
 
@@ -104,3 +104,14 @@ def test_core_devices_partly_listed_fails():
         d[n.replace(".xcore.xtc.xmp.", ".xcore.xm9.")] = d.pop(n)
     with pytest.raises(MeasurementError):
         noise_shares(d)
+
+
+def test_nan_generator_is_said_and_nan_total_fails():
+    # a switch's channel generator written as -nan (ngspice at V_DS = 0): the
+    # figures stand, and a line without '=' names it
+    fig, notes = noise_share_figures(listing("noise_dev_generator_nan.dat"))
+    assert fig["f1_rf"] == pytest.approx(0.12, rel=1e-6)
+    assert len(notes) == 1 and "xs0" in notes[0] and "=" not in notes[0]
+    # the device's own total as -nan cannot give a part: fails
+    with pytest.raises(MeasurementError):
+        noise_shares(listing("noise_dev_total_nan.dat"))

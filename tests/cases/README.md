@@ -12,3 +12,6 @@ noise_dev_ok.dat (schematic names), noise_dev_extracted.dat (the core's
 devices renumbered, its instance path kept), noise_dev_source_missing.dat
 (one source left out, so the rest add to 90 % of the output power) and
 noise_dev_garbled.dat (an unparsed number); the last two must fail.
+noise_dev_generator_nan.dat has one switch generator written as -nan (as
+ngspice 45 writes a switch's channel noise at V_DS = 0): it must pass with a
+note; noise_dev_total_nan.dat has that device's total as -nan: it must fail.
