@@ -1,6 +1,6 @@
 * elm_tc: complementary common-source transconductor of ELM Broadband (second cut: Mn and its head
 * widened 1.8x for the noise figure at the hot corners, design review R2, R10, R13).
-* Ports: in  (RF input, 0 V DC; MIM top plates), x (output; self-biased at V_GS(Mn), ~0.70 V at tt),
+* Ports: in  (RF input, 0 V DC; MIM top plates), x (output; self-biased at V_GS(Mn), 0.68 V at tt),
 *        vbp (head bias from elm_bias), vdd, vss.
 * Junction areas on every MOS, per finger of width W (um): ad=as=0.29*W, pd=ps=2*(W+0.29).
 * Copies made with m are the fingers of one device (one mismatch draw, as wanted here).
@@ -10,8 +10,8 @@
 * Head Mh: 63 x PU (w=20 l=0.35 per I_u) on vbp, widened with Mn (was 35) so Mn keeps the bias
 * unit's density and gm_n stays a multiple of the bias's gm. Stack current (Mn's I_D, .op in a block
 * test deck on the whole amplifier, schematic): 4.87 mA tt, 2.47 ss_cold, 4.20 ss_hot, 5.49 ff_cold,
-* 8.35 ff_hot. Head margin (V_SD - V_DSAT) 219 mV at tt, `headroom` bench (signoff sim, schematic);
-* the ss_cold figure is in docs/failures.md and the README's DC table.
+* 8.35 ff_hot. Head margin (V_SD - V_DSAT): 219 mV tt, 236 ss_cold (row: >= 50 mV), 126 ss_hot,
+* 329 ff_cold, 114 ff_hot (`headroom` bench, signoff sim, schematic).
 XMh hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=63 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Mp: 10 fingers of 20 um (200 um), kept at its size (its Cgg per mS is about 1.5x Mn's, below) and
 * run at the larger stack current: gm_p 17.3 mS at tt, 14.4 ss_cold, 14.3 ss_hot, 21.0 ff_cold, 20.2
@@ -47,10 +47,11 @@ XRpt1 vdd ptap vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XRpt2 ptap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 * Series gate resistor ~0.15 Mohm (+ ~90 kohm of tap): corner with Ccp ~90 kHz, under the dominant
 * follower corner (DR11); time constant with Ccp ~1.8 us, so the supply current settles within
-* 3.4 us after the ramp and after enable at ss_cold (startup bench). At ~0.52 Mohm gp still drifted
-* after 10 us, and the supply current read after the ramp and after enable differed by
-* 2.8 % at ss_cold (startup row; docs/failures.md); the pin-open low-crossing margin at ss_cold
-* did not move (43.7 deg, code 11).
+* 3.54 us after the ramp and 3.25 us after enable at ss_cold, 1.91 us at ff_cold (startup bench,
+* signoff sim, schematic, this cut). At ~0.52 Mohm gp still drifted after 10 us, and the supply
+* current read after the ramp and after enable differed by 2.8 % at ss_cold (docs/failures.md).
+* Loop margin, least over pin conditions, codes and crossings: 56.3 deg at ss_cold, 63.8 deg or
+* more at the other corners (stability bench, rfsel 0-3, signoff sim, schematic).
 XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * Load R_L = 2 RU in parallel (~555 ohm at tt), scaled with the stack current (R13), returned to vss
 * through C_L = 20.6 pF (no DC out of x; corner ~14 MHz).
@@ -63,8 +64,10 @@ XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 XRL1 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRL2 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-* C_S: MOS decap on the head drain, nfet_01v8 in inversion (gate at hs ~1.3 V), 200 fingers w=20 l=4:
-* ~125 pF (measured 94 pF at m=150), |Z| ~6.4 ohm <= 0.1/gm_p at 200 MHz; channel ESR ~10 mohm.
+* C_S: MOS decap on the head drain, nfet_01v8 in inversion (gate at hs ~1.37 V), 200 fingers w=20 l=4:
+* ~125 pF (measured 94 pF at m=150), |Z| ~6.4 ohm at 200 MHz: 0.11/gm_p at tt (17.3 mS), 0.13/gm_p
+* at ff_cold (21.0 mS), so slightly over the plan's 0.1/gm_p now that Mp runs at the larger
+* current (not resized in this cut); channel ESR ~10 mohm.
 XCs vss hs vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=200 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Cw_x x vss 10f ; estimate: short net
 Cw_hs hs vss 10f ; estimate: short net

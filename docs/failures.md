@@ -34,8 +34,8 @@ not kept in the project.
   replica is fed from an NU on vbn through a PU mirror.
 - **R_L of a quarter RU gave a loop gain of about 4** (S11 -8.5 dB). Cause:
   the pair's own output conductance, about 2 mS, already loads x. Fix: R_L
-  = 1 RU. The output conductance is still 66-77 % of the x load against the
-  plan's third (see the README's open items).
+  = 1 RU (now 2 RU in parallel at 1.8x the current). The output conductance is
+  not held to the plan's third (DR5, R6): see the g_o note below.
 - **The pin-open loop's low crossing had 11 deg of margin.** Cause: several
   coupling corners close together. Fix: the follower's coupler made the
   dominant corner (about 3 MHz), the others a decade or more below it. With
@@ -60,6 +60,60 @@ not kept in the project.
   off the measured impedance into fbk (switch on-resistance, C_F and the
   follower's output). Fix: the ratios stated beside the array are measured
   ones (1.92, 1, 0.69, 0.53 at tt, 100 MHz); the `stability` bench checks them.
+
+- **NF missed at the hot corners** (4.64 dB at ss_hot, 4.12 dB at ff_hot, first circuit; design
+  review R2). Cause: Mn's drain noise, 65-67 % of F - 1, with gm_n low at ss_hot (R_B high).
+  Repairs, on the schematic (`noise` and `ac` benches, signoff sim):
+  - NF attempt 1: Mn and Mh 35 -> 56 units (1.6x), R_L = RU || 2 RU, Ccn 6 -> 10 units: NF
+    4.04 dB at ss_hot (still a miss), S11 -15.2 dB there. Mn's part of F - 1 fell only from 1.18 to
+    0.87: the added current did not all flow (below).
+  - NF attempt 2: 70 units (2x), R_L = RU/2, Ccn 12: NF 3.90 dB at ss_hot, but the `headroom`
+    bench showed Mh at 43 mV of margin at ss_hot (V_SD 0.27 V): Mp, kept at its size, needed more
+    V_SG for the larger current and lifted hs, so the head ran near triode and the stack current
+    rose 1.5x, not 2x. Fix: Mp's gate tap 0.327 -> 0.273 vdd (gp 0.56 -> 0.46 V at ss); margin
+    104 mV at ss_hot, NF 3.84 dB there.
+  - NF attempt 3: the same at 70 units failed S11 at ff_cold: -9.55 dB (RU/2), -8.86 dB (2/3 RU)
+    against -10. Cause: Mn's gate capacitance and its gate-drain overlap times the x/in gain
+    (~14) at rfin; Re Z_in at the pin fell from 43 ohm at 100 MHz to 25 ohm at 800 MHz at ff_cold.
+  - NF attempt 4: 56 units with the lower tap and R_L = 2/3 RU: NF 4.00 dB at ss_hot, S11 -11.2 dB
+    at ff_cold; 63 units with R_L = 0.4 RU: NF 3.98 dB at ss_hot.
+  - Kept: 63 units (1.8x), R_L = 2 RU in parallel, Ccn 11 units, tap 0.273 vdd. NF 3.93 dB at
+    ss_hot, 3.43 dB at ff_hot (met, against 4.0); the architecture's 3.6 dB at ss_hot is not
+    reached, because each further unit costs S11 at ff_cold (-10.67 dB, met with 0.67 dB to
+    spare). Power 17.6 mW at tt (`startup` bench). Parts of F - 1 at 500 MHz at ss_hot (`noise`
+    bench): Mn 0.79, Mp 0.13, R_F 0.10, balun 0.15, rest 0.08 of 1.25.
+- **loop_pm at ss_cold, code 11 (43.7 deg, R3) was met by the NF repair**, with no coupler
+  changed: the least margin over the pin conditions, codes and crossings is 56.3 deg at ss_cold
+  (pin open, low crossing), 63.8 deg or more elsewhere (`stability` bench, four codes, five
+  corners). Doubling C_L (checked, not kept) moved it by 0.5 deg; Ccn back at 6 units gave 54.4
+  deg: the rest follows Mn's larger gm and the lower R_L. Startup at ss_cold 3.54 us (was 3.34),
+  ff_cold 1.91 us.
+- **ngspice wrote -nan for the channel noise of switch S0** (ff_cold, code 01, V_DS = 0) in the
+  noise listing, and left it out of S0's total and of the output noise. Its on-resistance is
+  ~20 ohm in series with a 1.1 kohm R_F branch, so the missing part is about 2 % of R_F's share
+  (estimate). The `noise` post code names such a generator on a line without '='; a nan in a
+  total or in the output noise fails.
+
+- **The pair's output conductance is not a third of the x load** (DR5, R6). Measured, g_o /
+  (g_o + 1/R_L): 64 % tt, 56 % ss_cold, 63 % ss_hot, 60 % ff_cold, 74 % ff_hot (block test deck,
+  not kept in the project: the whole amplifier at each corner with rfin AC-grounded through 1 F
+  and 1 A AC into x, Re Y_x at 500 MHz with and without R_L; schematic). Cause: at L 0.35 um the
+  pair's gds/I_D is high, and R_L scales with the current. Not fixed: a lower R_L (0.4 RU) cost NF
+  at ss_hot (3.98 dB); longer devices would cost gm per capacitance at rfin. The share is stated
+  beside R_L in design/transconductor.spice.
+- **The core's own IIP3 misses its budget** (>= -8 dBm at the pin; R1, R11). The `iip3` bench
+  copied to a scratch deck with fb saved (tones 500/510 MHz, -40 and -34 dBm, signoff's deck for
+  the corner; schematic), fb's tones and IM3 referred to the pin:
+  - after the NF repair: ff_hot -10.30 dBm (IM3 slope 2.92 and 2.90); ss_cold -11.47 dBm from
+    the -40 dBm level alone, because the slope between the levels is 2.38 dB/dB at fb and at the
+    output (outside 3 +- 0.3, so the two-level figure is a miss). A 700 ns run (FFT of the last
+    200 ns) gave 2.5 dB/dB and reltol 1e-5 the same levels: not settling and not the solver's
+    tolerance. At ss_cold the 10 MHz difference product at fb is 27.5 dB under the tones at -40
+    dBm (41 dB at ff_hot): an even-order nonlinearity there, not yet found.
+  - IIP3 (core) attempt 1: follower Msf and its sink 30 -> 45 units (same density): ff_hot -10.46
+    dBm, ss_cold -11.11 dBm at -40 dBm with the slope check still failing. No gain; not kept.
+  Not fixed; the way on: find the even-order source at ss_cold node by node (x, gsf, hs), then
+  raise Mn/Mp overdrive only where the bias's gm tracking allows.
 
 ## Balun (design/balun.spice)
 
