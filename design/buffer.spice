@@ -17,10 +17,15 @@ XMq2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.5
 XMrp stap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMrs stap stap sref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrn sref sref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* Msf: 30 fingers w=5 l=0.15 (150 um) at 100 uA each: gm ~43 mS; short L for gm per gate capacitance
+* Msf: 30 fingers w=5 l=0.15 (150 um) at 100 uA each nominal; short L for gm per gate capacitance
 * (its Cgd and (1-a_sf)Cgs load x). Wider buys little a_sf (body effect and the 95 ohm load bound it).
+* Measured (.op, whole amplifier, block test deck, schematic): I_D 2.62 mA tt, 1.75 ss_cold, 2.46
+* ss_hot, 2.69 ff_cold, 4.01 ff_hot; gm 35.7, 31.0, 30.2, 42.2, 42.5 mS; fb 0.70, 0.67, 0.68, 0.72,
+* 0.75 V. Msf and its sink at 45 units (same density) did not raise the core's own IIP3 at ss_cold
+* or ff_hot (scratch copy of the iip3 bench; docs/failures.md): kept at 30.
 XMsf vdd gsf fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Sink: 30 x NU on vbn = 3 mA nominal; V_DSAT ~0.16 V under fb ~0.7 V.
+* Sink: 30 x NU on vbn = 3 mA nominal; V_DSAT 0.15 V tt, 0.10 ss_cold, 0.18 ss_hot, 0.11 ff_cold,
+* 0.20 ff_hot under V_DS = fb (0.67-0.75 V) (same .op deck as Msf).
 XMsk fb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=30 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * R_F array, DC-isolated from fb by C_F (16.7 pF, -j19 ohm at 500 MHz) and held at 0 V by ~2.9 Mohm
 * (with the pin open that hold sets a ~3 kHz corner against C_F + C_in, far under the dominant one).

@@ -112,8 +112,21 @@ not kept in the project.
     dBm (41 dB at ff_hot): an even-order nonlinearity there, not yet found.
   - IIP3 (core) attempt 1: follower Msf and its sink 30 -> 45 units (same density): ff_hot -10.46
     dBm, ss_cold -11.11 dBm at -40 dBm with the slope check still failing. No gain; not kept.
-  Not fixed; the way on: find the even-order source at ss_cold node by node (x, gsf, hs), then
-  raise Mn/Mp overdrive only where the bias's gm tracking allows.
+  - Node by node (same scratch deck, every core node and vbn, vbp saved; -40 dBm): at ff_hot the
+    IM3 is 58.7 dB under the tones at x, 59.4 at fb, symmetric on both sides, and the 10 MHz
+    product 42 dB under: the pair's own third order with ~3 mV per tone on its gates, which the
+    loop suppresses little (its gain seen from the 50 ohm source is about A*R_S/(R_S + R_F), near
+    1). At ss_cold the IM3 at x is 63.0 and 58.0 dB under the two tones (asymmetric) and the 10 MHz
+    product 32 dB under; at R_L's return (xl) that product exceeds the tones, and vbn carries the
+    RF at -50 dBV: a second-order product mixing back.
+  - IIP3 (core) attempt 2: C_L 11 -> 44 units (its corner 14 -> 3.5 MHz, to ground x's 10 MHz
+    product): ss_cold -11.82 dBm at -40 dBm (slope 2.53). Worse; not kept.
+  - IIP3 (core) attempt 3: a 11 pF MIM from vbn to vss in elm_buffer (vbn's RF -50 -> -62 dBV):
+    ss_cold -14.40 dBm at -40 dBm. Worse by 3 dB (the RF on vbn partly cancels the core's IM3);
+    not kept.
+  Not fixed. The pair's gates see the whole pin voltage, so its overdrive (the bias unit's
+  density, set by the gm*R tracking) bounds the core's IIP3 near -10 dBm; the ways on are a larger
+  overdrive for the pair at a stated loss of tracking, or degeneration at a stated NF cost.
 
 ## Balun (design/balun.spice)
 
