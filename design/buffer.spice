@@ -4,10 +4,14 @@
 * Junction areas on every MOS, per finger of width W (um): ad=as=0.29*W, pd=ps=2*(W+0.29).
 * MIM: cap_mim_m3_1, ~2.06 fF/um2, c0 (top plate) on the driving side.
 .subckt elm_buffer x fb fbk rf0 rf1 vbn vdd vss
-* Follower gate coupler 2.5 pF with a ~20 kohm bias resistor: corner ~3 MHz, the one DOMINANT
-* coupling corner of the R_F loop (DR11); every other coupler sits a decade and more below it.
+* Follower gate coupler 2.5 pF with a ~6.8 kohm bias resistor (l 2.1 um; 20 kohm at 6.2 um, scaled):
+* corner ~9 MHz (estimate), the one DOMINANT coupling corner of the R_F loop (DR11); every other
+* coupler (Ccn/Rgn ~20 kHz, Ccp/Rgp ~90 kHz, C_F/Rhold ~3 kHz) sits more than a decade below it.
+* Raised from ~3 MHz (20 kohm) for the low crossing's margin (R3): least margin 60.5 deg at ss_cold,
+* code 11, against 56.3 deg at 20 kohm (stability bench, rfsel 0-3, five corners, signoff sim,
+* schematic). The return of R_L (C_L, ~14 MHz) is a load shelf at x, not a coupler in the loop.
 XCsf x gsf sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
-XRgs stap gsf vss sky130_fd_pr__res_xhigh_po_0p69 l=6.2
+XRgs stap gsf vss sky130_fd_pr__res_xhigh_po_0p69 l=2.1
 * Follower bias tap (replica): one NU on vbn pulls I_u through a diode PU; a second PU mirrors it into
 * a diode-connected finger of Msf (w=5 l=0.15 at I_u = Msf's own density) stacked on a diode NU.
 * stap = V_GS(NU) + V_GS(Msf finger, source at the same level), so fb = stap - V_GS(Msf) ~ V_GS(NU):

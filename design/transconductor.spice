@@ -28,7 +28,7 @@ XMn x gn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=63 ad=2.03 as=2.03 pd=
 * Capacitance at rfin, tally per mS of gm added (ss_cold, .op Cgg, block test deck): Mn's 28 added
 * units add 18.2 mS and 0.34 pF of Cgg (19 fF/mS; Mp's is 28 fF/mS), plus their gate-drain overlap
 * times the x/in gain (~14), which the model's .op does not list. The budget (<= 2.1 pF) is judged by
-* its rows: S11 at 1 GHz at ss_cold -16.4 dB (was -10.1), s11 worst -10.7 dB at ff_cold over 0.2-0.8
+* its rows: S11 at 1 GHz at ss_cold -16.1 dB (was -10.1), s11 worst -10.65 dB at ff_cold over 0.2-0.8
 * GHz (ac bench, signoff sim, schematic): the input's capacitance is partly offset by the loop's
 * rising input impedance, and it is what stopped Mn at 63 units (ff_cold S11).
 XCcn in gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
@@ -38,8 +38,12 @@ XCcp in gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 * follower corner (DR11).
 XRgn x gn vss sky130_fd_pr__res_xhigh_po_0p35 l=800
 * Start-up clamp across Rgn: off in operation (V_GS = V_DS = 0, x = gn); at power-up Mn is off, x sits
-* near vdd and this diode charges gn in well under a microsecond instead of Rgn*Ccn ~60 us.
-XMcl x x gn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* near vdd and this diode charges gn in well under a microsecond instead of Rgn*Ccn (~120 us with
+* Ccn at 11 units). Low-threshold (nfet_01v8_lvt, w 2): the nfet_01v8 w 1 clamp let go with x still
+* ~0.5 V above gn at ss_cold, and x then crept down through Rgn: the supply current settled 2.59 us
+* after the ramp, 1.33 us with this one (startup bench, ss_cold, signoff sim, schematic). It stays
+* off while x - gn < ~0.4 V, above the x swing at the iip3 bench's levels (~0.16 V peak, -34 dBm).
+XMcl x x gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Mp gate tap: divider 0.273 vdd (~4.4 uA); gp 0.49 V at tt puts hs 1.37 V: Mp V_SD 0.69 V (headroom
 * bench, tt). Lowered from 0.327 vdd with the larger stack current: at 0.327 Mp's larger V_SG left Mh
 * 43 mV of margin at ss_hot, its current fell short and NF there read 3.90 dB (docs/failures.md).
@@ -47,11 +51,12 @@ XRpt1 vdd ptap vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XRpt2 ptap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 * Series gate resistor ~0.15 Mohm (+ ~90 kohm of tap): corner with Ccp ~90 kHz, under the dominant
 * follower corner (DR11); time constant with Ccp ~1.8 us, so the supply current settles within
-* 3.54 us after the ramp and 3.25 us after enable at ss_cold, 1.91 us at ff_cold (startup bench,
-* signoff sim, schematic, this cut). At ~0.52 Mohm gp still drifted after 10 us, and the supply
-* current read after the ramp and after enable differed by 2.8 % at ss_cold (docs/failures.md).
-* Loop margin, least over pin conditions, codes and crossings: 56.3 deg at ss_cold, 63.8 deg or
-* more at the other corners (stability bench, rfsel 0-3, signoff sim, schematic).
+* 1.33 us after the ramp and 3.11 us after enable at ss_cold, 1.90 us at ff_cold (startup bench,
+* signoff sim, schematic, this cut; after enable the bias's vbp still settles for ~2 us, and halving
+* Rgp moved nothing). At ~0.52 Mohm gp still drifted after 10 us, and the supply current read
+* after the ramp and after enable differed by 2.8 % at ss_cold (docs/failures.md).
+* Loop margin, least over pin conditions, codes and crossings: 60.5 deg at ss_cold (code 11), 65.6
+* deg or more at the other corners (stability bench, rfsel 0-3, signoff sim, schematic).
 XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * Load R_L = 2 RU in parallel (~555 ohm at tt), scaled with the stack current (R13), returned to vss
 * through C_L = 20.6 pF (no DC out of x; corner ~14 MHz).

@@ -80,14 +80,24 @@ not kept in the project.
   - Kept: 63 units (1.8x), R_L = 2 RU in parallel, Ccn 11 units, tap 0.273 vdd. NF 3.93 dB at
     ss_hot, 3.43 dB at ff_hot (met, against 4.0); the architecture's 3.6 dB at ss_hot is not
     reached, because each further unit costs S11 at ff_cold (-10.67 dB, met with 0.67 dB to
-    spare). Power 17.6 mW at tt (`startup` bench). Parts of F - 1 at 500 MHz at ss_hot (`noise`
+    spare). With the follower corner raised later (below): NF 3.95 dB at ss_hot, S11 -10.65 dB
+    at ff_cold. Power 17.6 mW at tt (`startup` bench). Parts of F - 1 at 500 MHz at ss_hot (`noise`
     bench): Mn 0.79, Mp 0.13, R_F 0.10, balun 0.15, rest 0.08 of 1.25.
 - **loop_pm at ss_cold, code 11 (43.7 deg, R3) was met by the NF repair**, with no coupler
   changed: the least margin over the pin conditions, codes and crossings is 56.3 deg at ss_cold
   (pin open, low crossing), 63.8 deg or more elsewhere (`stability` bench, four codes, five
   corners). Doubling C_L (checked, not kept) moved it by 0.5 deg; Ccn back at 6 units gave 54.4
-  deg: the rest follows Mn's larger gm and the lower R_L. Startup at ss_cold 3.54 us (was 3.34),
-  ff_cold 1.91 us.
+  deg: the rest follows Mn's larger gm and the lower R_L. Then, as R3 asks, the dominant
+  follower corner was raised (Rgs 20 -> ~6.8 kohm, corner ~3 -> ~9 MHz): least margin 60.5 deg
+  at ss_cold, code 11, 65.6 deg or more elsewhere (`stability`, rfsel 0-3, five corners).
+- **Start-up at ss_cold slowed to 3.54 us** with Ccn at 11 units (`startup` bench; 3.34 us
+  before; the architecture's target is 3 us). Cause: after the ramp the nfet_01v8 clamp Mcl let
+  go with x still ~0.5 V above gn, and x then crept down through Rgn*Ccn (now ~120 us, divided by
+  Mn's gain at x): the head ran near triode until it did. Halving Rgp moved nothing (3.60 us);
+  halving Rgn gave 3.26 us but cost the low crossing's margin (44.0 deg at ss_cold). Fix: Mcl as
+  nfet_01v8_lvt w 2: 1.33 us after the ramp. After enable it is 3.11 us at ss_cold (the bias's
+  vbp still moving ~1 % at 1 us after en): the row (5 us) is met, the 3 us target is not, and
+  what is left is the bias's settling.
 - **ngspice wrote -nan for the channel noise of switch S0** (ff_cold, code 01, V_DS = 0) in the
   noise listing, and left it out of S0's total and of the output noise. Its on-resistance is
   ~20 ohm in series with a 1.1 kohm R_F branch, so the missing part is about 2 % of R_F's share
