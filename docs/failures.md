@@ -83,6 +83,12 @@ not kept in the project.
     spare). With the follower corner raised later (below): NF 3.95 dB at ss_hot, S11 -10.65 dB
     at ff_cold. Power 17.6 mW at tt (`startup` bench). Parts of F - 1 at 500 MHz at ss_hot (`noise`
     bench): Mn 0.79, Mp 0.13, R_F 0.10, balun 0.15, rest 0.08 of 1.25.
+  - NF attempt 5 (after the follower corner change): the input couplers enlarged, Ccn 11 -> 16
+    and Ccp 4 -> 6 units (their divider with the gates, Miller included, costs ~12-15 % of gm):
+    NF 3.89 dB at ss_hot, S11 -10.12 dB at ff_cold; Ccn 22, Ccp 8: 3.85 dB and -9.80 dB (a miss).
+    The same exchange as more Mn units; not kept. What sets the ff_cold S11 is the spread of A
+    over the corners (R_in at 100 MHz 43 ohm at ff_cold, 64 ohm at ss_hot) with A's phase lag
+    near 800 MHz, which lowers Re Z_in; a smaller g_o share would narrow that spread (R6).
 - **loop_pm at ss_cold, code 11 (43.7 deg, R3) was met by the NF repair**, with no coupler
   changed: the least margin over the pin conditions, codes and crossings is 56.3 deg at ss_cold
   (pin open, low crossing), 63.8 deg or more elsewhere (`stability` bench, four codes, five
