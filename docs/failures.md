@@ -140,6 +140,10 @@ not kept in the project.
   - IIP3 (core) attempt 3: a 11 pF MIM from vbn to vss in elm_buffer (vbn's RF -50 -> -62 dBV):
     ss_cold -14.40 dBm at -40 dBm. Worse by 3 dB (the RF on vbn partly cancels the core's IM3);
     not kept.
+  - With this cut's final core (follower corner raised, low-threshold clamp; same scratch deck):
+    ss_cold -10.92 dBm at -40 dBm (IM3 slope 2.62 on the lower side, still outside 3 +- 0.3),
+    ff_hot -10.18 dBm (slopes 2.94, 2.92); the whole amplifier's output gave -20.7 dBm (ss_cold,
+    -40 dBm alone, slope miss) and -15.36 dBm (ff_hot).
   Not fixed. The pair's gates see the whole pin voltage, so its overdrive (the bias unit's
   density, set by the gm*R tracking) bounds the core's IIP3 near -10 dBm; the ways on are a larger
   overdrive for the pair at a stated loss of tracking, or degeneration at a stated NF cost.
