@@ -185,6 +185,13 @@ not kept in the project.
 - **The stand-in mixer's tail sat at 85 mV** with 0.9 V on its gates. Fix:
   1.1 V on the gates, tail at 0.25 V.
 
+- **The planted fault rf1_switch_gate_to_vss no longer applied.** Its patch's context still
+  held the R_F units as res_high_po w=2 l=5.6 after the unit moved to res_high_po_2p85 l=8.5
+  (`git apply --check` and `patch --dry-run` both refused it at that commit already), so the
+  fault could not run. Fix: the patch rewritten against the current design/buffer.spice, same
+  slip (XS1's gate on vss); on a copy of the project, stability at ss_cold, rfsel 2 read
+  rf_code_map 179.7 % (signoff sim, schematic): caught.
+
 ## Known limits of the tools met here
 
 - **res_xhigh_po's body is silent in ngspice .noise.** Its body is a
