@@ -64,7 +64,8 @@ XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * the architecture asks for (DR5, R6): 64 % tt, 56 % ss_cold, 63 % ss_hot, 60 % ff_cold, 74 % ff_hot
 * (block test deck, not kept: the whole amplifier at the corner with rfin AC-grounded through 1 F and
 * 1 A AC into x; Re Y_x at 500 MHz with and without R_L; schematic). .op gds_n + gds_p: 3.15 mS tt,
-* 1.99 ss_cold, 2.67 ss_hot, 3.75 ff_cold, 5.19 ff_hot. A fewer-unit R_L (0.4 RU) lowered the share
+* 1.99 ss_cold, 2.67 ss_hot, 3.75 ff_cold, 5.19 ff_hot, of which Mp's 2.18 mS at tt (69 %), 1.88
+* at ss_hot, 3.72 at ff_hot. A fewer-unit R_L (0.4 RU) lowered the share
 * but raised NF at ss_hot to 3.98 dB (noise bench).
 XRL1 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRL2 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5

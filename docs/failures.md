@@ -89,6 +89,9 @@ not kept in the project.
     The same exchange as more Mn units; not kept. What sets the ff_cold S11 is the spread of A
     over the corners (R_in at 100 MHz 43 ohm at ff_cold, 64 ohm at ss_hot) with A's phase lag
     near 800 MHz, which lowers Re Z_in; a smaller g_o share would narrow that spread (R6).
+  - NF attempt 6 (a trial, not kept; Mp is to keep its size): Mp's gds is 69 % of the pair's at
+    tt (2.18 of 3.15 mS, .op), so Mp at l 0.5 um (same width) was tried: NF 4.22 dB at ss_hot (a
+    miss) and S11 -9.11 dB at ff_cold (A rose with the lower g_o; R_L not re-centred).
 - **loop_pm at ss_cold, code 11 (43.7 deg, R3) was met by the NF repair**, with no coupler
   changed: the least margin over the pin conditions, codes and crossings is 56.3 deg at ss_cold
   (pin open, low crossing), 63.8 deg or more elsewhere (`stability` bench, four codes, five
