@@ -34,8 +34,8 @@ not kept in the project.
   replica is fed from an NU on vbn through a PU mirror.
 - **R_L of a quarter RU gave a loop gain of about 4** (S11 -8.5 dB). Cause:
   the pair's own output conductance, about 2 mS, already loads x. Fix: R_L
-  = 1 RU. The output conductance is still 66-77 % of the x load against the
-  plan's third (see the README's open items).
+  = 1 RU (now 2 RU in parallel at 1.8x the current). The output conductance is
+  not held to the plan's third (DR5, R6): see the g_o note below.
 - **The pin-open loop's low crossing had 11 deg of margin.** Cause: several
   coupling corners close together. Fix: the follower's coupler made the
   dominant corner (about 3 MHz), the others a decade or more below it. With
@@ -60,6 +60,96 @@ not kept in the project.
   off the measured impedance into fbk (switch on-resistance, C_F and the
   follower's output). Fix: the ratios stated beside the array are measured
   ones (1.92, 1, 0.69, 0.53 at tt, 100 MHz); the `stability` bench checks them.
+
+- **NF missed at the hot corners** (4.64 dB at ss_hot, 4.12 dB at ff_hot, first circuit; design
+  review R2). Cause: Mn's drain noise, 65-67 % of F - 1, with gm_n low at ss_hot (R_B high).
+  Repairs, on the schematic (`noise` and `ac` benches, signoff sim):
+  - NF attempt 1: Mn and Mh 35 -> 56 units (1.6x), R_L = RU || 2 RU, Ccn 6 -> 10 units: NF
+    4.04 dB at ss_hot (still a miss), S11 -15.2 dB there. Mn's part of F - 1 fell only from 1.18 to
+    0.87: the added current did not all flow (below).
+  - NF attempt 2: 70 units (2x), R_L = RU/2, Ccn 12: NF 3.90 dB at ss_hot, but the `headroom`
+    bench showed Mh at 43 mV of margin at ss_hot (V_SD 0.27 V): Mp, kept at its size, needed more
+    V_SG for the larger current and lifted hs, so the head ran near triode and the stack current
+    rose 1.5x, not 2x. Fix: Mp's gate tap 0.327 -> 0.273 vdd (gp 0.56 -> 0.46 V at ss); margin
+    104 mV at ss_hot, NF 3.84 dB there.
+  - NF attempt 3: the same at 70 units failed S11 at ff_cold: -9.55 dB (RU/2), -8.86 dB (2/3 RU)
+    against -10. Cause: Mn's gate capacitance and its gate-drain overlap times the x/in gain
+    (~14) at rfin; Re Z_in at the pin fell from 43 ohm at 100 MHz to 25 ohm at 800 MHz at ff_cold.
+  - NF attempt 4: 56 units with the lower tap and R_L = 2/3 RU: NF 4.00 dB at ss_hot, S11 -11.2 dB
+    at ff_cold; 63 units with R_L = 0.4 RU: NF 3.98 dB at ss_hot.
+  - Kept: 63 units (1.8x), R_L = 2 RU in parallel, Ccn 11 units, tap 0.273 vdd. NF 3.93 dB at
+    ss_hot, 3.43 dB at ff_hot (met, against 4.0); the architecture's 3.6 dB at ss_hot is not
+    reached, because each further unit costs S11 at ff_cold (-10.67 dB, met with 0.67 dB to
+    spare). With the follower corner raised later (below): NF 3.95 dB at ss_hot, S11 -10.65 dB
+    at ff_cold. Power 17.6 mW at tt (`startup` bench). Parts of F - 1 at 500 MHz at ss_hot (`noise`
+    bench): Mn 0.79, Mp 0.13, R_F 0.10, balun 0.15, rest 0.08 of 1.25.
+  - NF attempt 5 (after the follower corner change): the input couplers enlarged, Ccn 11 -> 16
+    and Ccp 4 -> 6 units (their divider with the gates, Miller included, costs ~12-15 % of gm):
+    NF 3.89 dB at ss_hot, S11 -10.12 dB at ff_cold; Ccn 22, Ccp 8: 3.85 dB and -9.80 dB (a miss).
+    The same exchange as more Mn units; not kept. What sets the ff_cold S11 is the spread of A
+    over the corners (R_in at 100 MHz 43 ohm at ff_cold, 64 ohm at ss_hot) with A's phase lag
+    near 800 MHz, which lowers Re Z_in; a smaller g_o share would narrow that spread (R6).
+  - NF attempt 6 (a trial, not kept; Mp is to keep its size): Mp's gds is 69 % of the pair's at
+    tt (2.18 of 3.15 mS, .op), so Mp at l 0.5 um (same width) was tried: NF 4.22 dB at ss_hot (a
+    miss) and S11 -9.11 dB at ff_cold (A rose with the lower g_o; R_L not re-centred).
+- **loop_pm at ss_cold, code 11 (43.7 deg, R3) was met by the NF repair**, with no coupler
+  changed: the least margin over the pin conditions, codes and crossings is 56.3 deg at ss_cold
+  (pin open, low crossing), 63.8 deg or more elsewhere (`stability` bench, four codes, five
+  corners). Doubling C_L (checked, not kept) moved it by 0.5 deg; Ccn back at 6 units gave 54.4
+  deg: the rest follows Mn's larger gm and the lower R_L. Then, as R3 asks, the dominant
+  follower corner was raised (Rgs 20 -> ~6.8 kohm, corner ~3 -> ~9 MHz): least margin 60.5 deg
+  at ss_cold, code 11, 65.6 deg or more elsewhere (`stability`, rfsel 0-3, five corners).
+- **Start-up at ss_cold slowed to 3.54 us** with Ccn at 11 units (`startup` bench; 3.34 us
+  before; the architecture's target is 3 us). Cause: after the ramp the nfet_01v8 clamp Mcl let
+  go with x still ~0.5 V above gn, and x then crept down through Rgn*Ccn (now ~120 us, divided by
+  Mn's gain at x): the head ran near triode until it did. Halving Rgp moved nothing (3.60 us);
+  halving Rgn gave 3.26 us but cost the low crossing's margin (44.0 deg at ss_cold). Fix: Mcl as
+  nfet_01v8_lvt w 2: 1.33 us after the ramp. After enable it is 3.11 us at ss_cold (the bias's
+  vbp still moving ~1 % at 1 us after en): the row (5 us) is met, the 3 us target is not, and
+  what is left is the bias's settling.
+- **ngspice wrote -nan for the channel noise of switch S0** (ff_cold, code 01, V_DS = 0) in the
+  noise listing, and left it out of S0's total and of the output noise. Its on-resistance is
+  ~20 ohm in series with a 1.1 kohm R_F branch, so the missing part is about 2 % of R_F's share
+  (estimate). The `noise` post code names such a generator on a line without '='; a nan in a
+  total or in the output noise fails.
+
+- **The pair's output conductance is not a third of the x load** (DR5, R6). Measured, g_o /
+  (g_o + 1/R_L): 64 % tt, 56 % ss_cold, 63 % ss_hot, 60 % ff_cold, 74 % ff_hot (block test deck,
+  not kept in the project: the whole amplifier at each corner with rfin AC-grounded through 1 F
+  and 1 A AC into x, Re Y_x at 500 MHz with and without R_L; schematic). Cause: at L 0.35 um the
+  pair's gds/I_D is high, and R_L scales with the current. Not fixed: a lower R_L (0.4 RU) cost NF
+  at ss_hot (3.98 dB); longer devices would cost gm per capacitance at rfin. The share is stated
+  beside R_L in design/transconductor.spice.
+- **The core's own IIP3 misses its budget** (>= -8 dBm at the pin; R1, R11). The `iip3` bench
+  copied to a scratch deck with fb saved (tones 500/510 MHz, -40 and -34 dBm, signoff's deck for
+  the corner; schematic), fb's tones and IM3 referred to the pin:
+  - after the NF repair: ff_hot -10.30 dBm (IM3 slope 2.92 and 2.90); ss_cold -11.47 dBm from
+    the -40 dBm level alone, because the slope between the levels is 2.38 dB/dB at fb and at the
+    output (outside 3 +- 0.3, so the two-level figure is a miss). A 700 ns run (FFT of the last
+    200 ns) gave 2.5 dB/dB and reltol 1e-5 the same levels: not settling and not the solver's
+    tolerance. At ss_cold the 10 MHz difference product at fb is 27.5 dB under the tones at -40
+    dBm (41 dB at ff_hot): an even-order nonlinearity there, not yet found.
+  - IIP3 (core) attempt 1: follower Msf and its sink 30 -> 45 units (same density): ff_hot -10.46
+    dBm, ss_cold -11.11 dBm at -40 dBm with the slope check still failing. No gain; not kept.
+  - Node by node (same scratch deck, every core node and vbn, vbp saved; -40 dBm): at ff_hot the
+    IM3 is 58.7 dB under the tones at x, 59.4 at fb, symmetric on both sides, and the 10 MHz
+    product 42 dB under: the pair's own third order with ~3 mV per tone on its gates, which the
+    loop suppresses little (its gain seen from the 50 ohm source is about A*R_S/(R_S + R_F), near
+    1). At ss_cold the IM3 at x is 63.0 and 58.0 dB under the two tones (asymmetric) and the 10 MHz
+    product 32 dB under; at R_L's return (xl) that product exceeds the tones, and vbn carries the
+    RF at -50 dBV: a second-order product mixing back.
+  - IIP3 (core) attempt 2: C_L 11 -> 44 units (its corner 14 -> 3.5 MHz, to ground x's 10 MHz
+    product): ss_cold -11.82 dBm at -40 dBm (slope 2.53). Worse; not kept.
+  - IIP3 (core) attempt 3: a 11 pF MIM from vbn to vss in elm_buffer (vbn's RF -50 -> -62 dBV):
+    ss_cold -14.40 dBm at -40 dBm. Worse by 3 dB (the RF on vbn partly cancels the core's IM3);
+    not kept.
+  - With this cut's final core (follower corner raised, low-threshold clamp; same scratch deck):
+    ss_cold -10.92 dBm at -40 dBm (IM3 slope 2.62 on the lower side, still outside 3 +- 0.3),
+    ff_hot -10.18 dBm (slopes 2.94, 2.92); the whole amplifier's output gave -20.7 dBm (ss_cold,
+    -40 dBm alone, slope miss) and -15.36 dBm (ff_hot).
+  Not fixed. The pair's gates see the whole pin voltage, so its overdrive (the bias unit's
+  density, set by the gm*R tracking) bounds the core's IIP3 near -10 dBm; the ways on are a larger
+  overdrive for the pair at a stated loss of tracking, or degeneration at a stated NF cost.
 
 ## Balun (design/balun.spice)
 
@@ -97,6 +187,13 @@ not kept in the project.
   50 ns before the edge (elm/post.py).
 - **The stand-in mixer's tail sat at 85 mV** with 0.9 V on its gates. Fix:
   1.1 V on the gates, tail at 0.25 V.
+
+- **The planted fault rf1_switch_gate_to_vss no longer applied.** Its patch's context still
+  held the R_F units as res_high_po w=2 l=5.6 after the unit moved to res_high_po_2p85 l=8.5
+  (`git apply --check` and `patch --dry-run` both refused it at that commit already), so the
+  fault could not run. Fix: the patch rewritten against the current design/buffer.spice, same
+  slip (XS1's gate on vss); on a copy of the project, stability at ss_cold, rfsel 2 read
+  rf_code_map 179.7 % (signoff sim, schematic): caught.
 
 ## Known limits of the tools met here
 
