@@ -7,6 +7,12 @@
 * side at the lower level; an IM3 slope outside 3 +- 0.3 dB/dB between the two
 * levels is a miss and prints no figure. The source EMF v(src) is written too,
 * so the input level is measured, not assumed.
+* The core's output fb (a net on elm_lna_open's level, probed by name: no device
+* inside elm_core is probed, so the bench runs on the extracted core too) is
+* written beside the outputs; elm.post prints the split, every figure referred to
+* the pin: iip3_core_dbm (fb), iip3_outp_dbm and iip3_outn_dbm (each balun output),
+* and each balun side's own figure, iip3_cg_dbm and iip3_cs_dbm (from its output
+* and fb, 1/IIP3 adding in mW; a miss where that is undefined).
 .include ../design/lna.spice
 .include lib/amp.spice
 .param rfsel=1
@@ -25,13 +31,13 @@ xa src pin vraw en rf0 rf1 outp outn bench_amp
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(outp) v(outn)
+save v(src) v(outp) v(outn) v(xa.xdut.xopen.fb)
 tran 10p 300n 0 10p
-wrdata iip3_1.dat v(src) v(outp) v(outn)
+wrdata iip3_1.dat v(src) v(outp) v(outn) v(xa.xdut.xopen.fb)
 alterparam pdbm=-34
 reset
-save v(src) v(outp) v(outn)
+save v(src) v(outp) v(outn) v(xa.xdut.xopen.fb)
 tran 10p 300n 0 10p
-wrdata iip3_2.dat v(src) v(outp) v(outn)
+wrdata iip3_2.dat v(src) v(outp) v(outn) v(xa.xdut.xopen.fb)
 .endc
 .end

@@ -10,6 +10,17 @@ with the fundamental on that side (f1 with 2 f1 - f2, f2 with 2 f2 - f1).
 The figure is the worse (lower) side. A true third-order product grows
 3 dB per dB of input; between two levels its slope must lie within 3 +- 0.3,
 or the figure is a miss, not a number.
+
+The same formula at an inner node (the fundamental and IM3 there, against the
+available power at the pin) gives that node's pin-referred intercept. A stage
+that takes the signal from node IN to node OUT then has its own figure from
+
+    1/IIP3_stage = 1/IIP3_OUT - 1/IIP3_IN              (mW, pin-referred)
+
+which assumes the stage's IM3 and its input's IM3 arrive in phase (they add as
+amplitudes: 1/IIP3 adds in mW). Where the output is as linear as its input or
+more (1/IIP3_OUT <= 1/IIP3_IN: the two partly cancel), the stage's own figure
+is undefined and is a miss, never a number.
 """
 import math
 
@@ -79,6 +90,13 @@ def iip3_two_levels(levels):
     level; a slope outside 3 +- 0.3 on either side raises MeasurementError
     (a miss, never a figure).
     """
+    (lower, upper), slopes = iip3_two_levels_sides(levels)
+    return min(lower, upper), slopes
+
+
+def iip3_two_levels_sides(levels):
+    """As iip3_two_levels, but returns ((lower_dbm, upper_dbm), slopes): the
+    intercept of each IM3 side at the lower level, after the same slope check."""
     if len(levels) != 2:
         raise MeasurementError("two input levels are needed")
     (p1, a1), (p2, a2) = sorted(levels, key=lambda x: x[0])
@@ -95,7 +113,30 @@ def iip3_two_levels(levels):
             "IM3 slope outside 3 +- 0.3: "
             + ", ".join(f"{s} {v:.2f} dB/dB" for s, v in sorted(bad.items())))
     lower, upper = iip3_sides(p1, a1["lo"], a1["hi"], a1["im_lo"], a1["im_hi"])
-    return min(lower, upper), slopes
+    return (lower, upper), slopes
+
+
+def stage_iip3_dbm(out_dbm, in_dbm):
+    """A stage's own intercept (dBm) from the intercepts at its output and its
+    input, both referred to the same input: 1/IIP3_stage = 1/IIP3_out - 1/IIP3_in
+    in mW. Undefined (MeasurementError) when the output is as linear as its
+    input or more, or a value is not finite."""
+    for v in (out_dbm, in_dbm):
+        if not math.isfinite(v):
+            raise MeasurementError("an intercept is not finite")
+    inv = 10 ** (-out_dbm / 10) - 10 ** (-in_dbm / 10)
+    if not inv > 0:
+        raise MeasurementError(
+            f"stage undefined: output {out_dbm:.2f} dBm is not below its input's {in_dbm:.2f} dBm")
+    return -10 * math.log10(inv)
+
+
+def stage_iip3_sides_dbm(out_sides, in_sides):
+    """A stage's own intercept, worse IM3 side: each side (lower, upper) is
+    derived from the same side at output and input; either undefined is a miss."""
+    if len(out_sides) != 2 or len(in_sides) != 2:
+        raise MeasurementError("two IM3 sides are needed at each node")
+    return min(stage_iip3_dbm(o, i) for o, i in zip(out_sides, in_sides))
 
 
 def available_power_dbm(v_emf_peak, r_s=50.0):

@@ -15,7 +15,8 @@ import numpy as np
 
 from . import MeasurementError
 from .data import at_frequency, column, in_band, read_wrdata
-from .iip3 import available_power_dbm, iip3_two_levels, im3_frequencies, tone_amplitudes
+from .iip3 import (available_power_dbm, iip3_two_levels, iip3_two_levels_sides, im3_frequencies,
+                   stage_iip3_sides_dbm, tone_amplitudes)
 from .noise import nf_db
 from .rf import db20, gain, s11
 from .settle import settle_time, startup_figure
@@ -85,21 +86,62 @@ def noise_figures(d):
     return {"nf_max_db": float(nf[band].max()), "nf_500_db": float(at_frequency(f, nf, F_500))}
 
 
-def iip3_figures(runs, f1=500e6, f2=510e6, window_s=200e-9):
-    """runs: two data sets with time, v(src), v(outp), v(outn)."""
+# The iip3 bench's nodes: the differential output (the row), the core's output fb
+# (a net on elm_lna_open's level, kept by name after extraction) and each balun
+# side's output (outp: the common-gate side, outn: the common-source side).
+FB_NET = "v(xa.xdut.xopen.fb)"
+IIP3_NODES = {"out": None, "fb": FB_NET, "outp": "v(outp)", "outn": "v(outn)"}
+
+
+def iip3_levels(runs, f1, f2, window_s):
+    """{node: [(p_in_dbm, amps), ...]} over the runs, one entry per level."""
     im_lo, im_hi = im3_frequencies(f1, f2)
-    levels = []
+    by_node = {node: [] for node in IIP3_NODES}
     for d in runs:
         t = column(d, "time")
         src = tone_amplitudes(t, column(d, "v(src)"), [f1, f2], window_s)
         if abs(db20(src[0] / src[1])) > 0.1:
             raise MeasurementError("the two tones are not at equal level")
-        out = column(d, "v(outp)") - column(d, "v(outn)")
-        a = tone_amplitudes(t, out, [f1, f2, im_lo, im_hi], window_s)
-        levels.append((available_power_dbm(float(src.mean())),
-                       dict(zip(["lo", "hi", "im_lo", "im_hi"], a))))
-    iip3, slopes = iip3_two_levels(levels)
-    return {"iip3_dbm": iip3, "im3_slope_lo": slopes["im_lo"], "im3_slope_hi": slopes["im_hi"]}
+        p_in = available_power_dbm(float(src.mean()))
+        for node, net in IIP3_NODES.items():
+            v = column(d, "v(outp)") - column(d, "v(outn)") if net is None else column(d, net)
+            a = tone_amplitudes(t, v, [f1, f2, im_lo, im_hi], window_s)
+            by_node[node].append((p_in, dict(zip(["lo", "hi", "im_lo", "im_hi"], a))))
+    return by_node
+
+
+def iip3_figures(runs, f1=500e6, f2=510e6, window_s=200e-9):
+    """runs: two data sets with time, v(src), v(outp), v(outn) and fb.
+
+    iip3_dbm (the row) is the differential output's figure; a miss there is a
+    MeasurementError. The split, every figure referred to the pin's available
+    power: iip3_core_dbm at fb (the core alone), iip3_outp_dbm and iip3_outn_dbm
+    at each balun output (core and side together), and each side's own figure
+    from its output and fb, 1/IIP3 adding in mW (elm.iip3.stage_iip3_dbm):
+    iip3_cg_dbm (outp, the common-gate side) and iip3_cs_dbm (outn, the
+    common-source side). A split figure that cannot be had (slope off 3 +- 0.3,
+    a side undefined) is returned as its MeasurementError, printed as a miss.
+    """
+    levels = iip3_levels(runs, f1, f2, window_s)
+    iip3, slopes = iip3_two_levels(levels["out"])
+    fig = {"iip3_dbm": iip3, "im3_slope_lo": slopes["im_lo"], "im3_slope_hi": slopes["im_hi"]}
+    sides = {}
+    for node, name in (("fb", "iip3_core_dbm"), ("outp", "iip3_outp_dbm"),
+                       ("outn", "iip3_outn_dbm")):
+        try:
+            sides[node], _ = iip3_two_levels_sides(levels[node])
+            fig[name] = min(sides[node])
+        except MeasurementError as err:
+            fig[name] = MeasurementError(f"{node}: {err}")
+    for node, name in (("outp", "iip3_cg_dbm"), ("outn", "iip3_cs_dbm")):
+        if node in sides and "fb" in sides:
+            try:
+                fig[name] = stage_iip3_sides_dbm(sides[node], sides["fb"])
+            except MeasurementError as err:
+                fig[name] = err
+        else:
+            fig[name] = MeasurementError(f"no figure at {node if node not in sides else 'fb'}")
+    return fig
 
 
 def tran_figures(d, f0=500e6, window_s=20e-9):
@@ -230,6 +272,10 @@ def main(argv=None):
         print(f"{args.bench}: miss: {err}")
         return 1
     for name, value in figures.items():
+        if isinstance(value, MeasurementError):
+            # a figure that only shows a split (never one a row judges): a miss, no number
+            print(f"{args.bench}: miss: {name}: {value}")
+            continue
         if not math.isfinite(value):
             print(f"{args.bench}: miss: {name} is not finite")
             return 1
