@@ -84,6 +84,66 @@ not kept in the project.
   stands in signoff/pending. The way on: degenerate both balun devices with R
   units (a resistor in series with the CG's coupler, an AC-coupled one at the
   CS's source on its own sink), about 2.5 mA a side, and less balun gain.
+- **IIP3, attempt 2: the CG side's mechanism, and degeneration with the sink
+  at the CG's source.** Node by node (a scratch copy of the `iip3` bench
+  saving fb, scg, ncg, gcs and both outputs; -40 dBm per tone, tt, schematic):
+  fb's IM3 sat 64/69 dB under its tones, scg (the CG's source) 66/60 dB, ncg
+  (its gate) carried only 1.2 mV of tone, yet outp's IM3 was 37 dB under. The
+  CG alone driven by ideal sources at the same 25 mV read 55 dB, as linear as
+  the CS alone (57 dB): the device is not the cause. The difference frequency
+  is: scg carried 2.9 mV at 10 MHz against fb's 0.84 mV. The CG's own
+  second-order current at 10 MHz meets a node that is open there (the sink is
+  a current source; the 40 pF coupler is about 400 ohm at 10 MHz), so it
+  becomes v_gs at 10 MHz and remixes with the tones through the CG's gm2
+  (about 2 uA of IM3 current by hand, of the 4 uA seen); the sum frequency
+  (0.9 mV at 1.01 GHz on scg) adds the rest. The CS's gate is driven
+  straight from fb and has no such node; its IM3 in the whole amplifier comes
+  from fb's own 10 MHz and 1 GHz content (the core's second order, about 1 mV
+  each) remixing in its gm2. Fix tried: both sides degenerated with R units
+  (CS 20 NU on RU/20, CG 20 NU behind RU/6 in series with its coupler, loads
+  RU/4), the sink left at the CG's source: whole -11.75 dBm at tt (from
+  -18.5), but the balun's share of F-1 at 500 MHz rose from 0.10 to 0.31, of
+  which the CG's sink 0.16: at a degenerated source the sink's noise current
+  has nowhere to go but through the CG (RU/8 and 10 NU: -12.8 dBm, 0.19).
+- **IIP3, attempt 3: the sink moved to the fb side of the CG's resistor.**
+  fb -> Ccg -> cga -> Reg -> scg, the sink on cga, where the coupler and fb
+  (about 30 ohm) take most of its noise current; the CG's DC then crosses Reg,
+  so its gate replica sits on more RU. CG and CS 20 NU (CS on RU/20, CG behind
+  RU/10), loads RU/5 and RU/8: tt -12.9 dBm, balun share 0.12, the sink's
+  share 0.001; ss_cold -15.3 dBm (scratch iip3 and noise decks, -40 dBm,
+  schematic). At ss_cold the CG ran 1.1 mA with its sink at V_DS 0.20 V
+  (the replica's 5 RU drop only 0.34 V there): 7 RU gave -14.8 dBm. A
+  finding for the core: with a linear load on fb in place of the balun (a
+  scratch deck, 40 pF into 87 or 160 ohm) fb's own figure reads -13.4 and
+  -10.9 dBm at tt, not the -7.5 dBm read with the first balun, whose CG drew
+  an IM3 current from fb (about 4 uA into fb's ~20 ohm) that partly cancelled
+  the core's own; fb's figure moves by about 1 dB with the balun's load.
+  A high-pass at the CS's gate (Rcs of 1 or 2 RU from its replica, corner
+  26-52 MHz) to keep fb's 10 MHz out made both fb and outn worse (-13.3 and
+  -12.8 dBm at ss_cold against -12.2 and -14.0): the CS then loads fb at
+  10 MHz.
+- **IIP3, attempt 4: more degeneration, and the CG's triode at ff_hot.**
+  A sweep of the CS's and CG's resistors, currents and loads (scratch decks at
+  tt and ss_cold) traded the balun's noise against its intercept: the share at
+  tt ran 0.12-0.18 for a whole of -12.9 to -11.1 dBm at tt. Chosen: CS 18 NU
+  on RU/12 (replica on 1.5 RU), CG 20 NU behind RU/8 with its sink on cga,
+  replica on 7 RU, loads RU/3. At ff_hot this put outp at 1.07 V against scg
+  0.77 V: the CG in triode, outp's IM3 48 dB under its tones, whole -14.2 dBm
+  (ff_cold -13.1). Fix: loads RU/4 (outp 1.28 V, scg 0.78 V at ff_hot; the
+  sink keeps V_DS 0.25 V at ss_cold). Figures
+  (`signoff sim ... iip3`, schematic, pin-referred): whole -11.68 tt, -13.32
+  ss_cold, -12.77 ss_hot, -11.37 ff_cold, -11.61 ff_hot (met at tt, ff_cold,
+  ff_hot); core at fb -11.24, -12.61, -12.28, -10.54, -11.15; CG side -2.39,
+  miss (outp's IM3 slope 3.36 at ss_cold), -3.52, -3.29, -2.82; CS side
+  -0.46, -3.18, -2.90, miss (one IM3 side of outn more linear than fb's at
+  ff_cold), -2.05. Each balun side meets its -5 dBm budget where it is
+  defined; the whole misses at ss_cold and ss_hot because the core at fb
+  (-12.6, -12.3 dBm) misses -12 by itself. Cost: the balun's share of F-1 at
+  500 MHz is 0.145 at tt (0.109 ss_cold, 0.196 ss_hot, 0.103 ff_cold, 0.22
+  ff_hot; scratch .noise of the noise bench's deck, schematic), over its 0.10
+  budget, against 0.10 tt, 0.14 ss_hot and 0.16 ff_hot for the first balun:
+  the two resistors (CS 0.04, CG 0.02 at tt) and loads. Meeting both needs
+  more balun current than 4 mA or more gain ahead of fb.
 
 ## Benches
 
