@@ -67,6 +67,20 @@ not kept in the project.
   (vbn measured 0.7 V, not the 0.55 V assumed), leaving the bias PU about
   0.08 V at ss_cold. Fix: one diode NU over 3 RU.
 
+- **The degenerated balun cost the R_F loop 2.4-2.7 deg at its high crossing.**
+  `stability` bench, code 11 (signoff sim, schematic): 41.0 deg at ss_cold
+  against 43.5 with the first balun (a copy of the project with that balun,
+  same run), 46.5 tt (49.2 before), 45.4 ss_hot (48.3), 47.8 ff_cold (50.4),
+  56.0 ff_hot (58.7); codes 01 and 10 at ss_cold stay 45.1 deg. The worst
+  crossing is the pin-open high one, near 1.4 GHz, not the 117 kHz one
+  (45.1 deg): the first balun's CG loaded fb with about 90 ohm, resistive,
+  which damped the follower's output there; the degenerated CG presents about
+  190 ohm. A series R-C from fb to vss in the balun (RU/4 with a 20 x 20 um
+  MIM, or RU/8 with 30 x 30 um) gave back only 0.8 and 1.8 deg while loading
+  fb in band, which costs the core's intercept (attempt 3): not kept. Open:
+  the loop_pm row (signoff/pending) needs the follower's high crossing seen
+  to as well as the low one.
+
 ## Whole amplifier (design/lna.spice)
 
 - **S11 above 0 dB near 0.63 GHz.** `ac` bench, tt: S11 +14.7 dB, the IP's
