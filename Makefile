@@ -3,6 +3,7 @@
 #   make run    the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
 #   make results  after a whole run: the README's tables and docs/curves.png
+#   make layout the drawn core (build/layout/elm_core.gds)
 CONFIG   := signoff/elm.toml
 CORNER   ?= tt
 BENCHES  := ac noise iip3 headroom startup tran stability bias_loop
@@ -10,7 +11,7 @@ PYTHON   ?= python3
 
 ALL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: test pytest signoff run dc results pending clean
+.PHONY: test pytest signoff run dc results pending clean layout
 
 test: pytest signoff
 
@@ -44,6 +45,14 @@ dc:
 results: dc
 	$(PYTHON) tools/results.py
 	$(PYTHON) tools/plots.py
+
+# the drawn core: layout/core.tcl run headless in Magic with the kit's device
+# generators; writes build/layout/elm_core.gds and .mag (never committed)
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 </dev/null
+	@grep -q "^elm_core: " build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^elm_core: " build/layout/magic.log
 
 clean:
 	rm -rf build

@@ -47,8 +47,4 @@ XRF2a nf n2 vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRF2b nf n2 vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XS1 n2 g1 fbk vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRg1 rf1 g1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-Cw_fb fb vss 100f ; estimate: fb net
-Cw_gsf gsf vss 10f ; estimate: short net
-Cw_nf nf vss 10f ; estimate: short net
-Cw_stap stap vss 10f ; estimate: short net
 .ends elm_buffer

@@ -23,6 +23,4 @@ Xbuf x fb fbk rf0 rf1 vbn vdd vss elm_buffer
 * R_B = two RU in parallel (~555 ohm at tt), same unit as R_L and R_F so gm*R tracks; body to vss.
 XRB1 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRB2 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
-Cw_x x vss 50f ; estimate: between blocks (tc to buffer)
-Cw_in in vss 10f ; estimate: short net (couplers)
 .ends elm_core

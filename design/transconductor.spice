@@ -42,9 +42,4 @@ XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 * C_S: MOS decap on the head drain, nfet_01v8 in inversion (gate at hs ~1.3 V), 200 fingers w=20 l=4:
 * ~125 pF (measured 94 pF at m=150), |Z| ~6.4 ohm <= 0.1/gm_p at 200 MHz; channel ESR ~10 mohm.
 XCs vss hs vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=200 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Cw_x x vss 10f ; estimate: short net
-Cw_hs hs vss 10f ; estimate: short net
-Cw_gn gn vss 10f ; estimate: short net
-Cw_gp gp vss 10f ; estimate: short net
-Cw_xl xl vss 10f ; estimate: short net
 .ends elm_tc

@@ -1,0 +1,453 @@
+# elm_core drawn with the kit's device generators (Magic, sky130A).
+# Run headless from the project root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# Writes build/layout/elm_core.gds and build/layout/elm_core.mag.
+#
+# Plan: row A (below) holds the MOS devices, each in its own guard ring from the
+# generator; row B (above) holds the resistor array and the MIM couplers. Between
+# them runs a channel of metal2 tracks, one track a net, in a hand-set order. Each
+# terminal drops one straight riser to its own track: metal3 from row A, metal4 from
+# row B (so the two rows never cross). fb sits at the bottom of the channel and `in`
+# at the top, four shields and twenty tracks apart, and the fb track spans only the
+# follower, the sink and C_F at the left end, while `in` spans only the couplers
+# Ccn and Ccp at the right: no fb metal runs over `in` or a coupler's top plate
+# (design review R8).
+
+# ---------------------------------------------------------------------------
+# Sizes and counts that a resize moves (design/*.spice states the reasons).
+# ---------------------------------------------------------------------------
+set RU_L    8.5     ;# resistor unit RU: res_high_po_2p85, l 8.5 um
+# Resistor array, left to right. D = dummy (both ends on vss, dropped by LVS),
+# B = R_B unit, L = R_L unit, F0 = R_F base, F1 = branch 0, F2 = branch 1 (two units).
+# Common centroid: B, L and the F units all centre on the middle slot; add R_L
+# units as L pairs around the middle.
+set RU_ORDER {D F0 B F2 L F2 B F1 D}
+set MH  {20 0.35 35}   ;# head Mh: w per finger, l, fingers (35 x PU)
+set MP  {20 0.35 10}   ;# Mp
+set MN  {7 0.35 35}    ;# Mn (35 x NU)
+set MCL {1 0.15 1}     ;# start-up clamp
+set MSF {5 0.15 30}    ;# follower
+set MSK {7 0.35 30}    ;# its sink (30 x NU)
+set MQ1 {7 0.35 1}     ;# replica tap: NU on vbn
+set MQ2 {20 0.35 1}    ;#   PU diode
+set MRP {20 0.35 1}    ;#   PU mirror
+set MRS {5 0.15 1}     ;#   follower finger
+set MRN {7 0.35 1}     ;#   diode NU
+set S0  {10 0.15 2}    ;# switch of branch 0 (w 20 in all)
+set S1  {10 0.15 4}    ;# switch of branch 1 (w 40 in all)
+set CS  {20 4 50 4}    ;# C_S: w, l, fingers a row, rows (200 fingers)
+# MIM couplers: units (cap_mim_m3_1), unit side (um); columns hold MIM_NY units.
+set CCN_M 6 ; set CCP_M 4 ; set CL_M 11 ; set CF_M 9 ; set CSF_M 2
+set MIM_W 30 ; set CSF_W 25 ; set MIM_NY 3
+# res_xhigh_po lengths (um), drawn as equal straight segments in series (LVS merges them)
+set SEG_L 50
+set RGN_L 800 ; set RHOLD_L 400
+set RPT1_L 37 ; set RPT2_L 18 ; set RGP_L 20 ; set RG0_L 20 ; set RG1_L 20
+set RGS_L 6.2          ;# res_xhigh_po_0p69
+# Channel tracks (metal2), bottom to top, with widths (um).
+set TRACKS {
+  vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
+  nf 0.6  vbn 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 1.0  x 1.0  gn 0.6
+  gp 0.6  ptap 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  vss 0.6  in 0.6
+}
+set TRACK_GAP 0.6
+set WR 0.4             ;# riser width (metal3/metal4)
+
+# ---------------------------------------------------------------------------
+# Drawing helpers: painting only, no routing.
+# ---------------------------------------------------------------------------
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+# a via between two metals over a rectangle; the cut area is inset as the rules ask
+proc via {lo x1 y1 x2 y2} {
+    set up [dict get {m1 m2 m2 m3 m3 m4} $lo]
+    set cut [dict get {m1 via1 m2 via2 m3 via3} $lo]
+    set in [dict get {m1 0.03 m2 0.05 m3 0.04} $lo]
+    set vmin [dict get {m1 0.26 m2 0.28 m3 0.32} $lo]
+    set ix [expr {max(0.0, min($in, (abs($x2-$x1) - $vmin)/2.0))}]
+    set iy [expr {max(0.0, min($in, (abs($y2-$y1) - $vmin)/2.0))}]
+    r $lo $x1 $y1 $x2 $y2
+    r $up $x1 $y1 $x2 $y2
+    r $cut [expr {min($x1,$x2) + $ix}] [expr {min($y1,$y2) + $iy}] [expr {max($x1,$x2) - $ix}] [expr {max($y1,$y2) - $iy}]
+}
+# a 0.5 um via stack from metal1 up to metal `top` centred at (x, y)
+proc stack {x y top} {
+    set h 0.25
+    foreach lo {m1 m2 m3} {
+        if {$lo eq $top} break
+        via $lo [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    }
+}
+set RISERS {}
+# a riser of net from (x, y) to the net's track: row A (metal3) or B (metal4)
+proc riser {net x y row {w ""}} {
+    global RISERS WR
+    if {$w eq ""} { set w $WR }
+    lappend RISERS [list $net $x $y $row $w]
+}
+
+# place a generator cell so that its fixed box has its left edge at x and its top
+# (row A) or bottom (row B) at y; returns {origin_x origin_y bbox_llx bbox_lly bbox_urx bbox_ury}
+proc place {inst gen x y edge args} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $inst {*}$args
+    set ab [instance list abutment $inst]
+    set fx [cellname property [instance list celldef $inst] FIXED_BBOX]
+    select cell $inst
+    set bb [box values]
+    set dx [expr {$x*200 - [lindex $ab 0]}]
+    if {$edge eq "top"} { set dy [expr {$y*200 - [lindex $ab 3]}] } else { set dy [expr {$y*200 - [lindex $ab 1]}] }
+    move to [g [expr {([lindex $bb 0]+$dx)/200.0}]]um [g [expr {([lindex $bb 1]+$dy)/200.0}]]um
+    select clear
+    set ab [instance list abutment $inst]
+    set ddx [expr {$x*200 - [lindex $ab 0]}]
+    set ox [expr {([lindex $ab 0] - [lindex $fx 0]) / 200.0}]
+    set oy [expr {([lindex $ab 1] - [lindex $fx 1]) / 200.0}]
+    set res [list $ox $oy]
+    foreach v [list [lindex $bb 0] [lindex $bb 1] [lindex $bb 2] [lindex $bb 3]] k {0 1 0 1} {
+        lappend res [expr {($v + ($k ? $dy : $dx)) / 200.0}]
+    }
+    return $res
+}
+
+proc shift {inst dx dy} {
+    select cell $inst
+    set bb [box values]
+    move to [g [expr {[lindex $bb 0]/200.0 + $dx}]]um [g [expr {[lindex $bb 1]/200.0 + $dy}]]um
+    select clear
+}
+
+# A MOS in its guard ring at the row A cursor: terminals D (odd stripes), G, S (even
+# stripes), B (the ring). Stripes join metal2 bands (S low, D high) that run out to
+# the right, where the D and S risers start; the gates are strapped top and bottom in
+# metal1 and joined on the left, where the gate riser starts; the ring's top side
+# carries the body riser. Returns the x where the next device may start.
+proc mos {inst gen size x ytop d gn s b {wsd ""}} {
+    global WR
+    if {$wsd eq ""} { set wsd $WR }
+    lassign $size w l nf
+    set pmos [string match *pfet* $gen]
+    set pl [place $inst $gen $x $ytop top w $w l $l nf $nf viagt 100]
+    lassign $pl ox oy bx1 by1 bx2 by2
+    set p [expr {max($l + 0.29, 0.48)}]   ;# the generator's finger pitch
+    set x0 [expr {$ox - $nf*$p/2.0}]
+    set xn [expr {$ox + $nf*$p/2.0}]
+    set hw [expr {$w/2.0}]
+    # gate straps over the poly contacts, top and bottom, joined on the left
+    set gy1 [expr {$hw + 0.21}] ; set gy2 [expr {$hw + 0.385}]
+    r m1 [expr {$x0-0.655}] [expr {$oy+$gy1}] [expr {$xn-$p/2+0.2}] [expr {$oy+$gy2}]
+    r m1 [expr {$x0-0.655}] [expr {$oy-$gy1}] [expr {$xn-$p/2+0.2}] [expr {$oy-$gy2}]
+    r m1 [expr {$x0-0.655}] [expr {$oy-$gy2}] [expr {$x0-0.275}] [expr {$oy+$gy2}]
+    set gx [expr {$x0-0.465}]
+    via m1 [expr {$gx-0.19}] [expr {$oy-0.19}] [expr {$gx+0.19}] [expr {$oy+0.19}]
+    via m2 [expr {$gx-0.19}] [expr {$oy-0.19}] [expr {$gx+0.19}] [expr {$oy+0.19}]
+    riser $gn $gx $oy A 0.38
+    # source / drain bands
+    set bw [expr {min(1.5, ($w - 0.3)/2.0)}]
+    set ya1 [expr {$oy - $hw}] ; set ya2 [expr {$ya1 + $bw}]
+    set yb2 [expr {$oy + $hw}] ; set yb1 [expr {$yb2 - $bw}]
+    set rd [expr {$bx2 + 0.5 + $wsd/2.0}]
+    set rs [expr {$rd + $wsd + 0.5}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$x0 + $k*$p}]
+        if {$k % 2 == 0} { set y1 $ya1 ; set y2 $ya2 } else { set y1 $yb1 ; set y2 $yb2 }
+        via m1 [expr {$xk-0.13}] $y1 [expr {$xk+0.13}] $y2
+    }
+    r m2 [expr {$x0-0.13}] $ya1 [expr {$rs+$wsd/2.0}] $ya2
+    r m2 [expr {$x0-0.13}] $yb1 [expr {$rd+$wsd/2.0}] $yb2
+    set yac [expr {($ya1+$ya2)/2.0}] ; set ybc [expr {($yb1+$yb2)/2.0}]
+    foreach {rx yc net} [list $rs $yac $s $rd $ybc $d] {
+        via m2 [expr {$rx-$wsd/2.0}] [expr {$yc-0.25}] [expr {$rx+$wsd/2.0}] [expr {$yc+0.25}]
+        riser $net $rx $yc A $wsd
+    }
+    # body: the ring's top side
+    set yr [expr {$oy + $hw + ($pmos ? 0.83 : 0.785)}]
+    set bxr [expr {$ox + 0.3}]
+    via m1 [expr {$bxr-0.19}] [expr {$yr-0.19}] [expr {$bxr+0.19}] [expr {$yr+0.19}]
+    via m2 [expr {$bxr-0.19}] [expr {$yr-0.19}] [expr {$bxr+0.19}] [expr {$yr+0.19}]
+    riser $b $bxr $yr A 0.38
+    return [list [expr {$rs + $wsd/2.0 + 1.0}] $by1]
+}
+
+# Resistors in row B: n equal units side by side in one generator cell. chain: the
+# units in series (m1 jumpers, alternately top and bottom), terminals a (first unit's
+# foot) and b; units: the list of {top bottom} nets per unit (an array).
+proc res {inst gen w l n x ybot mode nets} {
+    set pl [place $inst $gen $x $ybot bot w $w l $l nx $n]
+    lassign $pl ox oy bx1 by1 bx2 by2
+    set p [expr {$w + 0.48}]
+    set hl [expr {$l/2.0}]
+    set yt [expr {$oy + $hl + 1.0}] ; set yb [expr {$oy - $hl - 1.0}]
+    set ph [expr {min($w/2.0 - 0.05, 1.35)}]
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$ox + ($i - ($n-1)/2.0)*$p}] }
+    if {$mode eq "chain"} {
+        lassign $nets na nb
+        for {set i 0} {$i < $n-1} {incr i} {
+            set y [expr {$i % 2 == 0 ? $yt : $yb}]
+            r m1 [expr {[lindex $xs $i]-$ph}] [expr {$y-0.7}] [expr {[lindex $xs $i+1]+$ph}] [expr {$y+0.7}]
+        }
+        set x0 [lindex $xs 0]
+        r m1 [expr {$x0-0.25}] [expr {$yb-0.25}] [expr {$x0+0.25}] [expr {$yb+0.25}]
+        stack $x0 $yb m4 ; riser $na $x0 $yb B 0.5
+        set xl [lindex $xs end]
+        if {$n % 2 == 0} {
+            r m1 [expr {$xl-0.25}] [expr {$yb-0.25}] [expr {$xl+0.25}] [expr {$yb+0.25}]
+            stack $xl $yb m4 ; riser $nb $xl $yb B 0.5
+        } else {
+            set xt [expr {$bx2 + 0.6}]
+            r m1 [expr {$xl-$ph}] [expr {$yt-0.25}] [expr {$xt+0.25}] [expr {$yt+0.25}]
+            stack $xt $yt m4 ; riser $nb $xt $yt B 0.5
+        }
+        return [expr {$bx2 + 1.8}]
+    }
+    foreach xi $xs pair $nets {
+        lassign $pair nt nbt
+        stack [expr {$xi+0.6}] $yt m4 ; riser $nt [expr {$xi+0.6}] $yt B 0.5
+        stack [expr {$xi-0.6}] $yb m4 ; riser $nbt [expr {$xi-0.6}] $yb B 0.5
+    }
+    return [expr {$bx2 + 1.5}]
+}
+
+# A MIM coupler of m units in columns of up to MIM_NY: top plates joined in metal4
+# and bottom plates in metal3 across the columns; one riser each from the first column.
+proc mim {inst m side x ybot top bot} {
+    global MIM_NY
+    set colw [expr {$side + 1.86}]
+    set hpitch [expr {$side + 1.6}]
+    set cols {}
+    set left $m ; set c 0 ; set cx [expr {$x + $colw/2.0}]
+    while {$left > 0} {
+        set ny [expr {min($left, $MIM_NY)}]
+        set pl [place ${inst}_$c sky130_fd_pr__cap_mim_m3_1 [expr {$cx - $colw/2.0}] $ybot bot w $side l $side nx 1 ny $ny]
+        lassign $pl ox oy
+        set hh [expr {$ny*$hpitch/2.0}]
+        set dy [expr {$ybot + 1.5 + $hh - $oy}]
+        shift ${inst}_$c 0 $dy
+        set oy [expr {$oy + $dy}]
+        lappend cols [list $ox [expr {$oy - $hh}] [expr {$oy + $hh}]]
+        set left [expr {$left - $ny}] ; incr c
+        set cx [expr {$cx + $colw + 2.0}]
+    }
+    # joins: top plates over the top ends (metal4), bottom plates as one metal3 field
+    lassign [lindex $cols 0] ox0 yb0 yt0
+    lassign [lindex $cols end] oxn
+    set ytop 0
+    foreach col $cols { lassign $col ox yb yt ; set ytop [expr {max($ytop, $yt)}] }
+    foreach col $cols {
+        lassign $col ox yb yt
+        r m4 [expr {$ox-0.99}] [expr {($yb+$yt)/2.0}] [expr {$ox-0.47}] [expr {$ytop+1.5}]
+    }
+    r m4 [expr {$ox0-0.99}] [expr {$ytop+0.9}] [expr {$oxn-0.47}] [expr {$ytop+1.5}]
+    if {[llength $cols] > 1} {
+        r m3 [expr {$ox0}] [expr {$yb0+0.6}] [expr {$oxn}] [expr {$yb0+1.6}]
+    }
+    # risers: top plate from the first column's top stub, bottom plate from its stripe
+    set xt [expr {$ox0-0.73}] ; set xb [expr {$ox0 + $side/2.0 + 0.93 - 0.26}]
+    r m4 [expr {$xt-0.26}] [expr {$yb0-0.8}] [expr {$xt+0.26}] $yb0
+    r m4 [expr {$xb-0.26}] [expr {$yb0-0.8}] [expr {$xb+0.26}] $yb0
+    riser $top $xt [expr {$yb0-0.5}] B 0.52
+    riser $bot $xb [expr {$yb0-0.5}] B 0.52
+    return [expr {$oxn + $colw/2.0 + 2.5}]
+}
+
+# ---------------------------------------------------------------------------
+# The drawing
+# ---------------------------------------------------------------------------
+cd [file dirname [file dirname [file normalize [info script]]]]
+file mkdir build/layout
+load elm_core -silent
+select top cell
+
+# channel: track centres from y = 0 up
+set TY {}
+set y 0.0
+foreach {net tw} $TRACKS {
+    set y [expr {$y + $tw/2.0}]
+    lappend TY [list $net $y $tw]
+    set y [expr {$y + $tw/2.0 + $TRACK_GAP}]
+}
+set YA [expr {-2.5}]
+set YB [expr {$y + 2.0}]
+
+# row A, left to right: switches by the array, buffer, replica, pair, head, C_S
+set cx 0.0
+foreach {inst gen size d gg s b} [list \
+    xs1  nfet_01v8     $S1  n2   g1   fbk  vss \
+    xs0  nfet_01v8     $S0  n1   g0   fbk  vss \
+    xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss \
+    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss \
+    xmrn nfet_01v8_lvt $MRN sref sref vss  vss \
+    xmrs nfet_01v8_lvt $MRS stap stap sref vss \
+    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd \
+    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd \
+    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss \
+    xmcl nfet_01v8     $MCL x    x    gn   vss \
+    xmn  nfet_01v8_lvt $MN  x    gn   vss  vss \
+    xmp  pfet_01v8_lvt $MP  x    gp   hs   hs \
+    xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd ] {
+    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b] cx
+    set cx [expr {$cx + 1.5}]
+}
+# C_S: rows of fingers under one another (gate hs; drain, source and body vss)
+lassign $CS csw csl csnf csrows
+set yc $YA
+for {set i 0} {$i < $csrows} {incr i} {
+    lassign [mos xcs$i sky130_fd_pr__nfet_01v8 [list $csw $csl $csnf] [expr {$cx + 0.5}] $yc vss hs vss vss] nx ybot
+    set yc [expr {$ybot - 1.0}]
+}
+
+# row B, left to right: resistor array, hold and switch-gate resistors, C_F, follower
+# coupler and its gate resistor, input couplers, self-bias and tap resistors, C_L
+set bx 0.0
+set units {}
+foreach u $RU_ORDER {
+    lappend units [dict get {D {vss vss} B {rba rbb} L {x xl} F0 {nf fbk} F1 {nf n1} F2 {nf n2}} $u]
+}
+set bx [res xru sky130_fd_pr__res_high_po_2p85 2.85 $RU_L [llength $RU_ORDER] $bx $YB units $units]
+proc segs {len} { global SEG_L ; return [expr {max(1, int(ceil($len / double($SEG_L) - 1e-9)))}] }
+set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
+set bx [res xrg0 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RG0_L 1 $bx $YB chain {rf0 g0}]
+set bx [res xrg1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RG1_L 1 $bx $YB chain {rf1 g1}]
+set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
+set bx [mim xcsf $CSF_M $CSF_W $bx $YB x gsf]
+set bx [res xrgs sky130_fd_pr__res_xhigh_po_0p69 0.69 $RGS_L 1 $bx $YB chain {stap gsf}]
+set bx [mim xccn $CCN_M $MIM_W [expr {$bx + 1.0}] $YB in gn]
+set bx [mim xccp $CCP_M $MIM_W $bx $YB in gp]
+set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {gn x}]
+set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT1_L 1 $bx $YB chain {ptap vdd}]
+set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT2_L 1 $bx $YB chain {vss ptap}]
+set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 $RGP_L 1 $bx $YB chain {gp ptap}]
+set bx [mim xcl $CL_M $MIM_W [expr {$bx + 1.0}] $YB xl vss]
+
+# risers and tracks
+proc track_of {net x} {
+    global TY
+    set best ""
+    foreach t $TY {
+        lassign $t n y w
+        if {$n eq $net} { lappend best $t }
+    }
+    if {$best eq ""} { error "no track for net $net" }
+    return $best
+}
+set SPAN [dict create]
+set SHAPES {}
+# is a rectangle on a metal clear (0.3 um) of every recorded shape of another net?
+proc clear {layer net x1 y1 x2 y2} {
+    global SHAPES
+    foreach sh $SHAPES {
+        lassign $sh lb nb bx1 by1 bx2 by2
+        if {$lb ne $layer || $nb eq $net} continue
+        if {$x1 < $bx2 + 0.3 && $bx1 < $x2 + 0.3 && $y1 < $by2 + 0.3 && $by1 < $y2 + 0.3} { return 0 }
+    }
+    return 1
+}
+proc span {n ty tw x} {
+    global SPAN
+    set key "$n/$ty"
+    if {[dict exists $SPAN $key]} {
+        lassign [dict get $SPAN $key] a b
+        dict set SPAN $key [list [expr {min($a,$x-0.5)}] [expr {max($b,$x+0.5)}] $ty $tw]
+    } else {
+        dict set SPAN $key [list [expr {$x-0.5}] [expr {$x+0.5}] $ty $tw]
+    }
+}
+proc nearest_track {net y} {
+    set cands [track_of $net 0]
+    set t [lindex $cands 0]
+    foreach c $cands { if {abs([lindex $c 1]-$y) < abs([lindex $t 1]-$y)} { set t $c } }
+    return $t
+}
+# row A first: metal3 straight up to the track, via2 onto it
+foreach rz $RISERS {
+    lassign $rz net x y row w
+    if {$row ne "A"} continue
+    lassign [nearest_track $net $y] n ty tw
+    set h [expr {max($w/2.0, 0.19)}]
+    r m3 [expr {$x-$w/2.0}] $y [expr {$x+$w/2.0}] [expr {$ty+$tw/2.0}]
+    via m2 [expr {$x-$h}] [expr {$ty-max($tw/2.0,0.19)}] [expr {$x+$h}] [expr {$ty+max($tw/2.0,0.19)}]
+    lappend SHAPES [list m3 $net [expr {$x-$h}] $y [expr {$x+$h}] [expr {$ty+max($tw/2.0,0.19)}]]
+    span $n $ty $tw $x
+}
+# row B: metal4 straight down to the track; where a row A riser passes there, the
+# via stack steps aside along the track by whole pitches (metal4 jog)
+foreach rz $RISERS {
+    lassign $rz net x y row w
+    if {$row ne "B"} continue
+    lassign [nearest_track $net $y] n ty tw
+    lappend SHAPES [list m4 $net [expr {$x-$w/2.0}] [expr {$ty-0.25}] [expr {$x+$w/2.0}] $y]
+}
+foreach rz $RISERS {
+    lassign $rz net x y row w
+    if {$row ne "B"} continue
+    lassign [nearest_track $net $y] n ty tw
+    set h [expr {$w/2.0}]
+    set xs ""
+    foreach k {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 12 -12 14 -14} {
+        set xv [expr {$x + $k*1.0}]
+        set jx1 [expr {min($x,$xv)-$h}] ; set jx2 [expr {max($x,$xv)+$h}]
+        if {[clear m3 $net [expr {$xv-0.25}] [expr {$ty-0.25}] [expr {$xv+0.25}] [expr {$ty+0.25}]] &&
+            [clear m4 $net $jx1 [expr {$ty-0.25}] $jx2 [expr {$ty+0.25}]]} { set xs $xv ; break }
+    }
+    if {$xs eq ""} { foreach sh $SHAPES { lassign $sh lb nb bx1 by1 bx2 by2 ; if {$lb eq "m4" && $nb ne $net && $bx1 < $x+2 && $bx2 > $x-2} { puts "NEAR $sh" } } ; error "no room for the $net riser at x $x y $y track $ty" }
+    r m4 [expr {$x-$h}] [expr {$ty-0.25}] [expr {$x+$h}] $y
+    r m4 [expr {min($x,$xs)-$h}] [expr {$ty-0.25}] [expr {max($x,$xs)+$h}] [expr {$ty+0.25}]
+    via m3 [expr {$xs-0.25}] [expr {$ty-0.25}] [expr {$xs+0.25}] [expr {$ty+0.25}]
+    via m2 [expr {$xs-0.25}] [expr {$ty-max($tw/2.0,0.25)}] [expr {$xs+0.25}] [expr {$ty+max($tw/2.0,0.25)}]
+    lappend SHAPES [list m4 $net [expr {min($x,$xs)-$h}] [expr {$ty-0.25}] [expr {max($x,$xs)+$h}] [expr {$ty+0.25}]]
+    lappend SHAPES [list m3 $net [expr {$xs-0.25}] [expr {$ty-0.25}] [expr {$xs+0.25}] [expr {$ty+0.25}]]
+    span $n $ty $tw $xs
+}
+
+# self-check: risers of different nets on one metal keep 0.3 um apart
+set clash 0
+set ns [llength $SHAPES]
+for {set i 0} {$i < $ns} {incr i} {
+    lassign [lindex $SHAPES $i] la na ax1 ay1 ax2 ay2
+    for {set j [expr {$i+1}]} {$j < $ns} {incr j} {
+        lassign [lindex $SHAPES $j] lb nb bx1 by1 bx2 by2
+        if {$la ne $lb || $na eq $nb} continue
+        if {$ax1 < $bx2 + 0.3 && $bx1 < $ax2 + 0.3 && $ay1 < $by2 + 0.3 && $by1 < $ay2 + 0.3} {
+            puts "CLASH $la $na ($ax1 $ay1 $ax2 $ay2) $nb ($bx1 $by1 $bx2 $by2)"
+            incr clash
+        }
+    }
+}
+if {$clash} { puts "elm_core: $clash riser clashes" }
+set XL 1e9 ; set XR -1e9
+dict for {key sp} $SPAN {
+    lassign $sp a b ty tw
+    set XL [expr {min($XL,$a)}] ; set XR [expr {max($XR,$b)}]
+}
+# vss tracks are joined at both ends of the channel; every port is labelled on its track
+set vssy {}
+dict for {key sp} $SPAN {
+    lassign $sp a b ty tw
+    set net [lindex [split $key /] 0]
+    if {$net eq "vss"} { set a [expr {$XL-2.0}] ; set b [expr {$XR+2.0}] ; lappend vssy $ty }
+    r m2 $a [expr {$ty-$tw/2.0}] $b [expr {$ty+$tw/2.0}]
+    if {$net in {in fbk fb rf0 rf1 vbp vbn rba rbb vdd vss}} {
+        box [g $a]um [g [expr {$ty-$tw/2.0}]]um [g [expr {$a+0.5}]]um [g [expr {$ty+$tw/2.0}]]um
+        label $net c metal2
+    }
+}
+set ylo [tcl::mathfunc::min {*}$vssy] ; set yhi [tcl::mathfunc::max {*}$vssy]
+r m3 [expr {$XL-2.0}] $ylo [expr {$XL-1.2}] $yhi
+r m3 [expr {$XR+1.2}] $ylo [expr {$XR+2.0}] $yhi
+foreach yv $vssy {
+    via m2 [expr {$XL-2.0}] [expr {$yv-0.3}] [expr {$XL-1.2}] [expr {$yv+0.3}]
+    via m2 [expr {$XR+1.2}] [expr {$yv-0.3}] [expr {$XR+2.0}] [expr {$yv+0.3}]
+}
+
+select top cell
+set bb [box values]
+puts [format "elm_core: %.1f x %.1f um" [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}]]
+cd build/layout
+save elm_core
+gds write elm_core.gds
+quit -noprompt
