@@ -47,8 +47,8 @@ set RGS_L 6.2          ;# res_xhigh_po_0p69
 # Channel tracks (metal2), bottom to top, with widths (um).
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
-  nf 0.6  vbn 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 1.0  x 1.0  gn 0.6
-  gp 0.6  ptap 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  vss 0.6  in 0.6
+  nf 0.6  vbn 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 1.0  x 1.0  vss 0.6
+  ptap 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  gp 0.6  gn 0.6  vss 0.6  in 0.6
 }
 set TRACK_GAP 0.6
 set WR 0.4             ;# riser width (metal3/metal4)
@@ -274,35 +274,37 @@ foreach {net tw} $TRACKS {
 set YA [expr {-2.5}]
 set YB [expr {$y + 2.0}]
 
-# row A, left to right: switches by the array, buffer, replica, pair, head, C_S
+# row A, left to right: switches by the array, clamp, pair, head, buffer, replica,
+# C_S (D G S B nets; the last column is the width of the drain and source risers)
 set cx 0.0
-foreach {inst gen size d gg s b} [list \
-    xs1  nfet_01v8     $S1  n2   g1   fbk  vss \
-    xs0  nfet_01v8     $S0  n1   g0   fbk  vss \
-    xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss \
-    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss \
-    xmrn nfet_01v8_lvt $MRN sref sref vss  vss \
-    xmrs nfet_01v8_lvt $MRS stap stap sref vss \
-    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd \
-    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd \
-    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss \
-    xmcl nfet_01v8     $MCL x    x    gn   vss \
-    xmn  nfet_01v8_lvt $MN  x    gn   vss  vss \
-    xmp  pfet_01v8_lvt $MP  x    gp   hs   hs \
-    xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd ] {
-    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b] cx
+foreach {inst gen size d gg s b wsd} [list \
+    xs1  nfet_01v8     $S1  n2   g1   fbk  vss 0.4 \
+    xs0  nfet_01v8     $S0  n1   g0   fbk  vss 0.4 \
+    xmcl nfet_01v8     $MCL x    x    gn   vss 0.4 \
+    xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 \
+    xmp  pfet_01v8_lvt $MP  x    gp   hs   hs  1.0 \
+    xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd 1.0 \
+    xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss 1.0 \
+    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 \
+    xmrn nfet_01v8_lvt $MRN sref sref vss  vss 0.4 \
+    xmrs nfet_01v8_lvt $MRS stap stap sref vss 0.4 \
+    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd 0.4 \
+    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd 0.4 \
+    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss 0.4 ] {
+    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b $wsd] cx
     set cx [expr {$cx + 1.5}]
 }
 # C_S: rows of fingers under one another (gate hs; drain, source and body vss)
 lassign $CS csw csl csnf csrows
 set yc $YA
 for {set i 0} {$i < $csrows} {incr i} {
-    lassign [mos xcs$i sky130_fd_pr__nfet_01v8 [list $csw $csl $csnf] [expr {$cx + 0.5}] $yc vss hs vss vss] nx ybot
+    lassign [mos xcs$i sky130_fd_pr__nfet_01v8 [list $csw $csl $csnf] [expr {$cx + 0.5}] $yc vss hs vss vss 1.0] nx ybot
     set yc [expr {$ybot - 1.0}]
 }
 
-# row B, left to right: resistor array, hold and switch-gate resistors, C_F, follower
-# coupler and its gate resistor, input couplers, self-bias and tap resistors, C_L
+# row B, left to right: resistor array over the switches and the pair, follower
+# coupler and its gate resistor, Mn's self-bias, input couplers, Mp's tap, hold and
+# switch-gate resistors, C_F (fb), C_L
 set bx 0.0
 set units {}
 foreach u $RU_ORDER {
@@ -310,19 +312,19 @@ foreach u $RU_ORDER {
 }
 set bx [res xru sky130_fd_pr__res_high_po_2p85 2.85 $RU_L [llength $RU_ORDER] $bx $YB units $units]
 proc segs {len} { global SEG_L ; return [expr {max(1, int(ceil($len / double($SEG_L) - 1e-9)))}] }
+set bx [mim xcsf $CSF_M $CSF_W [expr {$bx + 1.0}] $YB x gsf]
+set bx [res xrgs sky130_fd_pr__res_xhigh_po_0p69 0.69 $RGS_L 1 $bx $YB chain {stap gsf}]
+set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {gn x}]
+set bx [mim xccn $CCN_M $MIM_W [expr {$bx + 1.0}] $YB in gn]
+set bx [mim xccp $CCP_M $MIM_W $bx $YB in gp]
+set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT1_L 1 $bx $YB chain {ptap vdd}]
+set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT2_L 1 $bx $YB chain {vss ptap}]
+set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 $RGP_L 1 $bx $YB chain {gp ptap}]
 set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
 set bx [res xrg0 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RG0_L 1 $bx $YB chain {rf0 g0}]
 set bx [res xrg1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RG1_L 1 $bx $YB chain {rf1 g1}]
 set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
-set bx [mim xcsf $CSF_M $CSF_W $bx $YB x gsf]
-set bx [res xrgs sky130_fd_pr__res_xhigh_po_0p69 0.69 $RGS_L 1 $bx $YB chain {stap gsf}]
-set bx [mim xccn $CCN_M $MIM_W [expr {$bx + 1.0}] $YB in gn]
-set bx [mim xccp $CCP_M $MIM_W $bx $YB in gp]
-set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {gn x}]
-set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT1_L 1 $bx $YB chain {ptap vdd}]
-set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT2_L 1 $bx $YB chain {vss ptap}]
-set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 $RGP_L 1 $bx $YB chain {gp ptap}]
-set bx [mim xcl $CL_M $MIM_W [expr {$bx + 1.0}] $YB xl vss]
+set bx [mim xcl $CL_M $MIM_W $bx $YB xl vss]
 
 # risers and tracks
 proc track_of {net x} {
@@ -419,6 +421,7 @@ for {set i 0} {$i < $ns} {incr i} {
     }
 }
 if {$clash} { puts "elm_core: $clash riser clashes" }
+dict for {key sp} $SPAN { puts [format "track %-8s %7.1f .. %7.1f" $key [lindex $sp 0] [lindex $sp 1]] }
 set XL 1e9 ; set XR -1e9
 dict for {key sp} $SPAN {
     lassign $sp a b ty tw
@@ -429,13 +432,22 @@ set vssy {}
 dict for {key sp} $SPAN {
     lassign $sp a b ty tw
     set net [lindex [split $key /] 0]
-    if {$net eq "vss"} { set a [expr {$XL-2.0}] ; set b [expr {$XR+2.0}] ; lappend vssy $ty }
+    if {$net eq "vss"} continue
     r m2 $a [expr {$ty-$tw/2.0}] $b [expr {$ty+$tw/2.0}]
     if {$net in {in fbk fb rf0 rf1 vbp vbn rba rbb vdd vss}} {
         box [g $a]um [g [expr {$ty-$tw/2.0}]]um [g [expr {$a+0.5}]]um [g [expr {$ty+$tw/2.0}]]um
         label $net c metal2
     }
 }
+# the vss tracks, shields included, run the whole channel
+foreach t $TY {
+    lassign $t net ty tw
+    if {$net ne "vss"} continue
+    lappend vssy $ty
+    r m2 [expr {$XL-2.0}] [expr {$ty-$tw/2.0}] [expr {$XR+2.0}] [expr {$ty+$tw/2.0}]
+}
+box [g [expr {$XL-2.0}]]um [g [expr {[lindex $vssy 0]-0.5}]]um [g [expr {$XL-1.5}]]um [g [expr {[lindex $vssy 0]+0.5}]]um
+label vss c metal2
 set ylo [tcl::mathfunc::min {*}$vssy] ; set yhi [tcl::mathfunc::max {*}$vssy]
 r m3 [expr {$XL-2.0}] $ylo [expr {$XL-1.2}] $yhi
 r m3 [expr {$XR+1.2}] $ylo [expr {$XR+2.0}] $yhi
