@@ -47,7 +47,7 @@ set RGS_L 6.2          ;# res_xhigh_po_0p69
 # Channel tracks (metal2), bottom to top, with widths (um).
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
-  nf 0.6  vbn 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 1.0  x 1.0  vss 0.6
+  nf 0.6  vbn 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 2.0  x 1.0  vss 0.6
   ptap 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  gp 0.6  gn 0.6  vss 0.6  in 0.6
 }
 set TRACK_GAP 0.6
@@ -124,12 +124,11 @@ proc shift {inst dx dy} {
 
 # A MOS in its guard ring at the row A cursor: terminals D (odd stripes), G, S (even
 # stripes), B (the ring). Stripes join metal2 bands (S low, D high) that run out to
-# the right, where the D and S risers start; the gates are strapped top and bottom in
-# metal1 and joined on the left, where the gate riser starts; the ring's top side
-# carries the body riser. Returns the x where the next device may start.
-proc mos {inst gen size x ytop d gn s b {wsd ""}} {
-    global WR
-    if {$wsd eq ""} { set wsd $WR }
+# the right, where the D and S risers start (width wsd); the gates are strapped top and
+# bottom in metal1 and the straps joined at both ends by a via column, from which the
+# gate risers start (width wg); the ring's top side carries the body riser. Returns
+# the x where the next device may start and the device's lowest y.
+proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38}} {
     lassign $size w l nf
     set pmos [string match *pfet* $gen]
     set pl [place $inst $gen $x $ytop top w $w l $l nf $nf viagt 100]
@@ -138,20 +137,30 @@ proc mos {inst gen size x ytop d gn s b {wsd ""}} {
     set x0 [expr {$ox - $nf*$p/2.0}]
     set xn [expr {$ox + $nf*$p/2.0}]
     set hw [expr {$w/2.0}]
-    # gate straps over the poly contacts, top and bottom, joined on the left
-    set gy1 [expr {$hw + 0.21}] ; set gy2 [expr {$hw + 0.385}]
-    r m1 [expr {$x0-0.655}] [expr {$oy+$gy1}] [expr {$xn-$p/2+0.2}] [expr {$oy+$gy2}]
-    r m1 [expr {$x0-0.655}] [expr {$oy-$gy1}] [expr {$xn-$p/2+0.2}] [expr {$oy-$gy2}]
-    r m1 [expr {$x0-0.655}] [expr {$oy-$gy2}] [expr {$x0-0.275}] [expr {$oy+$gy2}]
-    set gx [expr {$x0-0.465}]
-    via m1 [expr {$gx-0.19}] [expr {$oy-0.19}] [expr {$gx+0.19}] [expr {$oy+0.19}]
-    via m2 [expr {$gx-0.19}] [expr {$oy-0.19}] [expr {$gx+0.19}] [expr {$oy+0.19}]
-    riser $gn $gx $oy A 0.38
     # source / drain bands
     set bw [expr {min(1.5, ($w - 0.3)/2.0)}]
     set ya1 [expr {$oy - $hw}] ; set ya2 [expr {$ya1 + $bw}]
     set yb2 [expr {$oy + $hw}] ; set yb1 [expr {$yb2 - $bw}]
-    set rd [expr {$bx2 + 0.5 + $wsd/2.0}]
+    # gate straps over the poly contacts, top and bottom, joined at both ends
+    set gy1 [expr {$hw + 0.21}] ; set gy2 [expr {$hw + 0.385}]
+    r m1 [expr {$x0-0.655}] [expr {$oy+$gy1}] [expr {$xn+0.655}] [expr {$oy+$gy2}]
+    r m1 [expr {$x0-0.655}] [expr {$oy-$gy1}] [expr {$xn+0.655}] [expr {$oy-$gy2}]
+    set gl [expr {$x0-0.465}] ; set gr [expr {$xn+0.465}]
+    foreach gx [list $gl $gr] {
+        r m1 [expr {$gx-0.19}] [expr {$oy-$gy2}] [expr {$gx+0.19}] [expr {$oy+$gy2}]
+    }
+    via m1 [expr {$gl-0.19}] [expr {$oy-$gy2}] [expr {$gl+0.19}] [expr {$oy+$gy2}]
+    via m2 [expr {$gl-0.19}] [expr {$oy-$gy2}] [expr {$gl+0.19}] [expr {$oy+$gy2}]
+    riser $gn $gl $oy A $wg
+    set rg 0
+    if {$yb1 - $ya2 >= 0.7} {
+        # the right column stays clear of the bands, which pass it on metal2
+        via m1 [expr {$gr-0.19}] [expr {$ya2+0.15}] [expr {$gr+0.19}] [expr {$yb1-0.15}]
+        via m2 [expr {$gr-0.19}] [expr {$ya2+0.15}] [expr {$gr+0.19}] [expr {$yb1-0.15}]
+        riser $gn $gr $oy A $wg
+        set rg 1
+    }
+    set rd [expr {max($bx2 + 0.5, $rg ? $gr + $wg/2.0 + 0.5 : 0) + $wsd/2.0}]
     set rs [expr {$rd + $wsd + 0.5}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x0 + $k*$p}]
@@ -167,7 +176,7 @@ proc mos {inst gen size x ytop d gn s b {wsd ""}} {
     }
     # body: the ring's top side
     set yr [expr {$oy + $hw + ($pmos ? 0.83 : 0.785)}]
-    set bxr [expr {$ox + 0.3}]
+    set bxr $ox
     via m1 [expr {$bxr-0.19}] [expr {$yr-0.19}] [expr {$bxr+0.19}] [expr {$yr+0.19}]
     via m2 [expr {$bxr-0.19}] [expr {$yr-0.19}] [expr {$bxr+0.19}] [expr {$yr+0.19}]
     riser $b $bxr $yr A 0.38
@@ -274,37 +283,44 @@ foreach {net tw} $TRACKS {
 set YA [expr {-2.5}]
 set YB [expr {$y + 2.0}]
 
-# row A, left to right: switches by the array, clamp, pair, head, buffer, replica,
-# C_S (D G S B nets; the last column is the width of the drain and source risers)
+# row A, left to right: switches under the array, sink and follower under C_F, clamp,
+# pair, head, C_S beside the stack, replica tap. Columns: D G S B nets, then the
+# widths of the drain/source risers and of the gate risers.
 set cx 0.0
-foreach {inst gen size d gg s b wsd} [list \
-    xs1  nfet_01v8     $S1  n2   g1   fbk  vss 0.4 \
-    xs0  nfet_01v8     $S0  n1   g0   fbk  vss 0.4 \
-    xmcl nfet_01v8     $MCL x    x    gn   vss 0.4 \
-    xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 \
-    xmp  pfet_01v8_lvt $MP  x    gp   hs   hs  1.0 \
-    xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd 1.0 \
-    xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss 1.0 \
-    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 \
-    xmrn nfet_01v8_lvt $MRN sref sref vss  vss 0.4 \
-    xmrs nfet_01v8_lvt $MRS stap stap sref vss 0.4 \
-    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd 0.4 \
-    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd 0.4 \
-    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss 0.4 ] {
-    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b $wsd] cx
+foreach {inst gen size d gg s b wsd wg} [list \
+    xs1  nfet_01v8     $S1  n2   g1   fbk  vss 0.4 0.38 \
+    xs0  nfet_01v8     $S0  n1   g0   fbk  vss 0.4 0.38 \
+    xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss 1.0 0.38 \
+    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 0.38 \
+    xmcl nfet_01v8     $MCL x    x    gn   vss 0.4 0.38 \
+    xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 0.6 \
+    xmp  pfet_01v8_lvt $MP  x    gp   hs   hs  1.0 0.6 \
+    xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd 1.0 0.38 ] {
+    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b $wsd $wg] cx
     set cx [expr {$cx + 1.5}]
 }
 # C_S: rows of fingers under one another (gate hs; drain, source and body vss)
 lassign $CS csw csl csnf csrows
 set yc $YA
+set cs0 $cx
 for {set i 0} {$i < $csrows} {incr i} {
-    lassign [mos xcs$i sky130_fd_pr__nfet_01v8 [list $csw $csl $csnf] [expr {$cx + 0.5}] $yc vss hs vss vss 1.0] nx ybot
+    lassign [mos xcs$i sky130_fd_pr__nfet_01v8 [list $csw $csl $csnf] [expr {$cs0 + 0.5}] $yc vss hs vss vss 1.0 2.0] cx ybot
     set yc [expr {$ybot - 1.0}]
 }
+set cx [expr {$cx + 1.5}]
+foreach {inst gen size d gg s b} [list \
+    xmrn nfet_01v8_lvt $MRN sref sref vss  vss \
+    xmrs nfet_01v8_lvt $MRS stap stap sref vss \
+    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd \
+    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd \
+    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss ] {
+    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b] cx
+    set cx [expr {$cx + 1.5}]
+}
 
-# row B, left to right: resistor array over the switches and the pair, follower
-# coupler and its gate resistor, Mn's self-bias, input couplers, Mp's tap, hold and
-# switch-gate resistors, C_F (fb), C_L
+# row B, left to right: resistor array over the switches, hold resistor and C_F over
+# the sink and follower, follower coupler and its gate resistor, Mn's self-bias, input
+# couplers, Mp's tap, switch-gate resistors, C_L
 set bx 0.0
 set units {}
 foreach u $RU_ORDER {
@@ -312,7 +328,9 @@ foreach u $RU_ORDER {
 }
 set bx [res xru sky130_fd_pr__res_high_po_2p85 2.85 $RU_L [llength $RU_ORDER] $bx $YB units $units]
 proc segs {len} { global SEG_L ; return [expr {max(1, int(ceil($len / double($SEG_L) - 1e-9)))}] }
-set bx [mim xcsf $CSF_M $CSF_W [expr {$bx + 1.0}] $YB x gsf]
+set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
+set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
+set bx [mim xcsf $CSF_M $CSF_W $bx $YB x gsf]
 set bx [res xrgs sky130_fd_pr__res_xhigh_po_0p69 0.69 $RGS_L 1 $bx $YB chain {stap gsf}]
 set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {gn x}]
 set bx [mim xccn $CCN_M $MIM_W [expr {$bx + 1.0}] $YB in gn]
@@ -320,11 +338,9 @@ set bx [mim xccp $CCP_M $MIM_W $bx $YB in gp]
 set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT1_L 1 $bx $YB chain {ptap vdd}]
 set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT2_L 1 $bx $YB chain {vss ptap}]
 set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 $RGP_L 1 $bx $YB chain {gp ptap}]
-set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
 set bx [res xrg0 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RG0_L 1 $bx $YB chain {rf0 g0}]
 set bx [res xrg1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RG1_L 1 $bx $YB chain {rf1 g1}]
-set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
-set bx [mim xcl $CL_M $MIM_W $bx $YB xl vss]
+set bx [mim xcl $CL_M $MIM_W [expr {$bx + 1.0}] $YB xl vss]
 
 # risers and tracks
 proc track_of {net x} {
@@ -375,6 +391,17 @@ foreach rz $RISERS {
     via m2 [expr {$x-$h}] [expr {$ty-max($tw/2.0,0.19)}] [expr {$x+$h}] [expr {$ty+max($tw/2.0,0.19)}]
     lappend SHAPES [list m3 $net [expr {$x-$h}] $y [expr {$x+$h}] [expr {$ty+max($tw/2.0,0.19)}]]
     span $n $ty $tw $x
+}
+# self-check: the row A risers of different nets keep their spacing
+set na [llength $SHAPES]
+for {set i 0} {$i < $na} {incr i} {
+    lassign [lindex $SHAPES $i] la na1 ax1 ay1 ax2 ay2
+    for {set j [expr {$i+1}]} {$j < $na} {incr j} {
+        lassign [lindex $SHAPES $j] lb nb bx1 by1 bx2 by2
+        if {$na1 ne $nb && $ax1 < $bx2 + 0.3 && $bx1 < $ax2 + 0.3 && $ay1 < $by2 + 0.3 && $by1 < $ay2 + 0.3} {
+            error "risers of $na1 and $nb too close near x $ax1"
+        }
+    }
 }
 # row B: metal4 straight down to the track; where a row A riser passes there, the
 # via stack steps aside along the track by whole pitches (metal4 jog)
