@@ -3,15 +3,19 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # Writes build/layout/elm_core.gds and build/layout/elm_core.mag.
 #
-# Plan: row A (below) holds the MOS devices, each in its own guard ring from the
-# generator; row B (above) holds the resistor array and the MIM couplers. Between
-# them runs a channel of metal2 tracks, one track a net, in a hand-set order. Each
-# terminal drops one straight riser to its own track: metal3 from row A, metal4 from
-# row B (so the two rows never cross). fb sits at the bottom of the channel and `in`
-# at the top, four shields and twenty tracks apart, and the fb track spans only the
-# follower, the sink and C_F at the left end, while `in` spans only the couplers
-# Ccn and Ccp at the right: no fb metal runs over `in` or a coupler's top plate
-# (design review R8).
+# Plan: row A (below) holds the MOS devices, each in the generator's own guard ring
+# (p+ on vss round each NMOS; n+ round each PMOS in its own n-well: vdd for the head
+# and the replica PMOS, hs for Mp, whose body is its source). Row B (above) holds the
+# resistor array (R_B, R_L and R_F units interdigitated about one centre, a dummy at
+# each end on vss), the res_xhigh_po resistors and the MIM couplers (top plate c0 on
+# the driving side, bottom plate on the gate side). Between the rows runs a channel
+# of metal2 tracks, one a net, in a hand-set order; each terminal drops one straight
+# riser to its track: metal3 from row A, metal4 from row B, so the rows never cross.
+# C_S sits beside the head Mh. fb runs at the bottom of the channel between two vss
+# tracks and `in` at the top, 35 um and three vss tracks apart; the only fb metal in
+# row B is C_F's own, right of the input couplers, so nothing of fb lies over `in` or
+# a coupler's top plate (design review R8). Each port is labelled on its track.
+# The script checks its own risers for clashes and stops on one.
 
 # ---------------------------------------------------------------------------
 # Sizes and counts that a resize moves (design/*.spice states the reasons).
@@ -43,7 +47,7 @@ set MIM_W 30 ; set CSF_W 25 ; set MIM_NY 3
 set SEG_L 50
 set RGN_L 800 ; set RHOLD_L 400
 set RPT1_L 37 ; set RPT2_L 18 ; set RGP_L 20 ; set RG0_L 20 ; set RG1_L 20
-set RGS_L 6.2          ;# res_xhigh_po_0p69
+set RGS_L 6.2 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of that width)
 # Channel tracks (metal2), bottom to top, with widths (um).
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
@@ -318,9 +322,9 @@ foreach {inst gen size d gg s b} [list \
     set cx [expr {$cx + 1.5}]
 }
 
-# row B, left to right: resistor array over the switches, hold resistor and C_F over
-# the sink and follower, follower coupler and its gate resistor, Mn's self-bias, input
-# couplers, Mp's tap, switch-gate resistors, C_L
+# row B, left to right: resistor array over the switches, follower coupler and its
+# gate resistor, Mn's self-bias (x stays short), input couplers, Mp's tap, hold
+# resistor, C_F, switch-gate resistors, C_L
 set bx 0.0
 set units {}
 foreach u $RU_ORDER {
@@ -328,18 +332,19 @@ foreach u $RU_ORDER {
 }
 set bx [res xru sky130_fd_pr__res_high_po_2p85 2.85 $RU_L [llength $RU_ORDER] $bx $YB units $units]
 proc segs {len} { global SEG_L ; return [expr {max(1, int(ceil($len / double($SEG_L) - 1e-9)))}] }
-set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
-set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
-set bx [mim xcsf $CSF_M $CSF_W $bx $YB x gsf]
-set bx [res xrgs sky130_fd_pr__res_xhigh_po_0p69 0.69 $RGS_L 1 $bx $YB chain {stap gsf}]
+set bx [mim xcsf $CSF_M $CSF_W [expr {$bx + 1.0}] $YB x gsf]
+proc xhigh {w} { return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]] }
+set bx [res xrgs [xhigh $RGS_W] $RGS_W [expr {$RGS_L/[segs $RGS_L]}] [segs $RGS_L] $bx $YB chain {stap gsf}]
 set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {gn x}]
 set bx [mim xccn $CCN_M $MIM_W [expr {$bx + 1.0}] $YB in gn]
 set bx [mim xccp $CCP_M $MIM_W $bx $YB in gp]
-set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT1_L 1 $bx $YB chain {ptap vdd}]
-set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RPT2_L 1 $bx $YB chain {vss ptap}]
-set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 $RGP_L 1 $bx $YB chain {gp ptap}]
-set bx [res xrg0 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RG0_L 1 $bx $YB chain {rf0 g0}]
-set bx [res xrg1 sky130_fd_pr__res_xhigh_po_0p35 0.35 $RG1_L 1 $bx $YB chain {rf1 g1}]
+set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RPT1_L/[segs $RPT1_L]}] [segs $RPT1_L] $bx $YB chain {ptap vdd}]
+set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RPT2_L/[segs $RPT2_L]}] [segs $RPT2_L] $bx $YB chain {vss ptap}]
+set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGP_L/[segs $RGP_L]}] [segs $RGP_L] $bx $YB chain {gp ptap}]
+set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
+set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
+set bx [res xrg0 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RG0_L/[segs $RG0_L]}] [segs $RG0_L] $bx $YB chain {rf0 g0}]
+set bx [res xrg1 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RG1_L/[segs $RG1_L]}] [segs $RG1_L] $bx $YB chain {rf1 g1}]
 set bx [mim xcl $CL_M $MIM_W [expr {$bx + 1.0}] $YB xl vss]
 
 # risers and tracks
@@ -417,13 +422,15 @@ foreach rz $RISERS {
     lassign [nearest_track $net $y] n ty tw
     set h [expr {$w/2.0}]
     set xs ""
-    foreach k {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 12 -12 14 -14} {
-        set xv [expr {$x + $k*1.0}]
+    set steps {0}
+    for {set k 1} {$k <= 60} {incr k} { lappend steps $k -$k }
+    foreach k $steps {
+        set xv [expr {$x + $k*0.5}]
         set jx1 [expr {min($x,$xv)-$h}] ; set jx2 [expr {max($x,$xv)+$h}]
         if {[clear m3 $net [expr {$xv-0.25}] [expr {$ty-0.25}] [expr {$xv+0.25}] [expr {$ty+0.25}]] &&
             [clear m4 $net $jx1 [expr {$ty-0.25}] $jx2 [expr {$ty+0.25}]]} { set xs $xv ; break }
     }
-    if {$xs eq ""} { foreach sh $SHAPES { lassign $sh lb nb bx1 by1 bx2 by2 ; if {$lb eq "m4" && $nb ne $net && $bx1 < $x+2 && $bx2 > $x-2} { puts "NEAR $sh" } } ; error "no room for the $net riser at x $x y $y track $ty" }
+    if {$xs eq ""} { error "no room for the $net riser at x $x on its track at y $ty" }
     r m4 [expr {$x-$h}] [expr {$ty-0.25}] [expr {$x+$h}] $y
     r m4 [expr {min($x,$xs)-$h}] [expr {$ty-0.25}] [expr {max($x,$xs)+$h}] [expr {$ty+0.25}]
     via m3 [expr {$xs-0.25}] [expr {$ty-0.25}] [expr {$xs+0.25}] [expr {$ty+0.25}]
