@@ -98,6 +98,61 @@ not kept in the project.
 - **The stand-in mixer's tail sat at 85 mV** with 0.9 V on its gates. Fix:
   1.1 V on the gates, tail at 0.25 V.
 
+## Layout (layout/core.tcl)
+
+- **Every via of the first drawing was open.** `signoff extract`: 393 nets
+  in the layout against 26. Cause: the script inset each via cut by its
+  metal enclosure on all sides, so a via on a 0.26 um stripe was drawn under
+  Magic's 0.26 um minimum and Magic wrote no cut for it in the GDS. Fix: a
+  via is inset only as far as its minimum size allows (the enclosure is then
+  taken in the other direction).
+- **fb shorted to vdd.** `signoff extract` after the via fix. Cause: the
+  script placed the via pads of the source/drain stripes at a pitch of l +
+  0.29 um, but the generator draws the l = 0.15 um devices at 0.48 um (the
+  contacted pitch); along Msf's 30 fingers the pads drifted onto the
+  neighbouring stripes. Fix: pitch max(l + 0.29, 0.48).
+- **Riser clashes.** Three row-B via stacks landed on row-A risers (fb on
+  sref, gsf on rf0, n2 on fbk). Fix: row B drops its risers in metal4, so
+  the rows cross freely; a stack that would land on a row-A riser steps
+  aside along its own track; the script checks every riser pair and stops
+  on a clash.
+- **A coupler column of one unit was open.** LVS: Ccp's fourth unit (a
+  column of one) had no top plate connection. Cause: the generator brings
+  the top plate out to the column ends only between units; a single unit
+  has no stub. Fix: the top-plate join is drawn from the column's centre.
+- **The vss shield tracks were missing.** Tracks are drawn where risers
+  land; the shields have none. Fix: every vss track is drawn the whole
+  channel length and joined at both ends.
+- **Metal3 spacing after both-end gate feeding.** `signoff run
+  signoff/elm_core.toml`, drc: Magic 158 met3.2 and KLayout 6 m3.2. Cause:
+  on the two-finger switches the body riser sat 0.265 um from the new right
+  gate column. Fix: the body riser at the device's centre; Magic and KLayout
+  then report no violation.
+- **C_S hung on long, thin metal.** The first placement fed C_S's gates
+  from one end of 215 um metal1 straps through one 0.38 um riser: some ohms
+  in series with a capacitor that must stay under 6.4 ohm at 200 MHz (wire
+  resistance is not extracted, pex is capacitance only, so no simulation
+  showed it). Fix: C_S beside the head Mh, gate straps joined at both ends
+  by via columns, a 2 um gate riser, hs on a 2 um track.
+- **Extracted S11 worse than the schematic's.** Core bench at tt (`signoff
+  sim signoff/elm_core.toml core`): -17.3 dB extracted against -20.4 dB
+  schematic (the schematic without its wire-load estimates). x to gn was
+  25 fF (the x track next to gn's), Miller-multiplied at gn; a vss track
+  between them took it to 13-17 fF. What remains, measured on the core
+  bench's own deck at tt: with every extracted wire capacitance removed the
+  extracted core reads -18.6 dB; with the schematic's junction areas put
+  back on its devices as well, -20.25 dB. So about 1.65 dB comes from the
+  drawn junction areas (shared diffusions: about half the schematic's
+  per-finger ad, as) and about 1.5 dB from wiring. Not fixed: the row holds
+  with 2.9 dB to spare at its worst corner (-13.1 dB at ss_hot; extracted,
+  `signoff run signoff/elm_core.toml`).
+- **Drawability of the netlist.** No electrical value changed. The long
+  res_xhigh_po resistors (Rgn 800 um, Rhold 400 um) are drawn as equal
+  straight 50 um segments in series, which LVS merges; the netlist still
+  writes them whole. The estimated wire loads (Cw_*) inside elm_core,
+  elm_tc and elm_buffer are deleted: ideal elements fail LVS and the
+  extraction now gives those capacitances.
+
 ## Known limits of the tools met here
 
 - **res_xhigh_po's body is silent in ngspice .noise.** Its body is a
