@@ -135,7 +135,7 @@ not kept in the project.
   showed it). Fix: C_S beside the head Mh, gate straps joined at both ends
   by via columns, a 2 um gate riser, hs on a 2 um track.
 - **Extracted S11 worse than the schematic's.** Core bench at tt (`signoff
-  sim signoff/elm_core.toml core`): -17.3 dB extracted against -20.4 dB
+  sim signoff/elm_core.toml core`): -17.1 dB extracted against -20.4 dB
   schematic (the schematic without its wire-load estimates). x to gn was
   25 fF (the x track next to gn's), Miller-multiplied at gn; a vss track
   between them took it to 13-17 fF. What remains, measured on the core
