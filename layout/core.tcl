@@ -129,8 +129,8 @@ proc shift {inst dx dy} {
 # A MOS in its guard ring at the row A cursor: terminals D (odd stripes), G, S (even
 # stripes), B (the ring). Stripes join metal2 bands (S low, D high) that run out to
 # the right, where the D and S risers start (width wsd); the gates are strapped top and
-# bottom in metal1 and the straps joined at both ends by a via column, from which the
-# gate risers start (width wg); the ring's top side carries the body riser. Returns
+# bottom in metal1 and the straps joined by a via column at the left end (and at the
+# right end too where they are long), from which the gate risers start (width wg); the ring's top side carries the body riser. Returns
 # the x where the next device may start and the device's lowest y.
 proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38}} {
     lassign $size w l nf
@@ -157,15 +157,16 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38}} {
     via m2 [expr {$gl-0.19}] [expr {$oy-$gy2}] [expr {$gl+0.19}] [expr {$oy+$gy2}]
     riser $gn $gl $oy A $wg
     set rg 0
-    if {$yb1 - $ya2 >= 0.7} {
-        # the right column stays clear of the bands, which pass it on metal2
+    if {$xn - $x0 > 40.0 && $yb1 - $ya2 >= 0.7} {
+        # long straps are fed from both ends; the right column stays clear of the
+        # bands, which pass it on metal2
         via m1 [expr {$gr-0.19}] [expr {$ya2+0.15}] [expr {$gr+0.19}] [expr {$yb1-0.15}]
         via m2 [expr {$gr-0.19}] [expr {$ya2+0.15}] [expr {$gr+0.19}] [expr {$yb1-0.15}]
         riser $gn $gr $oy A $wg
         set rg 1
     }
     set rd [expr {max($bx2 + 0.5, $rg ? $gr + $wg/2.0 + 0.5 : 0) + $wsd/2.0}]
-    set rs [expr {$rd + $wsd + 0.5}]
+    set rs [expr {$rd + $wsd + 1.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x0 + $k*$p}]
         if {$k % 2 == 0} { set y1 $ya1 ; set y2 $ya2 } else { set y1 $yb1 ; set y2 $yb2 }

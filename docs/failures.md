@@ -132,20 +132,25 @@ not kept in the project.
   from one end of 215 um metal1 straps through one 0.38 um riser: some ohms
   in series with a capacitor that must stay under 6.4 ohm at 200 MHz (wire
   resistance is not extracted, pex is capacitance only, so no simulation
-  showed it). Fix: C_S beside the head Mh, gate straps joined at both ends
-  by via columns, a 2 um gate riser, hs on a 2 um track.
+  showed it). Fix: C_S beside the head Mh, its gate straps fed from both
+  ends by via columns, a 2 um gate riser, hs on a 2 um track.
 - **Extracted S11 worse than the schematic's.** Core bench at tt (`signoff
-  sim signoff/elm_core.toml core`): -17.1 dB extracted against -20.4 dB
+  sim signoff/elm_core.toml core`): -17.3 dB extracted against -20.4 dB
   schematic (the schematic without its wire-load estimates). x to gn was
-  25 fF (the x track next to gn's), Miller-multiplied at gn; a vss track
-  between them took it to 13-17 fF. What remains, measured on the core
-  bench's own deck at tt: with every extracted wire capacitance removed the
-  extracted core reads -18.6 dB; with the schematic's junction areas put
-  back on its devices as well, -20.25 dB. So about 1.65 dB comes from the
-  drawn junction areas (shared diffusions: about half the schematic's
-  per-finger ad, as) and about 1.5 dB from wiring. Not fixed: the row holds
-  with 2.9 dB to spare at its worst corner (-13.1 dB at ss_hot; extracted,
-  `signoff run signoff/elm_core.toml`).
+  25 fF (the x track next to gn's), Miller-multiplied at gn: a vss track
+  between them, the clamp's drain and source risers 1 um apart and no
+  right-hand gate column on Mn (only straps over 40 um long are fed from
+  both ends) took it to 13.6 fF, most of the rest inside the devices; tt
+  then read -17.4 dB. What remains, measured on the core bench's own deck
+  at tt: with every extracted wire capacitance removed the extracted core
+  reads -18.6 dB; with the schematic's junction areas put back on its
+  devices as well, -20.25 dB. So about 1.65 dB comes from the drawn
+  junction areas (shared diffusions: about half the schematic's per-finger
+  ad, as) and the rest from wiring, of which the largest single parts are
+  x to gn and Ccn's bottom plate (gn, metal3) to the substrate, 124 fF,
+  which the bottom-plate-on-the-gate orientation brings. Not fixed: the row
+  holds with 3.2 dB to spare at its worst corner (-13.2 dB at ss_hot;
+  extracted, `signoff run signoff/elm_core.toml`).
 - **Drawability of the netlist.** No electrical value changed. The long
   res_xhigh_po resistors (Rgn 800 um, Rhold 400 um) are drawn as equal
   straight 50 um segments in series, which LVS merges; the netlist still
