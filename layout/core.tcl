@@ -11,7 +11,8 @@
 # the driving side, bottom plate on the gate side). Between the rows runs a channel
 # of metal2 tracks, one a net, in a hand-set order; each terminal drops one straight
 # riser to its track: metal3 from row A, metal4 from row B, so the rows never cross.
-# C_S sits beside the head Mh. fb runs at the bottom of the channel between two vss
+# C_S sits beside the head Mh; the replica tap sits at the left end, under the
+# array. fb runs at the bottom of the channel between two vss
 # tracks and `in` at the top, 35 um and three vss tracks apart; the only fb metal in
 # row B is C_F's own, right of the input couplers, so nothing of fb lies over `in` or
 # a coupler's top plate (design review R8). Each port is labelled on its track.
@@ -288,13 +289,18 @@ foreach {net tw} $TRACKS {
 set YA [expr {-2.5}]
 set YB [expr {$y + 2.0}]
 
-# row A, left to right: switches under the array, sink and follower under C_F, clamp,
-# pair, head, C_S beside the stack, replica tap. Columns: D G S B nets, then the
-# widths of the drain/source risers and of the gate risers.
+# row A, left to right: switches under the array, replica tap, sink and follower,
+# clamp, pair, head, C_S beside the stack. Columns: D G S B nets, then the widths
+# of the drain/source risers and of the gate risers.
 set cx 0.0
 foreach {inst gen size d gg s b wsd wg} [list \
     xs1  nfet_01v8     $S1  n2   g1   fbk  vss 0.4 0.38 \
     xs0  nfet_01v8     $S0  n1   g0   fbk  vss 0.4 0.38 \
+    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss 0.4 0.38 \
+    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd 0.4 0.38 \
+    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd 0.4 0.38 \
+    xmrs nfet_01v8_lvt $MRS stap stap sref vss 0.4 0.38 \
+    xmrn nfet_01v8_lvt $MRN sref sref vss  vss 0.4 0.38 \
     xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss 1.0 0.38 \
     xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 0.38 \
     xmcl nfet_01v8     $MCL x    x    gn   vss 0.4 0.38 \
@@ -311,16 +317,6 @@ set cs0 $cx
 for {set i 0} {$i < $csrows} {incr i} {
     lassign [mos xcs$i sky130_fd_pr__nfet_01v8 [list $csw $csl $csnf] [expr {$cs0 + 0.5}] $yc vss hs vss vss 1.0 2.0] cx ybot
     set yc [expr {$ybot - 1.0}]
-}
-set cx [expr {$cx + 1.5}]
-foreach {inst gen size d gg s b} [list \
-    xmrn nfet_01v8_lvt $MRN sref sref vss  vss \
-    xmrs nfet_01v8_lvt $MRS stap stap sref vss \
-    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd \
-    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd \
-    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss ] {
-    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b] cx
-    set cx [expr {$cx + 1.5}]
 }
 
 # row B, left to right: resistor array over the switches, follower coupler and its
@@ -362,12 +358,16 @@ proc track_of {net x} {
 set SPAN [dict create]
 set SHAPES {}
 # is a rectangle on a metal clear (0.3 um) of every recorded shape of another net?
+# (a shape of the same net may overlap it, but not come near without touching)
 proc clear {layer net x1 y1 x2 y2} {
     global SHAPES
     foreach sh $SHAPES {
         lassign $sh lb nb bx1 by1 bx2 by2
-        if {$lb ne $layer || $nb eq $net} continue
-        if {$x1 < $bx2 + 0.3 && $bx1 < $x2 + 0.3 && $y1 < $by2 + 0.3 && $by1 < $y2 + 0.3} { return 0 }
+        if {$lb ne $layer} continue
+        if {$x1 < $bx2 + 0.3 && $bx1 < $x2 + 0.3 && $y1 < $by2 + 0.3 && $by1 < $y2 + 0.3} {
+            if {$nb ne $net} { return 0 }
+            if {!($x1 <= $bx2 && $bx1 <= $x2 && $y1 <= $by2 && $by1 <= $y2)} { return 0 }
+        }
     }
     return 1
 }

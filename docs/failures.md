@@ -116,6 +116,15 @@ not kept in the project.
   the rows cross freely; a stack that would land on a row-A riser steps
   aside along its own track; the script checks every riser pair and stops
   on a clash.
+- **A trial resize broke the drawing twice.** The script run with Mn and Mh
+  at 56-60 fingers, four R_L units, Ccn of 9-10 units, C_L of 16 and C_sf of
+  3 (design files changed to match, in a copy): first Magic met3.2 (16) and
+  KLayout m3.2 (1) in the channel, where a stack stopped 0.1 um short of a
+  riser of its own net (the clash check skipped same-net shapes); then the
+  rf1 stack found no free place among the replica tap's risers. Fix: a
+  same-net shape must touch or keep 0.3 um; the replica tap moved to the
+  left end of row A, under the array, where row B has few risers. The trial
+  resize then matched in LVS with no DRC violation.
 - **A coupler column of one unit was open.** LVS: Ccp's fourth unit (a
   column of one) had no top plate connection. Cause: the generator brings
   the top plate out to the column ends only between units; a single unit
@@ -140,8 +149,8 @@ not kept in the project.
   25 fF (the x track next to gn's), Miller-multiplied at gn: a vss track
   between them, the clamp's drain and source risers 1 um apart and no
   right-hand gate column on Mn (only straps over 40 um long are fed from
-  both ends) took it to 13.6 fF, most of the rest inside the devices; tt
-  then read -17.4 dB. What remains, measured on the core bench's own deck
+  both ends) took it to 13.6 fF, most of the rest inside the devices; with
+  the replica tap moved to the left end of its row, tt reads -17.7 dB. What remains, measured on the core bench's own deck
   at tt: with every extracted wire capacitance removed the extracted core
   reads -18.6 dB; with the schematic's junction areas put back on its
   devices as well, -20.25 dB. So about 1.65 dB comes from the drawn
