@@ -493,8 +493,9 @@ foreach yv $vssy {
 
 select top cell
 set bb [box values]
-puts [format "elm_core: %.1f x %.1f um" [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}]]
 cd build/layout
 save elm_core
 gds write elm_core.gds
+# the last line, which `make layout` looks for: the drawing was written
+puts [format "elm_core: %.1f x %.1f um" [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}]]
 quit -noprompt
