@@ -30,6 +30,4 @@ XRB5 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRB6 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRB7 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRB8 rba rbb vss sky130_fd_pr__res_high_po_2p85 l=8.5
-Cw_x x vss 50f ; estimate: between blocks (tc to buffer)
-Cw_in in vss 10f ; estimate: short net (couplers)
 .ends elm_core

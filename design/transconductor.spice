@@ -75,9 +75,4 @@ XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 * at ff_cold (21.0 mS), so slightly over the plan's 0.1/gm_p now that Mp runs at the larger
 * current (not resized in this cut); channel ESR ~10 mohm.
 XCs vss hs vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=200 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Cw_x x vss 10f ; estimate: short net
-Cw_hs hs vss 10f ; estimate: short net
-Cw_gn gn vss 10f ; estimate: short net
-Cw_gp gp vss 10f ; estimate: short net
-Cw_xl xl vss 10f ; estimate: short net
 .ends elm_tc
