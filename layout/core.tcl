@@ -26,11 +26,11 @@ set RU_L    8.5     ;# resistor unit RU: res_high_po_2p85, l 8.5 um
 # B = R_B unit, L = R_L unit, F0 = R_F base, F1 = branch 0, F2 = branch 1 (two units).
 # Common centroid: B, L and the F units all centre on the middle slot; add R_L
 # units as L pairs around the middle.
-set RU_ORDER {D F0 B F2 L F2 B F1 D}
-set MH  {20 0.35 35}   ;# head Mh: w per finger, l, fingers (35 x PU)
+set RU_ORDER {D B F0 B F2 B L B B L B F2 B F1 B D}
+set MH  {20 0.35 63}   ;# head Mh: w per finger, l, fingers (63 x PU)
 set MP  {20 0.35 10}   ;# Mp
-set MN  {7 0.35 35}    ;# Mn (35 x NU)
-set MCL {1 0.15 1}     ;# start-up clamp
+set MN  {7 0.35 63}    ;# Mn (63 x NU)
+set MCL {2 0.15 1}     ;# start-up clamp (nfet_01v8_lvt)
 set MSF {5 0.15 30}    ;# follower
 set MSK {7 0.35 30}    ;# its sink (30 x NU)
 set MQ1 {7 0.35 1}     ;# replica tap: NU on vbn
@@ -42,13 +42,13 @@ set S0  {10 0.15 2}    ;# switch of branch 0 (w 20 in all)
 set S1  {10 0.15 4}    ;# switch of branch 1 (w 40 in all)
 set CS  {20 4 50 4}    ;# C_S: w, l, fingers a row, rows (200 fingers)
 # MIM couplers: units (cap_mim_m3_1), unit side (um); columns hold MIM_NY units.
-set CCN_M 6 ; set CCP_M 4 ; set CL_M 11 ; set CF_M 9 ; set CSF_M 2
+set CCN_M 11 ; set CCP_M 4 ; set CL_M 11 ; set CF_M 9 ; set CSF_M 2
 set MIM_W 30 ; set CSF_W 25 ; set MIM_NY 3
 # res_xhigh_po lengths (um), drawn as equal straight segments in series (LVS merges them)
 set SEG_L 50
 set RGN_L 800 ; set RHOLD_L 400
-set RPT1_L 37 ; set RPT2_L 18 ; set RGP_L 20 ; set RG0_L 20 ; set RG1_L 20
-set RGS_L 6.2 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of that width)
+set RPT1_L 40 ; set RPT2_L 15 ; set RGP_L 20 ; set RG0_L 20 ; set RG1_L 20
+set RGS_L 2.1 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of that width)
 # Channel tracks (metal2), bottom to top, with widths (um).
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
@@ -303,7 +303,7 @@ foreach {inst gen size d gg s b wsd wg} [list \
     xmrn nfet_01v8_lvt $MRN sref sref vss  vss 0.4 0.38 \
     xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss 1.0 0.38 \
     xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 0.38 \
-    xmcl nfet_01v8     $MCL x    x    gn   vss 0.4 0.38 \
+    xmcl nfet_01v8_lvt $MCL x    x    gn   vss 0.4 0.38 \
     xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 0.6 \
     xmp  pfet_01v8_lvt $MP  x    gp   hs   hs  1.0 0.6 \
     xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd 1.0 0.38 ] {
