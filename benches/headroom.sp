@@ -6,7 +6,11 @@
 * V_DSAT is read from a replica in the bench: one finger of Mh's unit (PU,
 * pfet_01v8_lvt w 20 l 0.35) with its gate on vbp, its source and drain held
 * by ideal copies of the IP's vdd and of the core's hs node, so it sits at
-* Mh's V_SG and V_SD and draws nothing from the IP. Printed at any corner with
+* Mh's V_SG and V_SD and draws nothing from the IP. The core's inner nets are
+* named as in its extracted netlist, the view every run of this bench takes
+* (signoff/elm.blocks.toml gives elm_core its layout): hs inside elm_tc is
+* xcore.xtc_hs there (xcore.xtc.hs on the schematic, where `--schematic` makes
+* this deck fail rather than read another node). Printed at any corner with
 * the DC point of every named node, for the README's DC table. Every printed
 * node must lie within the rails (res_xhigh_po can give a false operating point
 * of hundreds of volts); if one does not, the margin is printed as -1000 mV.
@@ -21,7 +25,7 @@ Vsrc src 0 dc 0
 xa src pin vraw en rf0 rf1 outp outn bench_amp
 * replica of the head device (bench element): V_SG and V_SD copied from Mh
 Erep_s rep_s 0 xa.vdd 0 1
-Erep_d rep_d 0 xa.xdut.xopen.xcore.xtc.hs 0 1
+Erep_d rep_d 0 xa.xdut.xopen.xcore.xtc_hs 0 1
 xrep rep_d xa.xdut.xopen.vbp rep_s rep_s sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .control
 set num_threads=1
@@ -32,10 +36,10 @@ let vdsat_mh = abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let head_margin_mv = 1e3*(vsd_mh - vdsat_mh)
 let v_rfin = v(xa.rfin)
 let v_x = v(xa.xdut.xopen.xcore.x)
-let v_hs = v(xa.xdut.xopen.xcore.xtc.hs)
-let v_gp = v(xa.xdut.xopen.xcore.xtc.gp)
-let v_gn = v(xa.xdut.xopen.xcore.xtc.gn)
-let v_gsf = v(xa.xdut.xopen.xcore.xbuf.gsf)
+let v_hs = v(xa.xdut.xopen.xcore.xtc_hs)
+let v_gp = v(xa.xdut.xopen.xcore.xtc_gp)
+let v_gn = v(xa.xdut.xopen.xcore.xtc_gn)
+let v_gsf = v(xa.xdut.xopen.xcore.xbuf_gsf)
 let v_fb = v(xa.xdut.xopen.fb)
 let v_vbp = v(xa.xdut.xopen.vbp)
 let v_vbn = v(xa.xdut.xopen.vbn)

@@ -367,3 +367,16 @@ not kept in the project.
   are made with m= (the balun, not drawn), RU is written as the scalable
   res_high_po w=2.85 l=8.5, the same device; the drawn core has no resistor
   copies made with m=, each unit is its own instance.
+
+## Benches on the drawn core
+
+- **The headroom bench hung on the extracted core** (ss_cold, ngspice ran
+  over 9 minutes in its operating point before it was stopped). Cause: its
+  replica's drain source and its DC-table probes named the core's inner nets
+  as on the schematic (xcore.xtc.hs); the extracted core is flat and names
+  that net xcore.xtc_hs, so the replica's control node was a new floating
+  node, and the probes errored. `signoff sim` did not map the schematic's
+  names onto the extracted ones. Fix: the bench names the inner nets as the
+  extracted core does, the view every run of it takes; head_margin then read
+  236.03 mV at ss_cold, as on the schematic with the schematic's names
+  (signoff sim, both views).
