@@ -1,26 +1,33 @@
 # ELM Broadband: make targets.
-#   make test   what CI runs: the measurement code's tests, then the whole sign-off
+#   make test   what CI runs: the drawn core's layout, the measurement code's tests,
+#               then the whole sign-off of the amplifier and of the drawn core
 #   make run    the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
 #   make results  after a whole run: the README's tables and docs/curves.png
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; docs/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
 CONFIG   := signoff/elm.toml
+CORE_CONFIG := signoff/elm_core.toml
 CORNER   ?= tt
 BENCHES  := ac noise iip3 headroom startup tran stability bias_loop
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
 
 ALL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: test pytest signoff run dc results pending clean crossings layout
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run, whole, even when the first fails; either failing fails
 signoff:
-	signoff run $(CONFIG)
+	@rc=0; \
+	signoff run $(CONFIG) || rc=1; \
+	signoff run $(CORE_CONFIG) || rc=1; \
+	exit $$rc
 
 pending:
 	@cat signoff/pending
