@@ -133,7 +133,7 @@ proc shift {inst dx dy} {
 # bottom in metal1 and the straps joined by a via column at the left end (and at the
 # right end too where they are long), from which the gate risers start (width wg); the ring's top side carries the body riser. Returns
 # the x where the next device may start and the device's lowest y.
-proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38}} {
+proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38} {sdgap 1.0}} {
     lassign $size w l nf
     set pmos [string match *pfet* $gen]
     set pl [place $inst $gen $x $ytop top w $w l $l nf $nf viagt 100]
@@ -145,7 +145,10 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38}} {
     # source / drain bands
     set bw [expr {min(1.5, ($w - 0.3)/2.0)}]
     set ya1 [expr {$oy - $hw}] ; set ya2 [expr {$ya1 + $bw}]
-    set yb2 [expr {$oy + $hw}] ; set yb1 [expr {$yb2 - $bw}]
+    # the drain band stands 1 um below the top gate strap where the stripe is long
+    # enough: the band's edge beside the strap is where drain couples to gate
+    set boff [expr {$w >= 5.0 ? 1.0 : 0.0}]
+    set yb2 [expr {$oy + $hw - $boff}] ; set yb1 [expr {$yb2 - $bw}]
     # gate straps over the poly contacts, top and bottom, joined at both ends
     set gy1 [expr {$hw + 0.21}] ; set gy2 [expr {$hw + 0.385}]
     r m1 [expr {$x0-0.655}] [expr {$oy+$gy1}] [expr {$xn+0.655}] [expr {$oy+$gy2}]
@@ -167,7 +170,13 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38}} {
         set rg 1
     }
     set rd [expr {max($bx2 + 0.5, $rg ? $gr + $wg/2.0 + 0.5 : 0) + $wsd/2.0}]
-    set rs [expr {$rd + $wsd + 1.0}]
+    set rs [expr {$rd + $wsd + $sdgap}]
+    if {$rg} {
+        # fed from both ends: the source riser goes next to the right gate column and
+        # the drain riser beyond it, so the gate and drain risers (gn and x on Mn) run
+        # up with a source riser between them instead of side by side
+        lassign [list $rs $rd] rd rs
+    }
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x0 + $k*$p}]
         if {$k % 2 == 0} { set y1 $ya1 ; set y2 $ya2 } else { set y1 $yb1 ; set y2 $yb2 }
@@ -186,7 +195,7 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38}} {
     via m1 [expr {$bxr-0.19}] [expr {$yr-0.19}] [expr {$bxr+0.19}] [expr {$yr+0.19}]
     via m2 [expr {$bxr-0.19}] [expr {$yr-0.19}] [expr {$bxr+0.19}] [expr {$yr+0.19}]
     riser $b $bxr $yr A 0.38
-    return [list [expr {$rs + $wsd/2.0 + 1.0}] $by1]
+    return [list [expr {max($rs, $rd) + $wsd/2.0 + 1.0}] $by1]
 }
 
 # Resistors in row B: n equal units side by side in one generator cell. chain: the
@@ -230,7 +239,7 @@ proc res {inst gen w l n x ybot mode nets} {
 
 # A MIM coupler of m units in columns of up to MIM_NY: top plates joined in metal4
 # and bottom plates in metal3 across the columns; one riser each from the first column.
-proc mim {inst m side x ybot top bot} {
+proc mim {inst m side x ybot top bot {topcol first}} {
     global MIM_NY
     set colw [expr {$side + 1.86}]
     set hpitch [expr {$side + 1.6}]
@@ -261,9 +270,18 @@ proc mim {inst m side x ybot top bot} {
     if {[llength $cols] > 1} {
         r m3 [expr {$ox0}] [expr {$yb0+0.6}] [expr {$oxn}] [expr {$yb0+1.6}]
     }
-    # risers: top plate from the first column's top stub, bottom plate from its stripe
-    set xt [expr {$ox0-0.73}] ; set xb [expr {$ox0 + $side/2.0 + 0.93 - 0.26}]
-    r m4 [expr {$xt-0.26}] [expr {$yb0-0.8}] [expr {$xt+0.26}] $yb0
+    # risers: bottom plate from the first column's stripe; top plate from the first
+    # column's top stub, or from the last column's (topcol last), drawn up to the
+    # column's centre where the top-plate join starts, so that two couplers' top-plate
+    # risers can stand side by side
+    set xb [expr {$ox0 + $side/2.0 + 0.93 - 0.26}]
+    if {$topcol eq "last"} {
+        lassign [lindex $cols end] oxt ybt ytt
+    } else {
+        lassign [lindex $cols 0] oxt ybt ytt
+    }
+    set xt [expr {$oxt-0.73}]
+    r m4 [expr {$xt-0.26}] [expr {$ybt-0.8}] [expr {$xt+0.26}] [expr {$topcol eq "last" ? ($ybt+$ytt)/2.0 : $ybt}]
     r m4 [expr {$xb-0.26}] [expr {$yb0-0.8}] [expr {$xb+0.26}] $yb0
     riser $top $xt [expr {$yb0-0.5}] B 0.52
     riser $bot $xb [expr {$yb0-0.5}] B 0.52
@@ -291,24 +309,27 @@ set YB [expr {$y + 2.0}]
 
 # row A, left to right: switches under the array, replica tap, sink and follower,
 # clamp, pair, head, C_S beside the stack. Columns: D G S B nets, then the widths
-# of the drain/source risers and of the gate risers.
+# of the drain/source risers and of the gate risers, the gap between the drain and
+# source risers and the gap to the next device (the clamp's x and gn risers and
+# Mn's x riser and Mp's gp riser kept 3 um apart: they run side by side up the
+# channel and their coupling is Miller-multiplied at the input).
 set cx 0.0
-foreach {inst gen size d gg s b wsd wg} [list \
-    xs1  nfet_01v8     $S1  n2   g1   fbk  vss 0.4 0.38 \
-    xs0  nfet_01v8     $S0  n1   g0   fbk  vss 0.4 0.38 \
-    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss 0.4 0.38 \
-    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd 0.4 0.38 \
-    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd 0.4 0.38 \
-    xmrs nfet_01v8_lvt $MRS stap stap sref vss 0.4 0.38 \
-    xmrn nfet_01v8_lvt $MRN sref sref vss  vss 0.4 0.38 \
-    xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss 1.0 0.38 \
-    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 0.38 \
-    xmcl nfet_01v8_lvt $MCL x    x    gn   vss 0.4 0.38 \
-    xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 0.6 \
-    xmp  pfet_01v8_lvt $MP  x    gp   hs   hs  1.0 0.6 \
-    xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd 1.0 0.38 ] {
-    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b $wsd $wg] cx
-    set cx [expr {$cx + 1.5}]
+foreach {inst gen size d gg s b wsd wg sdgap after} [list \
+    xs1  nfet_01v8     $S1  n2   g1   fbk  vss 0.4 0.38 1.0 1.5 \
+    xs0  nfet_01v8     $S0  n1   g0   fbk  vss 0.4 0.38 1.0 1.5 \
+    xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss 0.4 0.38 1.0 1.5 \
+    xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd 0.4 0.38 1.0 1.5 \
+    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd 0.4 0.38 1.0 1.5 \
+    xmrs nfet_01v8_lvt $MRS stap stap sref vss 0.4 0.38 1.0 1.5 \
+    xmrn nfet_01v8_lvt $MRN sref sref vss  vss 0.4 0.38 1.0 1.5 \
+    xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss 1.0 0.38 1.0 1.5 \
+    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 0.38 1.0 1.5 \
+    xmcl nfet_01v8_lvt $MCL x    x    gn   vss 0.4 0.38 3.0 1.5 \
+    xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 0.6 1.0 3.0 \
+    xmp  pfet_01v8_lvt $MP  x    gp   hs   hs  1.0 0.6 1.0 1.5 \
+    xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd 1.0 0.38 1.0 1.5 ] {
+    lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b $wsd $wg $sdgap] cx
+    set cx [expr {$cx + $after}]
 }
 # C_S: rows of fingers under one another (gate hs; drain, source and body vss)
 lassign $CS csw csl csnf csrows
@@ -333,11 +354,11 @@ set bx [mim xcsf $CSF_M $CSF_W [expr {$bx + 1.0}] $YB x gsf]
 proc xhigh {w} { return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]] }
 set bx [res xrgs [xhigh $RGS_W] $RGS_W [expr {$RGS_L/[segs $RGS_L]}] [segs $RGS_L] $bx $YB chain {stap gsf}]
 set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {gn x}]
-set bx [mim xccn $CCN_M $MIM_W [expr {$bx + 1.0}] $YB in gn]
-set bx [mim xccp $CCP_M $MIM_W $bx $YB in gp]
 set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RPT1_L/[segs $RPT1_L]}] [segs $RPT1_L] $bx $YB chain {ptap vdd}]
 set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RPT2_L/[segs $RPT2_L]}] [segs $RPT2_L] $bx $YB chain {vss ptap}]
 set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGP_L/[segs $RGP_L]}] [segs $RGP_L] $bx $YB chain {gp ptap}]
+set bx [mim xccp $CCP_M $MIM_W [expr {$bx + 1.0}] $YB in gp last]
+set bx [mim xccn $CCN_M $MIM_W $bx $YB in gn]
 set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
 set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
 set bx [res xrg0 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RG0_L/[segs $RG0_L]}] [segs $RG0_L] $bx $YB chain {rf0 g0}]
