@@ -185,10 +185,12 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38} {sdgap 1.0}} {
     r m2 [expr {$x0-0.13}] $ya1 [expr {$rs+$wsd/2.0}] $ya2
     r m2 [expr {$x0-0.13}] $yb1 [expr {$rd+$wsd/2.0}] $yb2
     set yac [expr {($ya1+$ya2)/2.0}] ; set ybc [expr {($yb1+$yb2)/2.0}]
-    foreach {rx yc net} [list $rs $yac $s $rd $ybc $d] {
+    foreach {rx yc net term} [list $rs $yac $s S $rd $ybc $d D] {
+        if {"$inst/$term" in $::JOINED} continue
         via m2 [expr {$rx-$wsd/2.0}] [expr {$yc-0.25}] [expr {$rx+$wsd/2.0}] [expr {$yc+0.25}]
         riser $net $rx $yc A $wsd
     }
+    set ::MOSINFO($inst) [list $x0 $oy $gl $gy2 $rs $ya1 $ya2 $yac $wsd]
     # body: the ring's top side
     set yr [expr {$oy + $hw + ($pmos ? 0.83 : 0.785)}]
     set bxr $ox
@@ -313,6 +315,7 @@ set YB [expr {$y + 2.0}]
 # source risers and the gap to the next device (the clamp's x and gn risers and
 # Mn's x riser and Mp's gp riser kept 3 um apart: they run side by side up the
 # channel and their coupling is Miller-multiplied at the input).
+set JOINED {xmcl/S}   ;# terminals joined inside row A (below), with no riser
 set cx 0.0
 foreach {inst gen size d gg s b wsd wg sdgap after} [list \
     xs1  nfet_01v8     $S1  n2   g1   fbk  vss 0.4 0.38 1.0 1.5 \
@@ -331,6 +334,13 @@ foreach {inst gen size d gg s b wsd wg sdgap after} [list \
     lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b $wsd $wg $sdgap] cx
     set cx [expr {$cx + $after}]
 }
+# The clamp's source (gn) joins Mn's left gate column in metal2 inside row A, under
+# the clamp's drain riser, instead of by a riser of its own up the channel: one
+# gn riser less beside the x risers.
+lassign $MOSINFO(xmcl) -> -> -> -> crs cya1 cya2 cyac cw
+lassign $MOSINFO(xmn) -> -> ngl -> -> -> -> -> ->
+r m2 [expr {$crs - $cw/2.0}] $cya1 [expr {$ngl + 0.19}] $cya2
+
 # C_S: rows of fingers under one another (gate hs; drain, source and body vss)
 lassign $CS csw csl csnf csrows
 set yc $YA
@@ -353,7 +363,7 @@ proc segs {len} { global SEG_L ; return [expr {max(1, int(ceil($len / double($SE
 set bx [mim xcsf $CSF_M $CSF_W [expr {$bx + 1.0}] $YB x gsf]
 proc xhigh {w} { return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]] }
 set bx [res xrgs [xhigh $RGS_W] $RGS_W [expr {$RGS_L/[segs $RGS_L]}] [segs $RGS_L] $bx $YB chain {stap gsf}]
-set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {gn x}]
+set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {x gn}]
 set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RPT1_L/[segs $RPT1_L]}] [segs $RPT1_L] $bx $YB chain {ptap vdd}]
 set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RPT2_L/[segs $RPT2_L]}] [segs $RPT2_L] $bx $YB chain {vss ptap}]
 set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGP_L/[segs $RGP_L]}] [segs $RGP_L] $bx $YB chain {gp ptap}]
