@@ -12,7 +12,11 @@
 # of metal2 tracks, one a net, in a hand-set order; each terminal drops one straight
 # riser to its track: metal3 from row A, metal4 from row B, so the rows never cross.
 # C_S sits beside the head Mh; the replica tap sits at the left end, under the
-# array. fb runs at the bottom of the channel between two vss
+# array. The input side is kept short: Ccp and Ccn stand side by side with their
+# `in` risers together (Ccp's from its last column, Ccn's from its first), Mp's gate
+# tap beside Ccp, so the in, gn and gp tracks run over Mn and Mp only; Mn's gate and
+# drain risers have a source riser between them and the clamp's source joins Mn's
+# gate inside row A (x couples to gn and gp Miller-multiplied at the input). fb runs at the bottom of the channel between two vss
 # tracks and `in` at the top, 35 um and three vss tracks apart; the only fb metal in
 # row B is C_F's own, right of the input couplers, so nothing of fb lies over `in` or
 # a coupler's top plate (design review R8). Each port is labelled on its track.
@@ -351,8 +355,8 @@ for {set i 0} {$i < $csrows} {incr i} {
 }
 
 # row B, left to right: resistor array over the switches, follower coupler and its
-# gate resistor, Mn's self-bias (x stays short), input couplers, Mp's tap, hold
-# resistor, C_F, switch-gate resistors, C_L
+# gate resistor, Mn's self-bias (gn end towards Mn), Mp's tap, the input couplers
+# Ccp then Ccn, hold resistor, C_F, switch-gate resistors, C_L
 set bx 0.0
 set units {}
 foreach u $RU_ORDER {

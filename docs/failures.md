@@ -331,6 +331,83 @@ not kept in the project.
   which the bottom-plate-on-the-gate orientation brings. Not fixed: the row
   holds with 3.2 dB to spare at its worst corner (-13.2 dB at ss_hot;
   extracted, `signoff run signoff/elm_core.toml`).
+- **The resized core missed its match row at ff_hot.** core_s11 (extracted)
+  as the core's sign-off run gave it after the resize to 63 fingers (ff_hot
+  rerun here on the core bench, `signoff sim`: -9.964 dB): tt -11.6, ss_cold -13.6, ss_hot -10.9, ff_cold -10.3, ff_hot -9.96 dB (row:
+  at most -10), against -15.6, -17.9, -13.7, -12.1, -12.8 on the schematic; NF
+  at ss_hot 4.47 dB extracted against 4.12 (noise bench, `signoff sim`).
+  Where the capacitance sits (`signoff extract`, the extracted capacitors
+  summed by net pair): gn to vss 214 fF, of which Ccn's bottom plates 166 fF
+  (Ccn drawn alone by the script's own procedure and extracted) and Mn 36.5
+  fF (Mn drawn alone); gp to vss 83.5 fF (Ccp's bottom plates about 60, scaled from Ccn's by unit count); in to
+  vss 51.7 fF (Ccn's top plate 22.5 of it); x to gn 24.5 fF, of which 18.2
+  inside the drawn Mn and 1.3 inside the clamp; x to gp 7.5 fF (6.9 inside
+  Mp); gp to hs 17.2 fF (16.3 inside Mp); x to vss 95 and to hs 29 fF. A bare
+  63-finger generator cell of Mn has 24 fF from its gate to its source and
+  drain stripes (the li and metal1 stripes beside the poly), so most of the
+  gate-to-drain coupling is in the device as the kit draws it. What each part
+  costs, measured on the core bench's own deck at ff_hot (extracted, rerun by
+  hand with groups of extracted capacitors deleted; not a layout):
+  every wire capacitor deleted -11.19 dB; only x to gn and gp deleted -10.74;
+  every capacitor from in, gn, gp to another net deleted -12.29 (on the
+  layout of step 2 below, which reads -10.04 with all of them); only in,
+  gn, gp to ground deleted -11.22; x to ground deleted -8.94 (worse: x's
+  capacitance lowers the loop gain at the top of the band, where the input's
+  real part is under 50 ohm). x's drain junctions are drawn shared (94.5 um2
+  against the schematic's 186 um2 at ad = 0.29 W a finger): the extracted
+  core with the schematic's junctions on x's fingers reads -10.72 dB, and
+  with no wire capacitance as well -12.23. The same at ss_hot on the noise
+  bench (the layout of step 1 below, 4.47 dB with all of them): every wire
+  capacitor deleted 3.95 dB, the input side's 4.11, in, gn,
+  gp to ground 4.25, x to gn and gp 4.33, x's 4.36. So the part that wiring
+  and placement can move is small against the couplers' bottom plates, the
+  devices' own gate-to-drain coupling and the shared drains.
+- **Layout attempt 1 (short drain contacts on Mn and Mp), not kept.** The
+  generator's metal1 drawn on the stripes only over the bands (via coverage
+  25 %): x to gn 24.5 -> 21.8 fF, x to gp 7.5 -> 7.0, but x to vss 95 -> 60
+  and x to hs 29 -> 14.6: core_s11 ff_hot -9.65 dB, ff_cold -9.87 (core bench,
+  `signoff sim`, extracted), both worse. Cause: x's capacitance to ground
+  helps the match at the fast corners more than the Miller coupling hurts it.
+  Reverted.
+- **Layout step 1: Mn's gate and drain risers apart.** Where a device's gate
+  straps are fed from both ends, the source riser now stands next to the
+  right gate column and the drain riser beyond it (Mn: a vss riser between
+  gn and x, which ran 0.5 um apart for about 30 um): x to gn 24.5 -> 22.7 fF;
+  core_s11 ff_hot -9.997 dB (core bench, `signoff sim`, extracted).
+- **Layout step 2: the input side short.** Row B reordered: Mp's tap (Rpt1,
+  Rpt2, Rgp), then Ccp with its `in` riser from its last column, then Ccn
+  with its `in` riser from its first, so the two risers stand together: the
+  in track 137 -> 35 um, gp 162 -> 46 um, gn 62 -> 128 um. in to vss 51.7 ->
+  41.0 fF, gp to vss 83.5 -> 74.0, gn to vss 214.8 -> 222.8: ff_hot -10.04 dB
+  (same run). A top-plate riser from a one-unit column is drawn up to the
+  column's centre, where the top-plate join starts.
+- **Layout step 3: bands off the gate straps, risers apart.** The drain band
+  stands 1 um below the top gate strap on stripes of 5 um and wider (Mn drawn
+  alone: x to gn 18.2 -> 17.1 fF), the clamp's x and gn risers 3 um apart
+  (were 1), Mn and Mp 3 um apart (were 1.5, Mn's drain riser beside Mp's
+  gate riser): x to gn 20.6 fF, x to gp
+  7.6. `signoff run signoff/elm_core.toml` (extracted): core_s11 tt -11.80,
+  ss_cold -13.77, ss_hot -11.03, ff_cold -10.43, ff_hot -10.10 dB; DRC clean
+  in both decks, LVS match, the layout fault caught.
+- **Layout step 4: one gn riser less.** The clamp's source joins Mn's left
+  gate column in metal2 inside row A, and Rgn's gn end faces Mn: x to gn 20.1
+  fF, gn to vss 220.8 fF. On the way, Magic met3.6 (3) and KLayout m3.6 (1):
+  the removed riser's via2 pad stayed as a 0.2 um2 metal3 island; fix: a
+  terminal joined inside row A draws neither riser nor pad. `signoff run
+  signoff/elm_core.toml` (extracted): core_s11 tt -11.85, ss_cold -13.82,
+  ss_hot -11.06, ff_cold -10.45, ff_hot -10.13 dB; DRC clean in both decks,
+  LVS match, the layout fault caught (-2.43 dB at ff_cold). Whole amplifier on
+  the extracted core: NF at ss_hot 4.44 dB (was 4.47; `signoff sim
+  signoff/elm.toml noise --corner ss_hot`), S11 at ff_hot -10.13 dB, gain
+  26.2 dB, s11_band -9.65 dB (`signoff sim signoff/elm.toml ac --corner
+  ff_hot`). Tried in a copy and not kept: the vss track between gn and in
+  moved below gp, -10.15 dB at ff_hot (0.01 dB). What is left is mostly not
+  in the wiring: the couplers' bottom plates on gn and gp (about 230 fF), the
+  gate-to-drain coupling inside the drawn Mn and Mp, and x's shared drain
+  junctions, which the schematic counts at twice the drawn area. The wire
+  resistance of the gate risers is not extracted (pex is capacitance only),
+  so Mn's wide gate risers stay as they are: a few ohms in the gate count
+  against the 50 ohm source in the noise figure.
 - **Drawability of the netlist.** No electrical value changed. The long
   res_xhigh_po resistors (Rgn 800 um, Rhold 400 um) are drawn as equal
   straight 50 um segments in series, which LVS merges; the netlist still
