@@ -14,12 +14,13 @@
 # C_S sits beside the head Mh; the replica tap sits at the left end, under the
 # array. The input side is kept short: Ccp and Ccn stand side by side with their
 # `in` risers together (Ccp's from its last column, Ccn's from its first), Mp's gate
-# tap beside Ccp, so the in, gn and gp tracks run over Mn and Mp only; Mn's gate and
+# tap beside Ccp, so the in and gp tracks stay short and gn's ends at Ccn; Mn's gate and
 # drain risers have a source riser between them and the clamp's source joins Mn's
-# gate inside row A (x couples to gn and gp Miller-multiplied at the input). fb runs at the bottom of the channel between two vss
-# tracks and `in` at the top, 35 um and three vss tracks apart; the only fb metal in
-# row B is C_F's own, right of the input couplers, so nothing of fb lies over `in` or
-# a coupler's top plate (design review R8). Each port is labelled on its track.
+# gate inside row A (x couples to gn and gp Miller-multiplied at the input). fb runs
+# at the bottom of the channel between two vss tracks and `in` at the top, 35 um and
+# three vss tracks apart; the only fb metal in row B is C_F's own, right of the
+# input couplers, so nothing of fb lies over `in` or a coupler's top plate (design
+# review R8). Each port is labelled on its track.
 # The script checks its own risers for clashes and stops on one.
 
 # ---------------------------------------------------------------------------
@@ -244,7 +245,8 @@ proc res {inst gen w l n x ybot mode nets} {
 }
 
 # A MIM coupler of m units in columns of up to MIM_NY: top plates joined in metal4
-# and bottom plates in metal3 across the columns; one riser each from the first column.
+# and bottom plates in metal3 across the columns; one riser each, the bottom plate's
+# from the first column, the top plate's from the first or the last (topcol).
 proc mim {inst m side x ybot top bot {topcol first}} {
     global MIM_NY
     set colw [expr {$side + 1.86}]
