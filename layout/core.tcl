@@ -344,7 +344,10 @@ foreach {inst gen size d gg s b wsd wg sdgap after} [list \
 # the clamp's drain riser, instead of by a riser of its own up the channel: one
 # gn riser less beside the x risers.
 lassign $MOSINFO(xmcl) -> -> -> -> crs cya1 cya2 cyac cw
-lassign $MOSINFO(xmn) -> -> ngl -> -> -> -> -> ->
+lassign $MOSINFO(xmn) -> noy ngl ngy2 -> -> -> -> ->
+if {$cya1 < $noy - $ngy2 || $cya2 > $noy + $ngy2} {
+    error "the clamp's source band does not meet Mn's gate column: join it another way"
+}
 r m2 [expr {$crs - $cw/2.0}] $cya1 [expr {$ngl + 0.19}] $cya2
 
 # C_S: rows of fingers under one another (gate hs; drain, source and body vss)
