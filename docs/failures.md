@@ -457,3 +457,11 @@ not kept in the project.
   extracted core does, the view every run of it takes; head_margin then read
   236.03 mV at ss_cold, as on the schematic with the schematic's names
   (signoff sim, both views).
+- **The planted fault rf1_switch_gate_to_vss was not caught on the drawn
+  core** (whole run: "no item of spec:rf_code_map went from pass to fail").
+  Cause: its patch changed the schematic only, and every whole-amplifier
+  bench now simulates the extracted core, drawn from layout/core.tcl, which
+  the patch left alone. Fix: the slip is made in both (the switch's gate on
+  vss in design/buffer.spice and in the drawing), and the fault builds the
+  layout again; on a patched copy rf_code_map read 179 % at ss_cold, code 10
+  (signoff sim, extracted).
