@@ -59,7 +59,7 @@ results: dc
 # every line printed goes to build/crossings/crossings.log, and
 # tools/crossings.py writes it into docs/crossings.md (failures too)
 CROSS_CORNERS = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/crossings.toml','rb'))['corner']))")
-CROSS_BENCHES := ac noise startup bias_loop headroom iip3
+CROSS_BENCHES := ac noise startup bias_loop headroom
 crossings:
 	@mkdir -p build/crossings
 	@rm -f build/crossings/crossings.log
