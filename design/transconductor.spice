@@ -68,8 +68,7 @@ XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * at ss_hot, 3.72 at ff_hot. A fewer-unit R_L (0.4 RU) lowered the share
 * but raised NF at ss_hot to 3.98 dB (noise bench).
 XRL1 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
-XRL2 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
-XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 * C_S: MOS decap on the head drain, nfet_01v8 in inversion (gate at hs ~1.37 V), 200 fingers w=20 l=4:
 * ~125 pF (measured 94 pF at m=150), |Z| ~6.4 ohm at 200 MHz: 0.11/gm_p at tt (17.3 mS), 0.13/gm_p
 * at ff_cold (21.0 mS), so slightly over the plan's 0.1/gm_p now that Mp runs at the larger

@@ -26,7 +26,7 @@ set RU_L    8.5     ;# resistor unit RU: res_high_po_2p85, l 8.5 um
 # B = R_B unit, L = R_L unit, F0 = R_F base, F1 = branch 0, F2 = branch 1 (two units).
 # Common centroid: B, L and the F units all centre on the middle slot; add R_L
 # units as L pairs around the middle.
-set RU_ORDER {D B F0 B F2 B L B B L B F2 B F1 B D}
+set RU_ORDER {D B F0 B F2 B B L B B F2 B F1 B D}
 set MH  {20 0.35 63}   ;# head Mh: w per finger, l, fingers (63 x PU)
 set MP  {20 0.35 10}   ;# Mp
 set MN  {7 0.35 63}    ;# Mn (63 x NU)
@@ -42,7 +42,7 @@ set S0  {10 0.15 2}    ;# switch of branch 0 (w 20 in all)
 set S1  {10 0.15 4}    ;# switch of branch 1 (w 40 in all)
 set CS  {20 4 50 4}    ;# C_S: w, l, fingers a row, rows (200 fingers)
 # MIM couplers: units (cap_mim_m3_1), unit side (um); columns hold MIM_NY units.
-set CCN_M 11 ; set CCP_M 4 ; set CL_M 11 ; set CF_M 9 ; set CSF_M 2
+set CCN_M 11 ; set CCP_M 4 ; set CL_M 6 ; set CF_M 9 ; set CSF_M 2
 set MIM_W 30 ; set CSF_W 25 ; set MIM_NY 3
 # res_xhigh_po lengths (um), drawn as equal straight segments in series (LVS merges them)
 set SEG_L 50
