@@ -55,18 +55,27 @@ XRpt2 ptap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 * signoff sim, schematic, this cut; after enable the bias's vbp still settles for ~2 us, and halving
 * Rgp moved nothing). At ~0.52 Mohm gp still drifted after 10 us, and the supply current read
 * after the ramp and after enable differed by 2.8 % at ss_cold (docs/failures.md).
-* Loop margin, least over pin conditions, codes and crossings: 60.5 deg at ss_cold (code 11), 65.6
-* deg or more at the other corners (stability bench, rfsel 0-3, signoff sim, schematic).
+* Loop margin, least over pin conditions, codes and crossings: 59.0 deg at ss_cold (code 11), 64.8
+* deg or more at the other corners (stability bench, rfsel 3 and 1, signoff sim, extracted core, with
+* R_L of one RU; codes 00 and 10 not run on it). Schematic before that change: 60.5 deg (rfsel 0-3).
 XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-* Load R_L = 2 RU in parallel (~555 ohm at tt), scaled with the stack current (R13), returned to vss
-* through C_L = 20.6 pF (no DC out of x; corner ~14 MHz).
+* Load R_L = 1 RU (~1.11 kohm at tt), returned to vss through C_L = 6 units (~11 pF, corner ~13 MHz
+* with 1 RU, where 2 RU and 11 units had ~14 MHz: no DC out of x). Was 2 RU in parallel (scaled with
+* the stack current, R13); one RU raises the loop gain A by ~20 % (|A| at 100 MHz, ss_hot, 8.4 -> 10.1;
+* scratch copy of the `ac` bench's extracted deck, one R_L unit removed), which lowers R_in at the
+* high-R corners and the input-referred noise behind x: S11 attempt 2 in docs/failures.md. Figures
+* (signoff sim, extracted core): s11 -11.16 dB ff_hot, -12.75 ss_hot, -11.77 ff_cold, -13.54 tt,
+* -16.72 ss_cold (core_s11 the same); nf 4.26 dB at ss_hot (was 4.47). Cost: IIP3 0.5-1 dB lower at
+* each corner (fb swings ~1.6 dB more per pin dBm; `iip3` bench, schematic).
 * The pair's output conductance g_o as a share of the x load, g_o / (g_o + 1/R_L), NOT the third
-* the architecture asks for (DR5, R6): 64 % tt, 56 % ss_cold, 63 % ss_hot, 60 % ff_cold, 74 % ff_hot
-* (block test deck, not kept: the whole amplifier at the corner with rfin AC-grounded through 1 F and
-* 1 A AC into x; Re Y_x at 500 MHz with and without R_L; schematic). .op gds_n + gds_p: 3.15 mS tt,
-* 1.99 ss_cold, 2.67 ss_hot, 3.75 ff_cold, 5.19 ff_hot, of which Mp's 2.18 mS at tt (69 %), 1.88
-* at ss_hot, 3.72 at ff_hot. A fewer-unit R_L (0.4 RU) lowered the share
-* but raised NF at ss_hot to 3.98 dB (noise bench).
+* the architecture asks for (DR5, R6). Measured with R_L = 2 RU: 64 % tt, 56 % ss_cold, 63 % ss_hot,
+* 60 % ff_cold, 74 % ff_hot (block test deck, not kept: the whole amplifier at the corner with rfin
+* AC-grounded through 1 F and 1 A AC into x; Re Y_x at 500 MHz with and without R_L; schematic). With
+* one RU, 1/R_L halves, so the share is about 78 % tt, 72 % ss_cold, 77 % ss_hot, 75 % ff_cold, 85 %
+* ff_hot (computed from those figures, not measured again). .op gds_n + gds_p: 3.15 mS tt, 1.99
+* ss_cold, 2.67 ss_hot, 3.75 ff_cold, 5.19 ff_hot, of which Mp's 2.18 mS at tt (69 %), 1.88 at ss_hot,
+* 3.72 at ff_hot. The gain spread at 500 MHz over the corners reads 2.59 dB with one RU (`ac` bench,
+* signoff sim, extracted; goal 3 dB).
 XRL1 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 * C_S: MOS decap on the head drain, nfet_01v8 in inversion (gate at hs ~1.37 V), 200 fingers w=20 l=4:

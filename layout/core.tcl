@@ -24,8 +24,9 @@
 set RU_L    8.5     ;# resistor unit RU: res_high_po_2p85, l 8.5 um
 # Resistor array, left to right. D = dummy (both ends on vss, dropped by LVS),
 # B = R_B unit, L = R_L unit, F0 = R_F base, F1 = branch 0, F2 = branch 1 (two units).
-# Common centroid: B, L and the F units all centre on the middle slot; add R_L
-# units as L pairs around the middle.
+# Common centroid: B, L and the F units all centre on the middle slot (the 8th of
+# 15); R_L is one unit (design/transconductor.spice), on that slot; more R_L units go
+# as L pairs around the middle.
 set RU_ORDER {D B F0 B F2 B B L B B F2 B F1 B D}
 set MH  {20 0.35 63}   ;# head Mh: w per finger, l, fingers (63 x PU)
 set MP  {20 0.35 10}   ;# Mp

@@ -151,6 +151,69 @@ not kept in the project.
   density, set by the gm*R tracking) bounds the core's IIP3 near -10 dBm; the ways on are a larger
   overdrive for the pair at a stated loss of tracking, or degeneration at a stated NF cost.
 
+- **S11 and NF of the drawn core missed** (design review R2, R8, R10). With the core extracted
+  (`signoff sim`, every whole-amplifier bench), S11 over 0.2-0.8 GHz read -11.6 tt, -13.6 ss_cold,
+  -10.9 ss_hot, -10.3 ff_cold, -9.96 dB ff_hot (a miss; the schematic -12.1 to -17.9) and NF 4.47 dB
+  at ss_hot (a miss against 4.0; the schematic 4.12), with 1 dB of S11 margin (-11 dB) and NF
+  3.9 dB as the targets. Scratch runs below are copies of the deck that `signoff sim` wrote for
+  the `ac` (or `noise`) bench at the corner, extracted core, with one element changed in the copy
+  (ideal elements there are diagnostics only, never in design/); S11 is the worst over 0.2-0.8
+  GHz, given as ff_hot / ss_hot / ff_cold; the copies read -10.00 / -10.93 / -10.31 as they stood.
+  - S11 attempt 1 (analysis, scratch). Z at the pin, ff_hot: 59-15j at 100 MHz, 31-18j at 800
+    MHz. The loop gain v(fb)/v(rfin) RISES over the band at the fast corners (|A| 7.2 -> 8.5 at
+    ff_hot, 9.0 -> 11.4 at ff_cold, 100 -> 815 MHz, with 25-35 deg of lag), which pulls Re Z_in
+    down. The cause is the supply: with the vss bond wire set to 1 pH the rise went away; at
+    ff_cold the die's vss moved by 0.41 v_in and vdd - vss by 1.17 v_in at 815 MHz, and Mn's
+    source is on that vss while its gate is driven against the bench ground. The die draws ~100 mS
+    x v_in of signal current from the supply (most of it the follower's drain current, which goes
+    on into the balun) and the balun's CS returned ~65 mS x v_in (200 MHz) through its source
+    resistor into vss (Res moved to the bench ground in a copy: iss 87 -> 23 mS x v_in). Levers,
+    each alone: 0.3 pF from x to vss (a lower loop pole, the inductive Z_F/(1 + A)): -12.38 /
+    -11.28 / -13.80, 0.6 pF: -14.06 / -9.68 / -18.35, but NF at ss_hot 4.48 -> 4.78 dB (0.3 pF),
+    and no count in the layout's numbers block adds capacitance at x without adding Miller
+    capacitance at the gate; C_L 11 -> 3 units: -10.17 / -11.01 / -10.59; C_F 9 -> 13 units:
+    -10.10 / -11.00 / -10.42; R_L 3 RU in parallel: -9.43 / -9.36 / -10.52; R_L one RU: -10.45 /
+    -13.28 / -9.46; follower and its sink 30 -> 45 units: -9.77 / -11.23 / -9.59; R_L one RU with
+    Ccn 8 units: -10.62 / -13.05 / -9.94; Res of 6 RU (less CS current): -10.03 / -10.66 / -10.81;
+    Res returned on chip (a sink of 18 NU on vbnf carries its DC, an ideal 40 pF to vdd its RF):
+    -10.39 / -10.58 / -11.77 (-11.85 tt, -12.78 ss_cold). Centring R_in does not help: its spread
+    over the corners at 100 MHz (46 ohm ff_cold to 69 ohm ss_hot) is R_F's sheet spread, already
+    centred near 56 ohm; what misses is the fall of Re Z_in towards 800 MHz.
+  - S11 attempt 2 (kept). R_L one RU and the CS's return on chip together: -11.23 / -12.78 /
+    -11.80, -13.59 tt, -16.77 ss_cold (scratch); NF at ss_hot 4.28 dB (scratch noise deck). In the
+    design: R_L one RU (C_L 6 units, the same ~13 MHz corner), the balun's Res returned to ret with
+    a sink Mrt on vbnf and a 22-unit MIM (~40 pF) to vdd, its gate replica on 3 RU more. `signoff
+    sim`, extracted core: s11 -13.54 tt, -16.72 ss_cold, -12.75 ss_hot, -11.77 ff_cold, -11.16 dB
+    ff_hot; s11_1g -12.48, -14.61, -11.52, -11.35, -10.14 dB; gain_min 28.6, 27.4, 27.0, 29.7,
+    27.1 dB; gain at 500 MHz spread 2.59 dB. `signoff run signoff/elm_core.toml`: core_s11 the
+    same five figures, LVS and DRC pass, the planted layout fault caught (-2.55 dB at ff_cold).
+    Margin at ff_hot is 0.16 dB beyond the -11 dB target.
+  - IIP3 attempt 5 (the CS's sink). With Mrt at 18 NU the CS ran 1.42 mA at tt (1.93 mA with Res
+    on vss: the replica's copy ran ~22 I_u) and the whole IIP3 read -12.00 dBm at tt (CS side
+    -7.9 dBm); Mrt at 24 NU: 1.84 mA, -11.61 dBm (`iip3` bench, signoff sim, schematic). Figures
+    with attempt 2 and this: -11.61 tt, -12.85 ss_cold, -12.90 ss_hot, -11.02 ff_cold, -11.14 dBm
+    ff_hot (before: -11.12, -12.30, -12.22, -10.62, -10.17): met where it was met, 0.4-1.0 dB
+    lower everywhere, as fb swings ~1.6 dB more per pin dBm with the higher loop gain; the core's
+    own figure at fb rose (-10.55 dBm tt against -11.2) while the balun's sides fell (CG -3.4 to
+    -8.3 dBm, CS -5.7 to -8.7 dBm against the -5 dBm budget).
+  - NF after attempt 2 (`noise` bench, signoff sim, extracted core): 3.37 tt, 2.97 ss_cold, 4.26
+    ss_hot (a miss), 2.49 ff_cold, 3.77 dB ff_hot; nf_500 2.85 dB at tt. At ss_hot the maximum sits
+    at 1 GHz, where F - 1 = 1.668: the core's MOS devices 1.185 (0.976 at 500 MHz: the
+    transconductor's term grows with the input capacitance), the balun 0.28, the core's resistors
+    0.10, the bias 0.065 (.noise contributions of that run). 3.9 dB needs F - 1 = 1.455.
+  - NF attempt 7: the balun scaled 1.5x in current (every device count 1.5x, its resistors 1/1.5x,
+    couplers 1.5x): NF at ss_hot 4.15 dB, balun 0.137 of F-1 at 500 MHz (0.189), power 24.7 mW at
+    tt; but S11 at ff_hot -10.70 dB: the CG's lower input resistance loads fb, the follower's gain
+    falls and R_in rises. Not kept.
+  - NF attempt 8: the balun 1.33x: NF 4.18 dB at ss_hot, S11 at ff_hot -10.93 dB. Not kept.
+  Not reached: NF <= 3.9 dB at ss_hot. Every lever in these files that lowers the transconductor's
+  share (more Mn and head units: 4.40 dB at 70 units in a scratch copy; more Mp: 4.44 dB at 13
+  fingers; larger couplers) adds input capacitance and costs S11 at the fast corners, where the
+  margin is 0.16 dB; the balun's share costs fb's load (attempts 7-8) or IIP3. What helps both is
+  less capacitance at rfin from the drawn wiring (extracted 4.47 against 4.12 dB schematic before
+  this change): gn to vss 214 fF, x to gn 24.5 fF (Miller ~15x at rfin), gp to vss 83 fF, in to
+  vss 102 fF in the extraction of that run.
+
 ## Balun (design/balun.spice)
 
 - **The CG gate bias was too high.** Two stacked diode NUs put it near 1.5 V
