@@ -21,9 +21,10 @@ simulation unless it says otherwise.
 | DR10 | A capacitor across R_F was counted at its face value | no capacitor across R_F other than the array's own parasitics; rows s11, s11_1g and nf at every corner | s11 -10.65 dB worst (ff_cold), s11_1g -12.0 dB worst (ff_hot), nf 3.95 dB worst (ss_hot), all met (`ac` and `noise` benches at five corners, signoff sim, schematic) |
 | DR11 | The loop has a low-frequency crossing too | `stability` bench sweeps from 10 kHz and takes the least margin over every unity crossing | the pin-open low crossing sets the worst margin, 60.5 deg at ss_cold, code 11 (`stability` bench, signoff sim, schematic) |
 | SR1 | A missing or wrong R_F setting (e.g. rf1's switch gate wired to vss) passes every row: codes 10 and 11 repeat 00 and 01 | each code's R_F and its ratio to code 01 are stated beside the array (design/buffer.spice, elm/post.py RF_RATIO); the `stability` bench measures the impedance into the open fbk node at its code and at code 01, and the project's own row rf_code_map (signoff/elm.toml) holds it within 10 % of the stated ratio at every corner and code; tests/test_post.py checks the arithmetic; [[fault]] rf1_switch_gate_to_vss (tests/cases/rf1_switch_gate_to_vss.patch: rf1's switch gate wired to vss) must fail rf_code_map | met: 4.4 % worst (ff_cold code 11); the fault was caught (179.6 % at ss_cold code 10) (whole run, schematic) |
-| R2 | NF missed at the hot corners: the transconductor's drain noise | Mn and its head widened 1.8x (63 units, same density), R_L two RU in parallel, Ccn 11 units, Mp's gate tap lowered for the head's room (design/transconductor.spice; docs/failures.md NF attempts 1-4); the `noise` bench prints the parts of F - 1 at 500 MHz by block and by core device (elm/noise.py, tests/test_noise_shares.py) | nf met at five corners: 3.09 tt, 2.72 ss_cold, 3.95 ss_hot, 2.25 ff_cold, 3.45 ff_hot dB (signoff sim, schematic); the 3.6 dB target at ss_hot is not reached; F - 1 at 500 MHz at ss_hot 1.26: Mn 0.79, Mp 0.13, R_F 0.10, balun 0.16 |
+| R2 | NF missed at the hot corners: the transconductor's drain noise | Mn and its head widened 1.8x (63 units, same density), Mp's gate tap lowered for the head's room, R_L one RU (was two in parallel; loop gain ~20 % higher), the balun's CS returned on chip (design/transconductor.spice, design/balun.spice; docs/failures.md NF attempts 1-8, S11 attempts 1-2); the `noise` bench prints the parts of F - 1 at 500 MHz by block and by core device (elm/noise.py, tests/test_noise_shares.py) | missed at ss_hot on the extracted core: nf 3.37 tt, 2.97 ss_cold, 4.26 ss_hot, 2.49 ff_cold, 3.77 ff_hot dB (signoff sim, extracted; was 4.47 dB at ss_hot); F - 1 at 1 GHz at ss_hot 1.67: core MOS 1.19, balun 0.28, core resistors 0.10, bias 0.07; the 3.9 dB target is not reached (each further lever costs S11 at ff_hot, docs/failures.md) |
 | R3 | The low loop crossing kept 43.7 deg at ss_cold, code 11 | dominant follower corner raised (Rgs ~6.8 kohm, ~9 MHz, design/buffer.spice); `stability` bench at rfsel 0-3 and five corners | met: 56.3 deg worst after the NF repair alone, 60.5 deg worst (ss_cold, code 11) with the raised corner (signoff sim, schematic) |
-| R6 | DR5's stated fix was not held | the g_o share measured at every corner by a block test deck (named beside R_L in design/transconductor.spice) and stated there | 64 % tt, 56 % ss_cold, 63 % ss_hot, 60 % ff_cold, 74 % ff_hot (schematic); still above a third; gain_500 spread 2.62 dB (schematic; extracted not run) |
-| R10 | Doubling gm breaks the input capacitance and S11 at 1 GHz | Mn only widened, Mp kept; capacitance per mS tallied beside the couplers in design/transconductor.spice; rows s11 and s11_1g at five corners | s11_1g -16.1 dB at ss_cold (was -10.1); s11 -10.65 dB at ff_cold is the corner that stopped Mn at 1.8x (2x read -9.55 dB) (`ac` bench, signoff sim, schematic) |
+| R6 | DR5's stated fix was not held | the g_o share measured at every corner by a block test deck (named beside R_L in design/transconductor.spice) and stated there | 64 % tt, 56 % ss_cold, 63 % ss_hot, 60 % ff_cold, 74 % ff_hot with R_L of two RU (schematic); with R_L of one RU (for S11 and NF on the extracted core) about 72-85 %, computed from those figures, not measured again; still above a third; gain_500 spread 2.59 dB (`ac` bench at five corners, signoff sim, extracted) |
+| R8 | The layout can put a capacitor across R_F | fb routed away from `in` and the coupler top plates (layout/core.tcl); rows core_s11 and s11_1g on the extracted core; [[fault]] layout_fb_over_input_coupler (tests/cases/layout_fb_over_input_coupler.patch: fb as a metal5 strap over the input couplers) must fail core_s11 | met: core_s11 -11.16 dB worst (ff_hot), s11_1g -10.14 dB worst (ff_hot) (extracted, signoff sim and `signoff run signoff/elm_core.toml`); the fault was caught (core_s11 -2.55 dB at ff_cold) |
+| R10 | Doubling gm breaks the input capacitance and S11 at 1 GHz | Mn only widened, Mp kept; capacitance per mS tallied beside the couplers in design/transconductor.spice; rows s11 and s11_1g at five corners, core_s11 on the drawn core | met on the extracted core: s11 -13.54 tt, -16.72 ss_cold, -12.75 ss_hot, -11.77 ff_cold, -11.16 ff_hot dB; s11_1g -10.14 dB worst (ff_hot) (`ac` bench, signoff sim, extracted); core_s11 the same (`signoff run signoff/elm_core.toml`, PASS) |
 | R12 | Start-up settling set by a coupler time constant | Mp kept at its size; the dominant follower corner raised rather than the others lowered; the gn clamp made low-threshold (design/transconductor.spice); `startup` at every corner | 3.11 us ss_cold (after enable; 1.33 us after the ramp), 1.90 us ff_cold, 2.71 us ss_hot, 2.23 us tt, 1.73 us ff_hot (signoff sim, schematic); the 3 us target is missed at ss_cold by the bias's own settling after enable |
-| R13 | More stack current raises the g_o share and the gain spread | R_L scaled with the current (two RU in parallel) | g_o share 56-74 % (was about 72 % at tt), gain_500 spread 2.62 dB (schematic) |
+| R13 | More stack current raises the g_o share and the gain spread | R_L scaled with the current (two RU in parallel), then set to one RU for S11 and NF on the extracted core (docs/failures.md, S11 attempt 2) | g_o share 56-74 % with two RU (schematic), about 72-85 % with one RU (computed); gain_500 spread 2.59 dB (signoff sim, extracted) |
