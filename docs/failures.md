@@ -188,6 +188,9 @@ not kept in the project.
     27.1 dB; gain at 500 MHz spread 2.59 dB. `signoff run signoff/elm_core.toml`: core_s11 the
     same five figures, LVS and DRC pass, the planted layout fault caught (-2.55 dB at ff_cold).
     Margin at ff_hot is 0.16 dB beyond the -11 dB target.
+  - S11 attempt 3 (for margin at ff_hot): C_F 9 -> 12 units on attempt 2 (buffer and layout
+    numbers changed, `make layout`, `signoff sim` ac at ff_hot, extracted): -11.16 -> -11.20 dB.
+    Not kept: 0.04 dB for three MIM units and a change in the R_F code ratios.
   - IIP3 attempt 5 (the CS's sink). With Mrt at 18 NU the CS ran 1.42 mA at tt (1.93 mA with Res
     on vss: the replica's copy ran ~22 I_u) and the whole IIP3 read -12.00 dBm at tt (CS side
     -7.9 dBm); Mrt at 24 NU: 1.84 mA, -11.61 dBm (`iip3` bench, signoff sim, schematic). Figures
