@@ -209,6 +209,12 @@ not kept in the project.
     tt; but S11 at ff_hot -10.70 dB: the CG's lower input resistance loads fb, the follower's gain
     falls and R_in rises. Not kept.
   - NF attempt 8: the balun 1.33x: NF 4.18 dB at ss_hot, S11 at ff_hot -10.93 dB. Not kept.
+  - What the drawn wiring at the gates costs (scratch copies of the attempt-2 decks, extracted,
+    four wiring capacitances deleted: gn to vss 214 fF, gp to vss 83 fF, x to gn 24.5 fF, in to vss
+    52 fF): NF at ss_hot 4.26 -> 3.98 dB, S11 at ff_hot -11.25 -> -13.42 dB (the copy reads -11.25
+    where `signoff sim` reads -11.16: a coarser frequency grid). With those deleted AND the balun
+    of attempt 7: NF 3.88 dB at ss_hot, S11 -12.87 dB at ff_hot. So both targets hold together
+    only with less gate wiring than this drawing has; with it, attempt 7 breaks S11 at ff_hot.
   Not reached: NF <= 3.9 dB at ss_hot. Every lever in these files that lowers the transconductor's
   share (more Mn and head units: 4.40 dB at 70 units in a scratch copy; more Mp: 4.44 dB at 13
   fingers; larger couplers) adds input capacitance and costs S11 at the fast corners, where the
