@@ -19,13 +19,20 @@ xbias en rba rbb vbp vbn lpo lpi vdd vss elm_bias
 * balun: active CG + CS, AC-coupled from fb
 xbalun fb outp outn vbp vbn vdd vss elm_balun
 * supply decap: nfet_01v8 MOS capacitor, gate on vdd through a damping resistor,
-* 6 x 40x20 um (L 20 um is the longest model bin), about 40 pF at 8.4 fF/um2.
-* With the 1.0 nH vdd and 0.5 nH vss bond wires it resonates near 0.65 GHz, in
-* band: undamped, the IP's supply rang +16 dB over the source there and S11 went
-* above 0 dB (docs/failures.md). Rdamp, about sqrt(1.5 nH/40 pF) = 6 ohm in
-* series, makes that resonance a loss: poly 16 um wide, 2 um long at 48 ohm/sq.
-XCdec vss vdcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 m=6 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XRdamp vdd vdcp sky130_fd_pr__res_generic_po w=16 l=2
+* 30 x 40x20 um (L 20 um is the longest model bin), about 200 pF at 8.4 fF/um2.
+* With the 1.0 nH vdd and 0.5 nH vss bond wires a 40 pF decap resonated near
+* 0.65 GHz, in band: undamped, the IP's supply rang +16 dB over the source
+* there and S11 went above 0 dB (docs/failures.md). Rdamp, about
+* sqrt(1.5 nH/200 pF) = 2.7 ohm in series, makes the resonance (now ~0.29 GHz)
+* a loss: poly 36 um wide, 2 um long at 48 ohm/sq. 200 pF, not 40: the
+* amplifier's signal current (about 0.1 S times the pin voltage) returns
+* through this branch, and with 40 pF and 6 ohm the die's vss moved by 0.4 of
+* the pin voltage at 815 MHz (ff_cold), lifting the loop gain in band and
+* pulling Re Z_in down: S11 at ff_hot -11.37 dB, ff_cold -11.77 dB; with 200
+* pF and 2.7 ohm -12.84 and -14.60 dB (`ac`, extracted core); NF at ss_hot
+* 4.24 -> 4.32 dB (`noise`, extracted; the row misses either way).
+XCdec vss vdcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 m=30 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XRdamp vdd vdcp sky130_fd_pr__res_generic_po w=36 l=2
 * estimated wire loads between blocks (50 fF a net between blocks, 100 fF on rfin)
 Cw_rfin rfin vss 100f ; estimate: pad to core
 Cw_vbp vbp vss 50f ; estimate: between blocks

@@ -537,3 +537,19 @@ not kept in the project.
   vss in design/buffer.spice and in the drawing), and the fault builds the
   layout again; on a patched copy rf_code_map read 179 % at ss_cold, code 10
   (signoff sim, extracted).
+
+## Top level (design/lna.spice)
+
+- **The supply decap let the signal current bounce the die's supply.**
+  Found while repairing S11 (S11 attempts in the core section): the
+  amplifier's signal current, about 0.1 S times the pin voltage, returns
+  through the 40 pF, 6 ohm decap branch and the bond wires; at ff_cold the
+  die's vss moved by 0.41 of the pin voltage at 815 MHz, which raised the loop
+  gain in band (9.0 to 11.4) and pulled Re Z_in down. Fix: the decap 200 pF
+  (30 units of 40 x 20 um) with a 2.7 ohm damping resistor (sqrt(L/C) for the
+  1.5 nH of bond wire): S11 -11.37 -> -12.84 dB at ff_hot and -11.77 ->
+  -14.60 dB at ff_cold, the stretch row s11_band met at every corner (-11.24
+  dB worst); NF at ss_hot rose from 4.24 to 4.32 dB (the row misses either
+  way: NF attempt 9); IIP3 within 0.1 dB (schematic); loop margin 58.5 deg
+  worst, startup 1.51 us worst (`ac`, `noise`, `stability` code 11,
+  `startup`: signoff sim, extracted core; `iip3` with --schematic).
