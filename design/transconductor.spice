@@ -71,9 +71,11 @@ XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * the architecture asks for (DR5, R6). Measured with R_L = 2 RU: 64 % tt, 56 % ss_cold, 63 % ss_hot,
 * 60 % ff_cold, 74 % ff_hot (block test deck, not kept: the whole amplifier at the corner with rfin
 * AC-grounded through 1 F and 1 A AC into x; Re Y_x at 500 MHz with and without R_L; schematic). With
-* one RU, 1/R_L halves, so the share is about 78 % tt, 72 % ss_cold, 77 % ss_hot, 75 % ff_cold, 85 %
-* ff_hot (computed from those figures, not measured again). .op gds_n + gds_p: 3.15 mS tt, 1.99
-* ss_cold, 2.67 ss_hot, 3.75 ff_cold, 5.19 ff_hot, of which Mp's 2.18 mS at tt (69 %), 1.88 at ss_hot,
+* one RU (this circuit), measured: 77.8 % tt, 71.5 % ss_cold, 77.1 % ss_hot, 78.2 % ff_cold, 83.2 %
+* ff_hot (gds of Mn and Mp from .op against the R_L unit's resistance, 1113 ohm tt, 1261 ss, 955 ff:
+* the `ac` bench's schematic deck at each corner with those probes added; not kept). .op gds_n +
+* gds_p (the same with one RU or two): 3.15 mS tt, 1.99 ss_cold, 2.67 ss_hot, 3.75 ff_cold, 5.19 ff_hot;
+* Mp's part 2.18 mS at tt (69 %), 1.88 at ss_hot,
 * 3.72 at ff_hot. The gain spread at 500 MHz over the corners reads 2.59 dB with one RU (`ac` bench,
 * signoff sim, extracted; goal 3 dB).
 XRL1 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5

@@ -553,3 +553,11 @@ not kept in the project.
   way: NF attempt 9); IIP3 within 0.1 dB (schematic); loop margin 58.5 deg
   worst, startup 1.51 us worst (`ac`, `noise`, `stability` code 11,
   `startup`: signoff sim, extracted core; `iip3` with --schematic).
+- **signoff labels every row "schematic" with the drawn core in the deck.**
+  `signoff sim` prints "met on the schematic" and the whole run's
+  spec/values.csv gives netlist = schematic for rows whose benches simulated
+  the extracted core (the run's cells file says "extracted by Magic", its
+  report notes only elm_bias and elm_balun as "simulated from the SPICE
+  netlist"; S11 at ff_hot read -12.84 dB against -15.0 dB with --schematic).
+  The README's table therefore takes the view from the configuration and that
+  note (tools/results.py), not from values.csv.
