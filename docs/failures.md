@@ -558,6 +558,6 @@ not kept in the project.
   spec/values.csv gives netlist = schematic for rows whose benches simulated
   the extracted core (the run's cells file says "extracted by Magic", its
   report notes only elm_bias and elm_balun as "simulated from the SPICE
-  netlist"; S11 at ff_hot read -12.84 dB against -15.0 dB with --schematic).
+  netlist"; S11 at ff_hot read -12.84 dB against -15.80 dB with `--schematic`).
   The README's table therefore takes the view from the configuration and that
   note (tools/results.py), not from values.csv.
