@@ -64,9 +64,11 @@ XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * the stack current, R13); one RU raises the loop gain A by ~20 % (|A| at 100 MHz, ss_hot, 8.4 -> 10.1;
 * scratch copy of the `ac` bench's extracted deck, one R_L unit removed), which lowers R_in at the
 * high-R corners and the input-referred noise behind x: S11 attempt 2 in docs/failures.md. Figures
-* (signoff sim, extracted core): s11 -11.16 dB ff_hot, -12.75 ss_hot, -11.77 ff_cold, -13.54 tt,
+* (signoff sim, extracted core, with the 40 pF supply decap of that time): s11 -11.16 dB ff_hot, -12.75 ss_hot, -11.77 ff_cold, -13.54 tt,
 * -16.72 ss_cold (core_s11 the same); nf 4.26 dB at ss_hot (was 4.47). Cost: IIP3 0.5-1 dB lower at
-* each corner (fb swings ~1.6 dB more per pin dBm; `iip3` bench, schematic).
+* each corner (fb swings ~1.6 dB more per pin dBm; `iip3` bench, schematic). With the 200 pF decap
+* (design/lna.spice) the whole run of 2026-12-23 reads s11 -12.84 dB worst (ff_hot), nf 4.32 dB at
+* ss_hot (extracted).
 * The pair's output conductance g_o as a share of the x load, g_o / (g_o + 1/R_L), NOT the third
 * the architecture asks for (DR5, R6). Measured with R_L = 2 RU: 64 % tt, 56 % ss_cold, 63 % ss_hot,
 * 60 % ff_cold, 74 % ff_hot (block test deck, not kept: the whole amplifier at the corner with rfin

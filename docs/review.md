@@ -3,28 +3,35 @@
 The project's own record of the faults found in the plan, each with the test
 or run that covers it and its latest result. DR1-DR11 are the first review
 round (by reading, before any circuit); SR1 is a case from a second review of
-the plan; R2-R13 are findings of the review of the first circuit and of the revised
-plan, listed here as each is taken up. "Latest result" names the run; every figure here is a schematic
-simulation unless it says otherwise.
+the plan; R1-R8 were found on the first circuit and R9-R13 on the revised
+plan. "Latest result" names the run and its view: since the core is drawn,
+every whole-amplifier bench simulates the extracted core with the bias and
+the balun as schematics.
 
 | id | finding | covered by | latest result |
 |---|---|---|---|
-| DR1 | The transconductor stack did not fit 1.7 V | `headroom` bench, row head_margin at ss_cold; the DC table at all five corners in the README | met: 233 mV at ss_cold (whole run, schematic); DC table at five corners in the README |
-| DR2 | The balun was DC-coupled to fb | both balun inputs AC-coupled in design/balun.spice; the `ac` bench prints the balun's DC currents (balun_cg_ma, balun_cs_ma); gain rows and the gain spread goal at every corner | met: balun CG 0.80 mA, CS 1.01 mA at tt; gain 24.6 dB worst (ss_cold); gain_500 spread 2.65 dB (whole run, schematic) |
-| DR3 | The balun budget could not close | balun re-budgeted on the bias unit (10 NU at 1 mA, gm about 10.6 mS, R_Lb = 8 RU); rows nf and iip3 | missed: nf 4.64 dB at ss_hot and 4.12 dB at ff_hot; iip3 -15.9 to -19.4 dBm (whole run, schematic; signoff/pending) |
-| DR4 | fb had no room to swing | fb at about 0.7 V, R_F array behind a series MIM and held at 0 V; row iip3 at every corner with its IM3 slope check (elm/iip3.py) | missed: iip3 -15.9 to -19.4 dBm, slope miss at ss_cold (whole run, schematic; signoff/pending) |
-| DR5 | A is not a ratio of like parts if g_o loads x | the g_o share of the x load stated as measured beside R_L in design/transconductor.spice (not the plan's third: see R6); goal gain_500_spread_db; the model's g_o share per corner is not built yet (signoff/pending: model) | spread 2.62 dB against 3 (gain_500 from the `ac` bench at the five corners, signoff sim, schematic, after the NF repair); share 56-74 %, not a third (R6) |
+| DR1 | The transconductor stack did not fit 1.7 V | `headroom` bench (head margin from a replica head device, R9), row head_margin at ss_cold; the DC table at all five corners in the README (`make dc`) | met: 236 mV at ss_cold (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core); DC table at five corners in the README |
+| DR2 | The balun was DC-coupled to fb | both balun inputs AC-coupled in design/balun.spice; the `ac` bench prints the balun's DC currents (balun_cg_ma, balun_cs_ma); gain rows and the gain spread goal at every corner | met: gain 26.1 dB worst (ss_hot), gain_500 spread 2.55 dB against 3 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| DR3 | The balun budget could not close | balun rebuilt for IIP3 on bias units with R-unit degeneration (CG 20 NU behind RU/8, CS 18 NU on RU/12 returned on chip, loads RU/4; CG 1.61 mA and CS 1.84 mA at tt, `ac` bench of the whole run: design/balun.spice, docs/failures.md IIP3 attempts 2-5); rows nf and iip3; the `noise` bench prints the balun's part of F - 1 | open: nf 4.32 dB at ss_hot, iip3 -12.90 and -12.74 dBm at ss_cold and ss_hot (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core; signoff/pending); the balun's part of F - 1 at 1 GHz, ss_hot, 0.27 (`noise` bench, signoff sim, extracted) |
+| DR4 | fb had no room to swing | fb at about 0.7 V (0.67-0.75 V at the five corners, `make dc`), R_F array behind a series MIM and held at 0 V; row iip3 at every corner with its IM3 slope check (elm/iip3.py); the `iip3` bench prints the core's own figure at fb | iip3 met at tt, ff_cold, ff_hot (-11.56, -10.90, -11.05 dBm), missed at ss_cold and ss_hot; every IM3 slope within 3 +- 0.3 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| DR5 | A is not a ratio of like parts if g_o loads x | the g_o share of the x load measured and stated beside R_L in design/transconductor.spice (not the plan's third: R6); goal gain_500_spread_db; the model's g_o share per corner is not built yet (signoff/pending: model) | spread 2.55 dB against 3 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core); share 72-83 %, not a third (R6) |
 | DR6 | The noise source was not at 290 K | noiseless port (benches/lib/port.spice) and F = 1 + inoise^2/(4k 290 K 50 ohm) (elm/noise.py); tests/test_noise.py and tests/test_port_noise.py: a matched 50 ohm load through the bench's own port reads 10 log10(1 + T/290) at -40, 27 and 85 C in ngspice | pytest: passes |
-| DR7 | The start-up bench passed a dead bias | static en-gated start-up in design/bias.spice; `startup` bench reads 1000 for a settled current under half its design value or a 2 % mismatch between ramp and enable (elm/settle.py, tests/test_settle.py, tests/test_post.py); the stand-in mixer on its own supply; `tran` measures after re-enable. [[fault]] bias_startup_device_missing (tests/cases/bias_startup_device_missing.patch: the start-up device left out) must fail the startup row | met: startup 3.34 us worst (ss_cold), function 24.7 dB worst (ss_hot); the fault was caught (startup read 1000 at tt); pytest passes (whole run, schematic) |
-| DR8 | The R_F code map could not be built | codes 00 highest (base branch), 01 default, 10 low, 11 lowest in design/buffer.spice; row loop_pm at rfsel 0-3 | met: 60.5 deg worst (ss_cold, code 11), 65.6 deg or more at the other corners (`stability` bench at rfsel 0-3 and five corners, signoff sim, schematic) |
-| DR9 | The loop can oscillate with a shorted or inductive source | `stability` bench: least margin over pin open, shorted and 10 nH shunt; the margin is 0 where the loop passes beyond -1 (elm/stability.py, tests/test_stability.py) | the pin-shorted loop never reaches unity at any corner; the 10 nH shunt keeps 69.4 deg or more; least over all conditions 60.5 deg at ss_cold (`stability` bench, four codes, five corners, signoff sim, schematic) |
-| DR10 | A capacitor across R_F was counted at its face value | no capacitor across R_F other than the array's own parasitics; rows s11, s11_1g and nf at every corner | s11 -10.65 dB worst (ff_cold), s11_1g -12.0 dB worst (ff_hot), nf 3.95 dB worst (ss_hot), all met (`ac` and `noise` benches at five corners, signoff sim, schematic) |
-| DR11 | The loop has a low-frequency crossing too | `stability` bench sweeps from 10 kHz and takes the least margin over every unity crossing | the pin-open low crossing sets the worst margin, 60.5 deg at ss_cold, code 11 (`stability` bench, signoff sim, schematic) |
-| SR1 | A missing or wrong R_F setting (e.g. rf1's switch gate wired to vss) passes every row: codes 10 and 11 repeat 00 and 01 | each code's R_F and its ratio to code 01 are stated beside the array (design/buffer.spice, elm/post.py RF_RATIO); the `stability` bench measures the impedance into the open fbk node at its code and at code 01, and the project's own row rf_code_map (signoff/elm.toml) holds it within 10 % of the stated ratio at every corner and code; tests/test_post.py checks the arithmetic; [[fault]] rf1_switch_gate_to_vss (tests/cases/rf1_switch_gate_to_vss.patch: rf1's switch gate wired to vss) must fail rf_code_map | met: 4.4 % worst (ff_cold code 11); the fault was caught (179.6 % at ss_cold code 10) (whole run, schematic) |
-| R2 | NF missed at the hot corners: the transconductor's drain noise | Mn and its head widened 1.8x (63 units, same density), Mp's gate tap lowered for the head's room, R_L one RU (was two in parallel; loop gain ~20 % higher), the balun's CS returned on chip (design/transconductor.spice, design/balun.spice; docs/failures.md NF attempts 1-8, S11 attempts 1-2); the `noise` bench prints the parts of F - 1 at 500 MHz by block and by core device (elm/noise.py, tests/test_noise_shares.py) | missed at ss_hot on the extracted core: nf 3.37 tt, 2.97 ss_cold, 4.26 ss_hot, 2.49 ff_cold, 3.77 ff_hot dB (signoff sim, extracted; was 4.47 dB at ss_hot); F - 1 at 1 GHz at ss_hot 1.67: core MOS 1.19, balun 0.28, core resistors 0.10, bias 0.07; the 3.9 dB target is not reached (each further lever costs S11 at ff_hot, docs/failures.md) |
-| R3 | The low loop crossing kept 43.7 deg at ss_cold, code 11 | dominant follower corner raised (Rgs ~6.8 kohm, ~9 MHz, design/buffer.spice); `stability` bench at rfsel 0-3 and five corners | met: 56.3 deg worst after the NF repair alone, 60.5 deg worst (ss_cold, code 11) with the raised corner (signoff sim, schematic) |
-| R6 | DR5's stated fix was not held | the g_o share measured at every corner by a block test deck (named beside R_L in design/transconductor.spice) and stated there | 64 % tt, 56 % ss_cold, 63 % ss_hot, 60 % ff_cold, 74 % ff_hot with R_L of two RU (schematic); with R_L of one RU (for S11 and NF on the extracted core) about 72-85 %, computed from those figures, not measured again; still above a third; gain_500 spread 2.59 dB (`ac` bench at five corners, signoff sim, extracted) |
-| R8 | The layout can put a capacitor across R_F | fb routed away from `in` and the coupler top plates (layout/core.tcl); rows core_s11 and s11_1g on the extracted core; [[fault]] layout_fb_over_input_coupler (tests/cases/layout_fb_over_input_coupler.patch: fb as a metal5 strap over the input couplers) must fail core_s11 | met: core_s11 -11.16 dB worst (ff_hot), s11_1g -10.14 dB worst (ff_hot) (extracted, signoff sim and `signoff run signoff/elm_core.toml`); the fault was caught (core_s11 -2.55 dB at ff_cold) |
-| R10 | Doubling gm breaks the input capacitance and S11 at 1 GHz | Mn only widened, Mp kept; capacitance per mS tallied beside the couplers in design/transconductor.spice; rows s11 and s11_1g at five corners, core_s11 on the drawn core | met on the extracted core: s11 -13.54 tt, -16.72 ss_cold, -12.75 ss_hot, -11.77 ff_cold, -11.16 ff_hot dB; s11_1g -10.14 dB worst (ff_hot) (`ac` bench, signoff sim, extracted); core_s11 the same (`signoff run signoff/elm_core.toml`, PASS) |
-| R12 | Start-up settling set by a coupler time constant | Mp kept at its size; the dominant follower corner raised rather than the others lowered; the gn clamp made low-threshold (design/transconductor.spice); `startup` at every corner | 3.11 us ss_cold (after enable; 1.33 us after the ramp), 1.90 us ff_cold, 2.71 us ss_hot, 2.23 us tt, 1.73 us ff_hot (signoff sim, schematic); the 3 us target is missed at ss_cold by the bias's own settling after enable |
-| R13 | More stack current raises the g_o share and the gain spread | R_L scaled with the current (two RU in parallel), then set to one RU for S11 and NF on the extracted core (docs/failures.md, S11 attempt 2) | g_o share 56-74 % with two RU (schematic), about 72-85 % with one RU (computed); gain_500 spread 2.59 dB (signoff sim, extracted) |
+| DR7 | The start-up bench passed a dead bias | static en-gated start-up in design/bias.spice; `startup` bench reads 1000 for a settled current under a tenth of the supply-current budget (R5) or a 2 % mismatch between ramp and enable (elm/settle.py, tests/test_settle.py, tests/test_post.py); the stand-in mixer on its own supply; `tran` measures after re-enable. [[fault]] bias_startup_device_missing (the start-up device left out) must fail the startup row | met: startup 1.51 us worst (ss_cold), function 26.3 dB worst (ss_hot); the fault was caught (startup read 1000 at tt and three more corners) (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| DR8 | The R_F code map could not be built | codes 00 highest (base branch), 01 default, 10 low, 11 lowest in design/buffer.spice; row loop_pm at rfsel 0-3 | met: 58.5 deg worst (ss_cold, code 11), 64 deg or more at the other corners (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| DR9 | The loop can oscillate with a shorted or inductive source | `stability` bench: least margin over pin open, shorted and 10 nH shunt; the margin is 0 where the loop passes beyond -1 (elm/stability.py, tests/test_stability.py) | met: least over all conditions, codes and crossings 58.5 deg at ss_cold, code 11 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| DR10 | A capacitor across R_F was counted at its face value | no capacitor across R_F other than the array's own parasitics; in the drawing fb is kept off `in` and the couplers (R8); rows s11, s11_1g and nf at every corner | s11 -12.84 dB worst (ff_hot) and s11_1g -11.19 dB worst (ff_hot), met; nf 4.32 dB at ss_hot, missed (signoff/pending) (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| DR11 | The loop has a low-frequency crossing too | `stability` bench sweeps from 10 kHz and takes the least margin over every unity crossing | met: the pin-open low crossing sets the worst margin, 58.5 deg at ss_cold, code 11 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| SR1 | A missing or wrong R_F setting (e.g. rf1's switch gate wired to vss) passes every row: codes 10 and 11 repeat 00 and 01 | each code's ratio to code 01 stated beside the array (design/buffer.spice); the `stability` bench measures the impedance into the open fbk node at its code and at code 01; the project's own row rf_code_map (signoff/elm.toml) holds it within 10 % at every corner and code; [[fault]] rf1_switch_gate_to_vss (the gate on vss in the schematic and in the drawing; the fault rebuilds the layout) must fail rf_code_map | met: 3.6 % worst (ff_cold, code 11); the fault was caught (179.1 % at ss_cold, code 10) (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| R1 | IIP3 was lost in the balun; the core alone had no margin at ss_cold | the CG side's mechanism found node by node (its own 10 MHz difference current on a current-source sink behind a 40 pF coupler) and mended; both balun sides degenerated with R units (docs/failures.md IIP3 attempts 2-5); the `iip3` bench prints the core's figure at fb and each balun side's, pin-referred (elm/iip3.py, tests/test_iip3_split.py) | open: iip3 -11.56 tt, -12.90 ss_cold, -12.74 ss_hot, -10.90 ff_cold, -11.05 ff_hot dBm (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core; signoff/pending); core at fb -11.1 dBm at ss_cold and -12.1 at ss_hot (schematic, `iip3` bench with --schematic) |
+| R2 | NF missed at the hot corners: the transconductor's drain noise | Mn and its head widened 1.8x (63 units, same density), Mp's gate tap lowered for the head's room, R_L one RU, the balun's CS returned on chip, the supply decap 200 pF (design/transconductor.spice, design/balun.spice, design/lna.spice; docs/failures.md NF attempts 1-9, S11 attempts 1-3); the `noise` bench prints the parts of F - 1 at 500 MHz by block, and by core device on the schematic (elm/noise.py, tests/test_noise_shares.py) | open: nf 3.38 tt, 3.00 ss_cold, 4.32 ss_hot, 2.44 ff_cold, 3.78 ff_hot dB (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core; signoff/pending; 4.64 dB at ss_hot in the first circuit); F - 1 at 1 GHz at ss_hot 1.65: core 1.28, balun 0.27 (`noise`, signoff sim, extracted) |
+| R3 | The low loop crossing kept 43.7 deg at ss_cold, code 11 | dominant follower corner raised (Rgs ~6.8 kohm, ~9 MHz, design/buffer.spice); `stability` bench at rfsel 0-3 and five corners | met: 58.5 deg worst (ss_cold, code 11) (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| R4 | The bias's gm*R product rode on a 50 mV difference | bias core of four units a side, each its own instance (M1 four NU, M2 eight NU, mirrors four PU a side; R_B eight RU: design/bias.spice, design/core.spice); the `ac` bench prints the bias unit's current (bias_iu_ua), I*R_B and the supply current at every sample; rows s11_mismatch and gain_mismatch | met: over 30 samples the bias unit current 75.4-99.5 uA (87.0 nominal, 1 sigma 7.6 %; the one-unit core gave 45-140 uA, 23 %), the worst sample's gain 26.69 dB and S11 -14.98 dB (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core); the +-5 % on gm*R itself is not printed on the extracted core |
+| R5 | The dead-bias threshold sat 4 % under the live ss_cold current | a dead bias judged against a tenth of the supply-current budget (1.35 mA; elm/post.py), known-answer tests with a live 4.6 mA corner and a 0.17 mA dead one (tests/test_settle.py) | met: the least live current 7.1 mA (ss_cold) reads its settling time, 1.51 us; the start-up fault still reads 1000 at tt (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| R6 | DR5's stated fix was not held | the g_o share measured at every corner (gds of Mn and Mp from .op against R_L's resistance, the `ac` bench's schematic deck with probes added) and stated beside R_L in design/transconductor.spice | 77.8 % tt, 71.5 % ss_cold, 77.1 % ss_hot, 78.2 % ff_cold, 83.2 % ff_hot with R_L of one RU (schematic): still above a third; the spread goal keeps 0.45 dB (2.55 dB, whole run, extracted) |
+| R7 | The resistor unit and the large MIMs could not be drawn as netlisted | RU = res_high_po w 2.85 um (a kit width), l 8.5 um, in every block; every core MIM over 30 x 30 um an array of 30 x 30 um units (25 x 25 for the follower's coupler); LVS of the drawn core | met: LVS matches (`signoff run signoff/elm_core.toml` of 2026-12-23, PASS) |
+| R8 | The layout can put a capacitor across R_F | fb routed at the bottom of the channel, three vss tracks from `in`, and over no coupler (layout/core.tcl); rows core_s11 and s11_1g on the extracted core; [[fault]] layout_fb_over_input_coupler (fb drawn as a wide metal5 strap over the input couplers) must fail core_s11 | met: core_s11 -12.84 dB worst (ff_hot), the fault caught, DRC and LVS passing on it (`signoff run signoff/elm_core.toml` of 2026-12-23) |
+| R9 | Device probes inside the core stop working once it is extracted | no @m probe inside elm_core: the `headroom` bench reads V_DSAT from a replica head device in the bench (gate on vbp, source and drain held at the IP's vdd and the core's hs) and names the core's inner nets as the extracted core does; the noise shares by block work on both views | met: head margin 236.03 mV at ss_cold on the extracted core and on the schematic alike (signoff sim, both views, before the S11 repair); 236.0 mV in the whole run of 2026-12-23 (extracted); `make dc` runs on the extracted core |
+| R10 | Doubling gm broke the input capacitance and S11 at 1 GHz | Mn only widened (1.8x), Mp kept; capacitance per mS tallied beside the couplers in design/transconductor.spice; rows s11 and s11_1g at five corners, core_s11 on the drawn core | met: s11 -12.84 dB worst (ff_hot), s11_1g -11.19 dB worst (ff_hot) (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core); core_s11 the same figures |
+| R11 | The IIP3 budget did not add up | budget referred to the pin: core >= -8, each balun side >= -5, whole >= -9.8 dBm; the `iip3` bench prints each part | open: the core at fb -8.8 to -12.1 dBm, the balun sides -3.3 to -8.7 dBm (schematic, `iip3` with --schematic); whole -10.90 to -12.90 dBm (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| R12 | Start-up settling was set by a coupler time constant | Mp kept at its size; the dominant follower corner raised rather than the others lowered; the gn clamp made low-threshold (design/transconductor.spice); `startup` at every corner | met: 1.51 us worst (ss_cold), 1.09-1.50 us elsewhere, under the 3 us target (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| R13 | More stack current raises the g_o share and the gain spread | R_L scaled with the current (two RU), then one RU for S11 and NF on the extracted core (docs/failures.md, S11 attempt 2) | spread 2.55 dB against 3 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core); g_o share 72-83 % (R6) |
