@@ -12,17 +12,22 @@ import numpy as np
 from . import MeasurementError
 
 
-def read_wrdata(path):
-    """Return {name: numpy array} from one wrdata file; complex where paired."""
+def read_table(path, what="data file"):
+    """(column names, data lines) of a wrdata file: a header and at least one row."""
     if not os.path.isfile(path):
-        raise MeasurementError(f"missing data file: {path}")
+        raise MeasurementError(f"missing {what}: {path}")
     with open(path) as f:
         lines = [ln for ln in f.read().splitlines() if ln.strip()]
     if len(lines) < 2:
         raise MeasurementError(f"no data rows in {path}")
-    names = lines[0].split()
+    return lines[0].split(), lines[1:]
+
+
+def read_wrdata(path):
+    """Return {name: numpy array} from one wrdata file; complex where paired."""
+    names, lines = read_table(path)
     try:
-        rows = [[float(x) for x in ln.split()] for ln in lines[1:]]
+        rows = [[float(x) for x in ln.split()] for ln in lines]
     except ValueError as err:
         raise MeasurementError(f"unparsed line in {path}: {err}") from None
     for k, row in enumerate(rows):

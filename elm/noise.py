@@ -74,20 +74,14 @@ def read_noise_listing(path):
     must be finite and not negative.
     """
     import math
-    import os
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing noise listing: {path}")
-    with open(path) as f:
-        lines = [ln for ln in f.read().splitlines() if ln.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"no data rows in {path}")
-    names = lines[0].split()
+    from .data import read_table
+    names, lines = read_table(path, "noise listing")
     if not names or names[0] != "frequency":
         raise MeasurementError(f"{path}: the first column is not frequency")
     if names.count("frequency") > 2:
         raise MeasurementError(f"{path}: frequency is listed more than twice")
     rows = []
-    for k, ln in enumerate(lines[1:]):
+    for k, ln in enumerate(lines):
         try:
             row = [float(x) for x in ln.split()]
         except ValueError as err:

@@ -188,6 +188,9 @@ runs the amplifier; en low turns every current off.
   and iip3 at ss_cold and ss_hot (-12.90 and -12.74 dBm against -12; met at
   tt, ff_cold and ff_hot). The stretch row nf_500 (2.90 dB against 2.5 at tt)
   is printed and gates nothing.
+- The crossings (`make crossings`, docs/crossings.md): at ss_hot_rclow and
+  ff_hot_1v7 the head device leaves saturation (-33 and 11 mV of margin), and
+  NF reads 4.08 dB at ss_hot_rclow (signoff/pending).
 - The pair's output conductance is 72-83 % of the x load (measured, beside
   R_L in design/transconductor.spice), not the architecture's third; the
   gain spread at 500 MHz holds at 2.55 dB against 3.
