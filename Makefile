@@ -13,7 +13,9 @@ BENCHES  := ac noise iip3 headroom startup tran stability bias_loop
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 
-ALL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+# the corner names of a configuration or limits file, in its order
+corners = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(1)','rb'))['corner']))")
+ALL_CORNERS = $(call corners,signoff/elm.limits.toml)
 
 .PHONY: test pytest signoff run dc results pending clean crossings layout
 
@@ -58,7 +60,7 @@ results: dc
 # hold: each block's short benches once at each corner of signoff/crossings.toml;
 # every line printed goes to build/crossings/crossings.log, and
 # tools/crossings.py writes it into docs/crossings.md (failures too)
-CROSS_CORNERS = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/crossings.toml','rb'))['corner']))")
+CROSS_CORNERS = $(call corners,signoff/crossings.toml)
 CROSS_BENCHES := ac noise startup bias_loop headroom
 crossings:
 	@mkdir -p build/crossings

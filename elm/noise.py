@@ -9,9 +9,12 @@ source's own noise, at T0 = 290 K, is 4 k T0 R_S, so
 The source is held at 290 K whatever the circuit temperature: an instance
 temperature on the port resistor does not do that in this ngspice.
 """
+import math
+
 import numpy as np
 
 from . import MeasurementError
+from .data import at_frequency, read_table
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -73,8 +76,6 @@ def read_noise_listing(path):
     read as it is and judged in noise_shares, where every column that is used
     must be finite and not negative.
     """
-    import math
-    from .data import read_table
     names, lines = read_table(path, "noise listing")
     if not names or names[0] != "frequency":
         raise MeasurementError(f"{path}: the first column is not frequency")
@@ -145,7 +146,6 @@ def noise_shares(listing, f0=500e6, r_s=50.0, t0=T0):
     F - 1); devices maps mn, mp, rf, balun, rest, or is None when the core's
     devices are not listed by their schematic names (an extracted core).
     """
-    from .data import at_frequency
     for need in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if need not in listing:
             raise MeasurementError(f"noise listing: no column {need!r}")
