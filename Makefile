@@ -3,7 +3,7 @@
 #               then the whole sign-off of the amplifier and of the drawn core
 #   make run    the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
-#   make results  after a whole run: the README's tables and docs/curves.png
+#   make results  after a whole run: the README's tables, docs/curves.png and docs/model_noise.png
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; docs/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
 CONFIG   := signoff/elm.toml
@@ -55,6 +55,7 @@ dc:
 results: dc
 	$(PYTHON) tools/results.py
 	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/model_curves.py
 
 # the crossings of the specification's ranges that the locked corners do not
 # hold: each block's short benches once at each corner of signoff/crossings.toml;

@@ -10,7 +10,9 @@ wire; the pad sits at i.
               couplers in series with the gates, and the wire on rfin)
     C_M       gate-drain (Miller) capacitance from i to x, through the couplers
     gm(s)     (k_n gm_n + k_p gm_p) exp(-s tau): the pair's transconductance seen
-              from i (k: each coupler's divider), with the excess delay tau
+              from i (k: each gate's signal per volt at i, its coupler's divider;
+              a gate left without its coupler reads x through its gate-drain
+              capacitance, and its k is negative), with the excess delay tau
     Y_x       g_o + 1/R_L + jw C_x: the pair's output conductance, the load
               resistor and the capacitance at x
     follower  a(s) v_x behind Z_o = R_o + jwL_o, a(s) = a_sf / (1 + s/w_sf),
@@ -65,7 +67,7 @@ T0 = 290.0
 CODES = ("0", "1", "2", "3")
 DEFAULT_CODE = "1"
 
-# every parameter: (key, what it is, sign: +1 positive, 0 not negative)
+# every parameter: (key, what it is, sign: +1 positive, 0 not negative, None either sign)
 SCALARS = (
     ("temp_k", "the corner's temperature (K)", +1),
     ("r_s", "source resistance (ohm)", +1),
@@ -76,15 +78,15 @@ SCALARS = (
     ("c_m", "Miller capacitance i-x (F)", 0),
     ("gm_n", "Mn transconductance (S)", +1),
     ("gm_p", "Mp transconductance (S)", +1),
-    ("k_n", "Mn coupler divider", +1),
-    ("k_p", "Mp coupler divider", +1),
+    ("k_n", "Mn gate signal per volt at rfin (coupler divider)", None),
+    ("k_p", "Mp gate signal per volt at rfin (coupler divider)", None),
     ("tau_gm", "transconductor excess delay (s)", 0),
     ("g_o", "pair output conductance (S)", 0),
     ("r_l", "load resistor R_L (ohm)", +1),
     ("c_x", "capacitance at x (F)", 0),
     ("a_sf", "follower gain", +1),
     ("f_sf", "follower pole (Hz)", +1),
-    ("r_o", "follower output resistance (ohm)", 0),
+    ("r_o", "follower output resistance (ohm)", +1),
     ("l_o", "follower output inductance (H)", 0),
     ("c_f", "R_F coupler C_F (F)", +1),
     ("g_b", "balun gain fb to differential output", +1),
@@ -124,7 +126,7 @@ def _check_value(table, key, what, sign, where):
     v = table[key]
     if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
         raise ModelError(f"{where}: {key} is not a finite number: {v!r}")
-    if (sign > 0 and v <= 0) or (sign == 0 and v < 0):
+    if sign is not None and ((sign > 0 and v <= 0) or (sign == 0 and v < 0)):
         raise ModelError(f"{where}: {key} = {v:g} is out of range ({what})")
 
 
@@ -174,6 +176,14 @@ def loop_gain(p, f, code=DEFAULT_CODE):
     """A(s) = gm(s) a(s) / Y_x: positive and real at low frequency for negative feedback."""
     e = elements(p, f, code)
     return e["gm"] * e["a"] / e["Y_x"]
+
+
+def check_loop(p, f=200e6, code=DEFAULT_CODE):
+    """The loop must be negative feedback: Re A > 0 at the band's low edge."""
+    a = loop_gain(p, f, code)
+    if not a.real > 0:
+        raise ModelError(f"the loop gain at {f / 1e6:g} MHz is {a:.3g}: not negative feedback")
+    return a
 
 
 def solve(p, f, code=DEFAULT_CODE, v_s=0.0, e_bw=0.0, e_F=0.0, i_x=0.0, e_f=0.0, i_b=0.0, e_b=0.0):

@@ -310,20 +310,27 @@ def array_impedance(r_f, c_e, c_f, z_o, f):
 
 def fit(residual, x0, iterations=40):
     """Least squares by Gauss-Newton on the logs of positive unknowns (numeric Jacobian)."""
-    u = np.log(np.asarray(x0, dtype=float))
-    for _ in range(iterations):
-        r = residual(np.exp(u))
-        jac = np.empty((r.size, u.size))
-        for k in range(u.size):
-            du = np.zeros_like(u)
-            du[k] = 1e-6
-            jac[:, k] = (residual(np.exp(u + du)) - r) / 1e-6
-        step = np.linalg.lstsq(jac, -r, rcond=None)[0]
-        u = u + np.clip(step, -1.0, 1.0)
-        if np.max(np.abs(step)) < 1e-9:
-            break
-    x = np.exp(u)
-    if np.max(np.abs(residual(x))) > 0.02:
+    x0 = np.asarray(x0, dtype=float)
+    if not np.all(np.isfinite(x0)) or np.any(x0 <= 0):
+        raise MeasurementError(f"the R_F array's fit has no positive start: {x0}")
+    u = np.log(x0)
+    with np.errstate(all="ignore"):
+        for _ in range(iterations):
+            r = residual(np.exp(u))
+            jac = np.empty((r.size, u.size))
+            for k in range(u.size):
+                du = np.zeros_like(u)
+                du[k] = 1e-6
+                jac[:, k] = (residual(np.exp(u + du)) - r) / 1e-6
+            if not (np.all(np.isfinite(r)) and np.all(np.isfinite(jac))):
+                raise MeasurementError("the R_F array's fit left finite values")
+            step = np.linalg.lstsq(jac, -r, rcond=None)[0]
+            u = u + np.clip(step, -1.0, 1.0)
+            if np.max(np.abs(step)) < 1e-9:
+                break
+        x = np.exp(u)
+        worst = np.max(np.abs(residual(x)))
+    if not worst <= 0.02:
         raise MeasurementError(f"the R_F array's model does not fit its impedance (within 2 %)")
     return x
 
@@ -484,6 +491,7 @@ def run(run_dir, header, netlist, temp_c):
                 ["noise_x.dat", "noise_fb.dat", "noise_out.dat"])
     run_ngspice(run_dir, "amp", amp_deck(header, netlist, top), ["amp_noise.dat", "amp_ac.dat"])
     par = extract(run_dir, nets, temp_c, port)
+    model.check_loop(par)
     par["view"] = view
     model.write_params(par, os.path.join(run_dir, "params.json"))
     tr = transistor_figures(run_dir)
