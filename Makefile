@@ -6,6 +6,7 @@
 #   make results  after a whole run: the README's tables, docs/curves.png and docs/model_noise.png
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; docs/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
+#   make reach  after a whole run: the model study of how far NF moves (docs/nf_reach.md)
 CONFIG   := signoff/elm.toml
 CORE_CONFIG := signoff/elm_core.toml
 CORNER   ?= tt
@@ -17,7 +18,7 @@ PDK_ROOT ?= /opt/pdk
 corners = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(1)','rb'))['corner']))")
 ALL_CORNERS = $(call corners,signoff/elm.limits.toml)
 
-.PHONY: test pytest signoff run dc results pending clean crossings layout
+.PHONY: test pytest signoff run dc results pending clean crossings layout reach
 
 test: layout pytest signoff
 
@@ -56,6 +57,11 @@ results: dc
 	$(PYTHON) tools/results.py
 	$(PYTHON) tools/plots.py
 	$(PYTHON) tools/model_curves.py
+
+# the model study of the noise figure's reach (elm/model.py at every corner of
+# the last whole run): docs/nf_reach.md
+reach:
+	$(PYTHON) tools/nf_reach.py
 
 # the crossings of the specification's ranges that the locked corners do not
 # hold: each block's short benches once at each corner of signoff/crossings.toml;

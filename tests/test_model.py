@@ -184,3 +184,22 @@ def test_curves_fail_without_a_corner(tmp_path):
     model.write_params(ideal(), tmp_path / "tt" / "params.json")
     with pytest.raises(MeasurementError):
         load(str(tmp_path))
+
+
+def test_reach_study_rematches_r_f_and_scales_the_pair():
+    from tools.nf_reach import moved
+    p = ideal(a_loop=10.0, r_f=550.0)
+    p["c_in"] = 0.3e-12                 # 0.1 pF of it the wire, which the scale leaves
+    assert moved(p, s=2.0)["c_in"] == pytest.approx(0.5e-12)
+    p["c_in"] = 0.1e-12
+    same = moved(p)
+    assert same["codes"]["1"]["r_f"] == pytest.approx(550.0)
+    # the pair twice as large: A 10 -> 20, R_F rematched to 550 * 21/11, R_in stays 50 ohm
+    q = moved(p, s=2.0)
+    assert q["gm_n"] == pytest.approx(2 * p["gm_n"])
+    assert q["codes"]["1"]["r_f"] == pytest.approx(550.0 * 21 / 11, rel=1e-6)
+    assert db(model.s11(q, 200e6)) < -60
+    # R_L twice: A doubles as well (g_o = 0 here); the balun's noise scaled alone
+    assert abs(model.loop_gain(moved(p, r=2.0), 200e6)) == pytest.approx(20.0, rel=1e-6)
+    p["s_eb"] = 4e-18
+    assert moved(p, b=0.5)["s_eb"] == pytest.approx(2e-18)

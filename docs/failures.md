@@ -561,3 +561,35 @@ not kept in the project.
   netlist"; S11 at ff_hot read -12.84 dB against -15.80 dB with `--schematic`).
   The README's table therefore takes the view from the configuration and that
   note (tools/results.py), not from values.csv.
+
+## Model (elm/model.py, elm/modelbench.py)
+
+- **The model's S11 read 3-4 dB above the transistors'.** First cut: the R_F
+  array as R_F with its body capacitance C_p across it, in series with C_F.
+  At tt (extracted core, `model` bench run by hand on signoff's header and
+  cells) the model gave S11 -15.70 dB at 502 MHz against -19.78 dB from the
+  whole amplifier, Z at the pin 41.3-12.3j against 46.3-9.2j ohm, while NF
+  agreed within 0.08 dB over the band. The open loop's pieces matched the
+  block decks within 3 % (v(x), v(fb) and the input admittance with fbk
+  open); closing the loop in a block deck with rfin driven gave 21.36+7.43j
+  mS from the model against 20.30+4.81j mS from the transistors at 500 MHz.
+  Cause: the array's body capacitance is to the substrate, not across R_F;
+  drawn across it, it carried the feedback current, (1 + A) times the input
+  voltage, and acted as ~1.3 pF more at rfin. Fix: the array as R_F with a
+  capacitance C_e to ground at each end (fitted to the impedance into fbk at
+  100 MHz and 500 MHz, C_F shared by the codes): S11 -21.26 against -19.78 dB
+  at 502 MHz and within 1.5 dB over 0.2-1 GHz, NF within 0.06 dB, gain within
+  0.4 dB (same run).
+- **A gate without its coupler stopped the model bench.** The parameter
+  check asked each gate's divider k_n, k_p to be positive. With Mp's coupler
+  wired to Mn's gate (the planted fault ccp_to_mn_gate, tests/cases/), Mp's
+  gate reads x through its gate-drain capacitance and k_p measured -0.28 at
+  tt: the bench exited with an error and printed no figure. A measured
+  divider may be negative; the check now asks it to be finite, and the loop
+  as a whole must be negative feedback (model.check_loop, Re A > 0 at
+  200 MHz). With the fault the model's NF at 500 MHz reads 4.36 dB at tt and
+  5.43 dB at ss_hot (transistors 3.89 and 4.92 dB; `model` bench, signoff
+  sim on a patched copy, extracted), so model_nf_500 fails; the agreement
+  itself widens to 0.47 and 0.51 dB there, since the model reads each noise
+  density at 500 MHz with rfin at AC ground and takes the generators as
+  independent.
