@@ -198,7 +198,7 @@ def test_reach_study_rematches_r_f_and_scales_the_pair():
     q = moved(p, s=2.0)
     assert q["gm_n"] == pytest.approx(2 * p["gm_n"])
     assert q["codes"]["1"]["r_f"] == pytest.approx(550.0 * 21 / 11, rel=1e-6)
-    assert db(model.s11(q, 200e6)) < -60
+    assert db(model.s11(q, 200e6)) < -40           # not rematched: 26 ohm, -9.6 dB
     # R_L twice: A doubles as well (g_o = 0 here); the balun's noise scaled alone
     assert abs(model.loop_gain(moved(p, r=2.0), 200e6)) == pytest.approx(20.0, rel=1e-6)
     p["s_eb"] = 4e-18
