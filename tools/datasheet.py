@@ -1,0 +1,693 @@
+"""Write docs/datasheet.md from its template and the last whole sign-off run.
+
+The hand-written parts (what the IP is, its pins, how to read the figures)
+are tools/datasheet_template.md; every figure comes from the run of
+`signoff run signoff/elm.toml` in build/signoff/elm/:
+
+  spec/values.csv       every row's figure at every corner, R_F code and sample
+  report.json           signoff's verdict on each row, its notes and the hashes
+                        of the inputs it ran on (which name the commit)
+  spec/startup/C/       supply current and power at each corner (post.log)
+  spec/model/C/         the model bench: its own figures (command.log) and the
+                        parameters it took from block simulations (params.json)
+
+and from the drawn core's run `signoff run signoff/elm_core.toml`
+(build/signoff/elm_core/report.json: area, DRC, LVS) when it is there. The
+rows are those of signoff/elm.limits.toml and signoff/elm.toml; rows and
+parts still open are read from signoff/pending. The pins are read from
+design/lna.spice, the R_F code map from design/buffer.spice, the port from
+benches/lib/port.spice and the corners from the locked limits file.
+
+Nothing here judges a figure again: met or missed is signoff's word on the
+row. A figure that should be there and is not (a corner, a code, a sample,
+a model figure), a file that is missing or a line that does not parse stops
+the generator with an error; a blank cell is never shown as met.
+
+    python3 tools/datasheet.py          (or `make datasheet` after a whole run)
+"""
+import csv
+import datetime
+import fnmatch
+import hashlib
+import json
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from elm import model  # noqa: E402
+from tools.results import CORNERS, LOCK, bound, limits, run_view, verdicts, worst  # noqa: E402
+
+RUN = os.path.join(ROOT, "build", "signoff", "elm")
+CORE_RUN = os.path.join(ROOT, "build", "signoff", "elm_core")
+TEMPLATE = os.path.join(ROOT, "tools", "datasheet_template.md")
+OUT = os.path.join(ROOT, "docs", "datasheet.md")
+PENDING = os.path.join(ROOT, "signoff", "pending")
+CONFIG_NAME = "elm"
+COMMAND = "signoff run signoff/elm.toml"
+
+# The model bench's own figures (elm/modelbench.py prints them as "name = value").
+MODEL_FIGURES = [("nf_500_db", "NF at 500 MHz, model", "dB"),
+                 ("nf_500_transistors_db", "NF at 500 MHz, transistors (.noise)", "dB"),
+                 ("nf_500_error_db", "model less transistors, magnitude (row model_nf)", "dB"),
+                 ("nf_max_db", "NF, highest over 0.2-1 GHz", "dB"),
+                 ("gain_min_db", "gain, lowest over 0.2-1 GHz", "dB"),
+                 ("s11_max_db", "S11, highest over 0.2-0.8 GHz", "dB"),
+                 ("go_share_pct", "g_o share of the x load", "%")]
+# Parameters of the model taken from the block simulations (params.json), with their scale.
+MODEL_PARAMS = [("gm_n", "gm_n", 1e3, "mS"), ("gm_p", "gm_p", 1e3, "mS"),
+                ("g_o", "g_o", 1e3, "mS"), ("r_l", "R_L", 1.0, "ohm"),
+                ("a_sf", "a_sf (follower gain)", 1.0, ""), ("c_in", "C_in", 1e12, "pF"),
+                ("gamma", "gamma (drain noise)", 1.0, "")]
+PLOTS = [("docs/curves.png", "Gain, S11 and NF against frequency at the five corners",
+          "extracted core (bias and balun as schematics), `ac` and `noise` benches of the whole "
+          "run, drawn by tools/plots.py"),
+         ("docs/model_noise.png", "The model's noise temperature and sensitivity per R_F code",
+          "model (elm/model.py), parameters from the `model` bench's block simulations"),
+         ("docs/core_layout.png", "The drawn core (elm_core)",
+          "layout/core.tcl as drawn by `make layout`, pictured by tools/core_layout_png.py")]
+
+
+class DatasheetError(Exception):
+    """Raised when an input is missing or garbled, or a figure that should be there is not."""
+
+
+# ---- signoff/pending ------------------------------------------------------
+
+def parse_pending(text):
+    """The pending file's items: a key, white space, its reason; one a line.
+
+    A key with a colon (NAME:CHECK[:ITEM]) is a row of a configuration; a key
+    without one is the project's own: a part not built, or (its reason
+    opening with 'tool:') a note on the sign-off command."""
+    items = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not parts[1].strip():
+            raise DatasheetError(f"pending line {number} has a key and no reason: {line!r}")
+        key, reason = parts[0], parts[1].strip()
+        if ":" in key:
+            fields = key.split(":")
+            if len(fields) not in (2, 3) or not all(fields):
+                raise DatasheetError(f"pending line {number}: key {key!r} is not NAME:CHECK[:ITEM]")
+            items.append({"key": key, "reason": reason, "kind": "row", "config": fields[0],
+                          "check": fields[1], "item": fields[2] if len(fields) == 3 else None})
+        else:
+            kind = "tool" if reason.startswith("tool:") else "part"
+            items.append({"key": key, "reason": reason, "kind": kind})
+    return items
+
+
+def pending_rows(items, specs, config=CONFIG_NAME):
+    """{row name: reason} for the pending items that name spec rows of this configuration."""
+    out = {}
+    for it in items:
+        if it["kind"] != "row" or not fnmatch.fnmatchcase(config, it["config"]):
+            continue
+        if it["check"] != "spec":
+            continue
+        names = [n for n in specs if it["item"] is None or fnmatch.fnmatchcase(n, it["item"])]
+        if not names:
+            raise DatasheetError(f"pending key {it['key']} names no row of {config}")
+        for n in names:
+            out[n] = it["reason"]
+    return out
+
+
+def best_figure(reason):
+    """The 'Best figure(s) ...' sentence of a pending reason, or None."""
+    m = re.search(r"(Best figures? .*?)(?:\.\s+[A-Z]|\.?$)", reason)
+    return m.group(1) if m else None
+
+
+# ---- the run's values -----------------------------------------------------
+
+WHERE = re.compile(r"^(?P<corner>\w+)(?: rfsel=(?P<code>\d+)| sample (?P<sample>\d+))?$")
+
+
+def parse_where(where, corners=CORNERS):
+    """'tt' -> ('tt', None, None); 'ss_cold rfsel=3' -> ('ss_cold', 3, None);
+    'tt sample 28' -> ('tt', None, 28). Anything else fails."""
+    m = WHERE.match(where.strip())
+    if not m or m.group("corner") not in corners:
+        raise DatasheetError(f"values: unknown place {where!r}")
+    code = m.group("code")
+    sample = m.group("sample")
+    return m.group("corner"), int(code) if code else None, int(sample) if sample else None
+
+
+def read_values(path, corners=CORNERS):
+    """values.csv as a list of {row, corner, code, sample, value, unit}; every line must parse."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no values file {path}: run `{COMMAND}` first")
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        need = {"row", "where", "value", "unit"}
+        if reader.fieldnames is None or not need <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: header {reader.fieldnames} lacks {sorted(need)}")
+        out = []
+        for number, rec in enumerate(reader, 2):
+            if None in rec or any(rec[k] is None for k in need):
+                raise DatasheetError(f"{path} line {number}: wrong number of fields")
+            try:
+                value = float(rec["value"])
+            except ValueError:
+                raise DatasheetError(f"{path} line {number}: value {rec['value']!r} is not a number")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path} line {number}: value {rec['value']!r} is not finite")
+            corner, code, sample = parse_where(rec["where"], corners)
+            out.append({"row": rec["row"], "corner": corner, "code": code, "sample": sample,
+                        "where": rec["where"].strip(), "value": value, "unit": rec["unit"]})
+    if not out:
+        raise DatasheetError(f"{path} holds no values")
+    return out
+
+
+def expected_places(spec, corners=CORNERS):
+    """The corners a row runs at, and at each how many values: its codes, or its samples."""
+    where = spec.get("corners", corners)
+    if "samples" in spec:
+        # the mismatch samples run at the first (typical) corner alone
+        return {corners[0]: int(spec["samples"])}
+    n = 1
+    for values in spec.get("at", {}).values():
+        n *= len(values)
+    return {c: n for c in where}
+
+
+def summarise(spec, values, corners=CORNERS):
+    """One row's figure: typ (tt), least and greatest with where, worst with where, and
+    for mismatch samples their mean and standard deviation. Every corner, code and sample
+    the row runs at must be there."""
+    name = spec["name"]
+    want = expected_places(spec, corners)
+    got = {}
+    for v in values:
+        got.setdefault(v["corner"], []).append(v)
+    for c, n in want.items():
+        have = len(got.get(c, []))
+        if have != n:
+            raise DatasheetError(f"row {name}: {have} values at {c}, {n} expected")
+    extra = sorted(set(got) - set(want))
+    if extra:
+        raise DatasheetError(f"row {name}: values at {', '.join(extra)}, where it does not run")
+    allv = [v for c in want for v in got[c]]
+    lo = min(allv, key=lambda v: v["value"])
+    hi = max(allv, key=lambda v: v["value"])
+    # worst: the side of the row's one bound (tools/results.py's worst picks the same value)
+    w = worst(spec, [v["value"] for v in allv])
+    side = None if w is None else (lo if "min" in spec else hi)
+    out = {"name": name, "n": len(allv), "least": lo, "greatest": hi, "worst": side,
+           "corners": list(want), "samples": "samples" in spec,
+           "codes": max(want.values()) if "samples" not in spec else 1}
+    typ = corners[0]
+    if "samples" in spec:
+        vals = [v["value"] for v in allv]
+        out["mean"] = statistics.fmean(vals)
+        out["sigma"] = statistics.stdev(vals) if len(vals) > 1 else 0.0
+        out["typ"] = None
+    elif typ in want:
+        tv = [v["value"] for v in got[typ]]
+        t = worst(spec, tv)
+        out["typ"] = tv[0] if t is None else t
+    else:
+        out["typ"] = None
+    return out
+
+
+# ---- the model bench --------------------------------------------------------
+
+def read_model(run, corners=CORNERS):
+    """The model bench's figures and parameters at each corner, or None if the run has no
+    model bench. A corner missing, a figure missing or a line that does not parse fails."""
+    base = os.path.join(run, "spec", "model")
+    if not os.path.isdir(base):
+        return None
+    out = {}
+    for c in corners:
+        log = os.path.join(base, c, "command.log")
+        par = os.path.join(base, c, "params.json")
+        for p in (log, par):
+            if not os.path.isfile(p):
+                raise DatasheetError(f"model bench: no {os.path.relpath(p, ROOT)}")
+        figs = {}
+        for line in open(log):
+            m = re.match(r"^(\w+) = (\S+)\s*$", line)
+            if m:
+                try:
+                    figs[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{log}: {line.strip()!r} does not parse")
+            elif "miss:" in line:
+                raise DatasheetError(f"{log}: {line.strip()}")
+        missing = [k for k, _, _ in MODEL_FIGURES if k not in figs]
+        if missing:
+            raise DatasheetError(f"{log}: no {', '.join(missing)}")
+        try:
+            params = model.read_params(par)
+        except model.ModelError as err:
+            raise DatasheetError(str(err))
+        out[c] = {"figures": figs, "params": params}
+    return out
+
+
+# ---- which run, which commit ----------------------------------------------
+
+def _sha256_at(commit, paths):
+    """{path: sha256 of its content at commit} for the paths git holds there."""
+    req = "".join(f"{commit}:{p}\n" for p in paths).encode()
+    res = subprocess.run(["git", "-C", ROOT, "cat-file", "--batch"], input=req,
+                         capture_output=True, check=True)
+    data, out, pos = res.stdout, {}, 0
+    for p in paths:
+        end = data.index(b"\n", pos)
+        head = data[pos:end].decode()
+        pos = end + 1
+        if head.endswith(" missing"):
+            continue
+        size = int(head.split()[2])
+        out[p] = hashlib.sha256(data[pos:pos + size]).hexdigest()
+        pos += size + 1
+    return out
+
+
+def run_commit(report, started):
+    """The newest commit made before the run started whose files have the hashes the run
+    recorded for its inputs (report.json 'inputs'; built files such as the GDS are not in
+    git and are left out). None if no commit matches."""
+    inputs = {os.path.normpath(k): v for k, v in report.get("inputs", {}).items()}
+    if not inputs:
+        raise DatasheetError("report.json lists no inputs: the run's commit cannot be named")
+    paths = sorted(p for p in inputs if not p.startswith("build/"))
+    log = subprocess.run(["git", "-C", ROOT, "log", "--format=%H %ct", "HEAD"],
+                         capture_output=True, text=True, check=True).stdout.split("\n")
+    for line in log:
+        if not line.strip():
+            continue
+        commit, when = line.split()
+        if int(when) > started:
+            continue
+        have = _sha256_at(commit, paths)
+        if all(have.get(p) == inputs[p] for p in paths):
+            return commit, paths
+    return None, paths
+
+
+def run_stamp(run):
+    """The run's start (the marker file signoff writes first) and end (report.json), UTC."""
+    report = os.path.join(run, "report.json")
+    if not os.path.isfile(report):
+        raise DatasheetError(f"no {report}: run `{COMMAND}` first")
+    marker = os.path.join(run, ".signoff")
+    end = os.path.getmtime(report)
+    start = os.path.getmtime(marker) if os.path.isfile(marker) else end
+    return start, end
+
+
+def utc(t, fmt="%Y-%m-%d %H:%M"):
+    return datetime.datetime.fromtimestamp(t, datetime.timezone.utc).strftime(fmt)
+
+
+# ---- the design's own files -----------------------------------------------
+
+def subckt_ports(path, name):
+    """The ports of one .subckt in a SPICE file."""
+    for line in open(path):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise DatasheetError(f"{path}: no .subckt {name}")
+
+
+def code_map(path):
+    """The R_F code map stated in design/buffer.spice: {code: (rf1rf0, what, ohm, ratio, note)}
+    from its 'Code map' comment, and the stated impedance ratios of its 'rf_ratio:' line."""
+    rows, stated = {}, {}
+    inside = False
+    for line in open(path):
+        if "Code map (rf1 rf0)" in line:
+            inside = True
+            continue
+        if inside:
+            m = re.match(r"^\*\s+([01]{2}):\s+(.*?)\s+(\d+) ohm \(([\d.]+)\)\s*(.*)$", line)
+            if m:
+                bits = m.group(1)
+                rows[int(bits, 2)] = (bits, m.group(2).strip(), int(m.group(3)),
+                                      float(m.group(4)), m.group(5).strip())
+                continue
+            inside = False
+        m = re.match(r"^\*\s*rf_ratio:\s*(.*)$", line)
+        if m:
+            for pair in m.group(1).split():
+                bits, value = pair.split("=")
+                stated[int(bits, 2)] = float(value)
+    if sorted(rows) != [0, 1, 2, 3] or sorted(stated) != [0, 1, 2, 3]:
+        raise DatasheetError(f"{path}: the code map or the rf_ratio line does not hold codes 00-11")
+    return rows, stated
+
+
+def template_pins(text):
+    """The pin names of the template's pin table (rows opening with | `name` |)."""
+    return re.findall(r"^\| `(\w+)` \|", text, re.M)
+
+
+def port_line():
+    from elm.modelbench import port_values
+    p = port_values(os.path.join(ROOT, "benches", "lib", "port.spice"))
+    return (f"{p['r_s']:g} ohm (noiseless; the noise figure holds the source at 290 K), "
+            f"bond wire {p['l_bw'] * 1e9:g} nH with {p['r_bw']:g} ohm in series, "
+            f"pad {p['c_pad'] * 1e15:g} fF to vss at the chip side")
+
+
+# ---- tables -----------------------------------------------------------------
+
+def fmt(x):
+    return f"{x:.4g}"
+
+
+def esc(text):
+    """Text for a table cell: a '|' would end the cell."""
+    return str(text).replace("|", "\\|")
+
+
+def view_of(spec, view_run):
+    """The view of a row: 'model' for the model bench's figures, else the run's view (as
+    tools/results.py gives it) marked 'extracted' when a drawn block ran extracted."""
+    if spec["figure"].split(".", 1)[0] == "model":
+        return "model"
+    return "extracted" if "extracted" in view_run else "schematic"
+
+
+def figures_table(specs, values, said, pend, view_run, corners=CORNERS):
+    by_row = {}
+    for v in values:
+        by_row.setdefault(v["row"], []).append(v)
+    unknown = sorted(set(by_row) - set(specs))
+    if unknown:
+        raise DatasheetError(f"values for rows that no configuration holds: {', '.join(unknown)}")
+    head = ("| row | what | limit | typ (tt) | min | max | view | mismatch (tt) | verdict |\n"
+            "|---|---|---|---|---|---|---|---|---|")
+    lines = [head]
+    for name, spec in specs.items():
+        if name not in said:
+            raise DatasheetError(f"row {name}: the run gives no verdict on it")
+        word = said[name][0]
+        got = by_row.get(name, [])
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        what = esc(spec.get("about", "") + stretch)
+        if not got:
+            if name not in pend or "missed" not in word:
+                raise DatasheetError(f"row {name}: no figure in the run, and it is not a pending miss")
+            best = best_figure(pend[name])
+            cell = "no figure in this run"
+            lines.append(f"| {name} | {what} | {bound(spec)} | {cell} | {cell} | {cell} | "
+                         f"{view_of(spec, view_run)} | - | missed (pending): "
+                         f"{esc(best or pend[name])} |")
+            continue
+        s = summarise(spec, got, corners)
+        note = f" (worst of {s['codes']} codes)" if s["codes"] > 1 else ""
+        if s["samples"]:
+            typ = f"{fmt(s['mean'])} (mean)"
+            mm = (f"{s['n']} samples: mean {fmt(s['mean'])}, 1 sigma {fmt(s['sigma'])}, "
+                  f"{fmt(s['least']['value'])} to {fmt(s['greatest']['value'])}")
+        else:
+            typ = (fmt(s["typ"]) + note) if s["typ"] is not None else f"- ({', '.join(s['corners'])} only)"
+            mm = "-"
+        lo = f"{fmt(s['least']['value'])} ({s['least']['where']})"
+        hi = f"{fmt(s['greatest']['value'])} ({s['greatest']['where']})"
+        # the worst of the two, nearest the limit, in bold
+        if s["worst"] is s["least"]:
+            lo = f"**{lo}**"
+        elif s["worst"] is s["greatest"]:
+            hi = f"**{hi}**"
+        verdict = word
+        if name in pend:
+            best = best_figure(pend[name])
+            verdict = esc(f"{word}: {best}" if best else word)
+        lines.append(f"| {name} | {what} | {bound(spec)} | {typ} | {lo} | {hi} | "
+                     f"{view_of(spec, view_run)} | {mm} | {verdict} |")
+    return "\n".join(lines)
+
+
+def supply_table(run, corners=CORNERS):
+    """Supply current and power, settled, at each corner (the startup bench's post.log)."""
+    vals = {}
+    for c in corners:
+        log = os.path.join(run, "spec", "startup", c, "post.log")
+        if not os.path.isfile(log):
+            raise DatasheetError(f"no {os.path.relpath(log, ROOT)}")
+        for line in open(log):
+            m = re.match(r"^(idd_ma|power_mw) = (\S+)$", line.strip())
+            if m:
+                vals[(m.group(1), c)] = float(m.group(2))
+    for key in ("idd_ma", "power_mw"):
+        lost = [c for c in corners if (key, c) not in vals]
+        if lost:
+            raise DatasheetError(f"startup bench: no {key} at {', '.join(lost)}")
+    out = ["| | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    out.append("| supply current (mA) | " + " | ".join(fmt(vals[('idd_ma', c)]) for c in corners) + " |")
+    out.append("| supply power (mW) | " + " | ".join(fmt(vals[('power_mw', c)]) for c in corners) + " |")
+    return "\n".join(out)
+
+
+def corners_table():
+    with open(LOCK, "rb") as f:
+        cs = tomllib.load(f)["corner"]
+    out = ["| corner | process | supply (V) | temperature (C) | resistors, capacitors |",
+           "|---|---|---|---|---|"]
+    for c in cs:
+        rc = f"{c.get('res', 'typical')}, {c.get('cap', 'typical')}"
+        out.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} | {rc} |")
+    return "\n".join(out)
+
+
+def code_table(rows, stated, values, corners=CORNERS):
+    """The code map, and the run's rf_code_map figure (off the stated ratio) at each code."""
+    err = {}
+    for v in values:
+        if v["row"] == "rf_code_map" and v["code"] is not None:
+            err.setdefault(v["code"], []).append(v["value"])
+    out = ["| rf1 rf0 | R_F | resistors (ohm, nominal) | ratio to 01 | impedance into fbk, "
+           "ratio to 01 (stated) | off the stated ratio, worst over the corners (%) |",
+           "|---|---|---|---|---|---|"]
+    for code in sorted(rows):
+        bits, what, ohm, ratio, note = rows[code]
+        e = err.get(code)
+        if not e or len(e) != len(corners):
+            raise DatasheetError(f"rf_code_map: {len(e or [])} figures at code {bits}, "
+                                 f"{len(corners)} expected")
+        label = esc(f"{what}" + (f"; {note}" if note else ""))
+        out.append(f"| {bits[0]} {bits[1]} | {label} | {ohm} | {ratio:g} | {stated[code]:g} | "
+                   f"{fmt(max(e))} |")
+    return "\n".join(out)
+
+
+def code_model_table(runs, corners=CORNERS, f0=500e6):
+    """Per R_F code, the model's figures at tt (noise temperature and sensitivity at f0) and
+    its worst band figures over the corners, from each corner's parameters."""
+    typ = corners[0]
+    out = ["| rf1 rf0 | R_F, model (ohm, tt) | NF at 500 MHz (dB, tt) | noise temperature at "
+           "500 MHz (K, tt) | sensitivity at 500 MHz in 1 MHz (dBm, tt) | NF, highest over "
+           "0.2-1 GHz and the corners (dB) | gain, lowest (dB) | S11, highest over 0.2-0.8 GHz (dB) |",
+           "|---|---|---|---|---|---|---|---|"]
+    for code in model.CODES:
+        p = runs[typ]["params"]
+        figs = {c: model.figures(runs[c]["params"], code) for c in corners}
+        bits = format(int(code), "02b")
+        out.append(f"| {bits[0]} {bits[1]} | {p['codes'][code]['r_f']:.0f} | "
+                   f"{fmt(model.nf_db(p, f0, code))} | {model.noise_temperature(p, f0, code):.0f} | "
+                   f"{model.sensitivity_dbm(p, f0, code):.1f} | "
+                   f"{fmt(max(figs[c]['nf_max_db'] for c in corners))} | "
+                   f"{fmt(min(figs[c]['gain_min_db'] for c in corners))} | "
+                   f"{fmt(max(figs[c]['s11_max_db'] for c in corners))} |")
+    return "\n".join(out)
+
+
+def model_table(runs, corners=CORNERS):
+    if runs is None:
+        return ("This run has no `model` bench: its row model_nf stands in signoff/pending "
+                "(below), and the model's own figures are not in this datasheet yet.")
+    views = {runs[c]["params"].get("view", "?") for c in corners}
+    out = [f"Marked model: the Python model (elm/model.py), its parameters from block "
+           f"simulations of each corner with the core {', '.join(sorted(views))} "
+           f"(elm/modelbench.py); R_F code 01.", "",
+           "| figure | unit | " + " | ".join(corners) + " |",
+           "|---|---|" + "---|" * len(corners)]
+    for key, label, unit in MODEL_FIGURES:
+        out.append(f"| {label} | {unit} | "
+                   + " | ".join(fmt(runs[c]["figures"][key]) for c in corners) + " |")
+    out += ["", "Its parameters from the block simulations:", "",
+            "| parameter | unit | " + " | ".join(corners) + " |",
+            "|---|---|" + "---|" * len(corners)]
+    for key, label, scale, unit in MODEL_PARAMS:
+        out.append(f"| {label} | {unit} | "
+                   + " | ".join(fmt(runs[c]["params"][key] * scale) for c in corners) + " |")
+    out += ["", "Per R_F code (the model with each code's own R_F, from the same parameters):", "",
+            code_model_table(runs, corners)]
+    return "\n".join(out)
+
+
+def pending_section(items):
+    rows = [it for it in items if it["kind"] == "row"]
+    parts = [it for it in items if it["kind"] == "part"]
+    tools = [it for it in items if it["kind"] == "tool"]
+    out = ["Rows still missed (each shown as missed in the table above):", ""]
+    out += [f"- `{it['key']}`: {it['reason']}" for it in rows] or ["- none"]
+    out += ["", "Parts not built, and other open items:", ""]
+    out += [f"- `{it['key']}`: {it['reason']}" for it in parts] or ["- none"]
+    out += ["", "Notes on the sign-off command (what stands in for it):", ""]
+    out += [f"- `{it['key']}`: {it['reason']}" for it in tools] or ["- none"]
+    return "\n".join(out)
+
+
+def faults_section(report):
+    items = report.get("checks", {}).get("faults", {}).get("items", [])
+    if not items:
+        return "The run judged no planted fault."
+    return "\n".join(f"- {it['name']}: {it['status']}, {it.get('text', '')}" for it in items)
+
+
+def core_section():
+    """Area and checks of the drawn core: from its own run if there, else the README."""
+    report = os.path.join(CORE_RUN, "report.json")
+    if os.path.isfile(report):
+        r = json.load(open(report))
+        area = r.get("figures", {}).get("elm_core.area_um2")
+        if area is None:
+            raise DatasheetError(f"{report}: no elm_core.area_um2")
+        _, end = run_stamp(CORE_RUN)
+        checks = r.get("checks", {})
+        said = []
+        for key in ("drc", "lvs", "pex", "spec", "faults"):
+            for it in checks.get(key, {}).get("items", []):
+                said.append(f"{key} {it['name']}: {it['status']} ({it.get('text', '')})")
+        return (f"Area of the drawn core: {area:,.0f} um2, reported only (from the run "
+                f"`signoff run signoff/elm_core.toml` of {utc(end)} UTC, verdict "
+                f"{r.get('verdict')}). That run's checks:\n\n" + "\n".join(f"- {s}" for s in said))
+    text = open(os.path.join(ROOT, "README.md")).read()
+    m = re.search(r"Area\s+([\d,]+)\s+um2", text)
+    if not m:
+        raise DatasheetError("no run of signoff/elm_core.toml and no area in the README")
+    return (f"Area of the drawn core: {m.group(1)} um2, reported only (taken from the README: "
+            f"no run of `signoff run signoff/elm_core.toml` is in build/).")
+
+
+def plots_section():
+    out, missing = [], []
+    for path, what, how in PLOTS:
+        if os.path.isfile(os.path.join(ROOT, path)):
+            rel = os.path.relpath(os.path.join(ROOT, path), os.path.dirname(OUT))
+            out.append(f"![{what}]({rel})\n\n{what}: {how}.\n")
+        else:
+            missing.append(path)
+            out.append(f"{what}: `{path}` is not made yet ({how}).\n")
+    return "\n".join(out), missing
+
+
+# ---- the page -----------------------------------------------------------------
+
+def render(template, fields):
+    """Fill {{name}} in the template; a name without a field, or a field unused, fails."""
+    names = set(re.findall(r"\{\{(\w+)\}\}", template))
+    lost = names - set(fields)
+    unused = set(fields) - names
+    if lost or unused:
+        raise DatasheetError(f"template fields missing {sorted(lost)}, unused {sorted(unused)}")
+    return re.sub(r"\{\{(\w+)\}\}", lambda m: fields[m.group(1)], template)
+
+
+def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING):
+    if not os.path.isfile(template_path):
+        raise DatasheetError(f"no template {template_path}")
+    template = open(template_path).read()
+    report_path = os.path.join(run, "report.json")
+    start, end = run_stamp(run)
+    try:
+        report = json.load(open(report_path))
+    except json.JSONDecodeError as err:
+        raise DatasheetError(f"{report_path}: {err}")
+    values = read_values(os.path.join(run, "spec", "values.csv"))
+    specs = limits()
+    if not os.path.isfile(pending_path):
+        raise DatasheetError(f"no {pending_path}")
+    items = parse_pending(open(pending_path).read())
+    pend = pending_rows(items, specs)
+    said = verdicts(report)
+    view_run = run_view(report)
+    # the drawn blocks must have run extracted: the run's own netlist says so
+    if "extracted" in view_run:
+        for cell in view_run.split(" extracted")[0].split(", "):
+            net = os.path.join(run, "netlists", f"{cell}.spice")
+            if not os.path.isfile(net) or "extracted" not in open(net).readline():
+                raise DatasheetError(f"{cell} is drawn, but the run's netlist {net} is not "
+                                     "an extracted one")
+    commit, hashed = run_commit(report, start)
+    if commit is None:
+        raise DatasheetError("no commit made before the run has the files the run hashed "
+                             "(report.json inputs): commit the sources, then run again")
+    pins = subckt_ports(os.path.join(ROOT, "design", "lna.spice"), "elm_lna")
+    if sorted(template_pins(template)) != sorted(pins):
+        raise DatasheetError(f"the template's pin table {template_pins(template)} is not "
+                             f"elm_lna's pins {pins} (design/lna.spice)")
+    rows, stated = code_map(os.path.join(ROOT, "design", "buffer.spice"))
+    model_runs = read_model(run)
+    plots, missing_plots = plots_section()
+    short = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", commit],
+                           capture_output=True, text=True, check=True).stdout.strip()
+    run_name = (f"`{COMMAND}` of {utc(start)} UTC (verdict {report.get('verdict')}), "
+                f"commit {short}")
+    header = (f"<!-- Generated by `make datasheet` (python3 tools/datasheet.py, from "
+              f"tools/datasheet_template.md) from the run {run_name}. Do not edit by hand: "
+              f"edit the template or the design, and run it again. -->\n\n"
+              f"*Generated by `make datasheet` from the whole sign-off run {run_name}: "
+              f"commit {short} is the newest commit made before the run whose files have the "
+              f"hashes the run recorded for its inputs ({len(hashed)} files: design/, benches/ "
+              f"and the planted faults' patches; the GDS is built, not committed).*")
+    fields = {
+        "header": header,
+        "run": run_name,
+        "view_run": view_run,
+        "port": port_line(),
+        "corners": corners_table(),
+        "supply": supply_table(run),
+        "code_map": code_table(rows, stated, values),
+        "figures": figures_table(specs, values, said, pend, view_run),
+        "model": model_table(model_runs),
+        "pending": pending_section(items),
+        "faults": faults_section(report),
+        "core": core_section(),
+        "plots": plots,
+        "missing_plots": ("every plot above is made" if not missing_plots else
+                          "not made yet: " + ", ".join(f"`{p}`" for p in missing_plots)),
+    }
+    return render(template, fields), missing_plots
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--run", default=RUN, help="the whole run's folder (build/signoff/elm)")
+    ap.add_argument("--out", default=OUT)
+    args = ap.parse_args(argv)
+    try:
+        text, missing = build(args.run)
+    except DatasheetError as err:
+        print(f"datasheet: {err}", file=sys.stderr)
+        return 1
+    with open(args.out, "w") as f:
+        f.write(text)
+    for p in missing:
+        print(f"datasheet: note: {p} is not made yet; the datasheet says so", file=sys.stderr)
+    print(f"datasheet: wrote {os.path.relpath(args.out, ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
