@@ -4,6 +4,7 @@
 #   make run    the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
 #   make results  after a whole run: the README's tables and docs/curves.png
+#   make datasheet  after a whole run: docs/datasheet.md (tools/datasheet.py)
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; docs/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
 CONFIG   := signoff/elm.toml
@@ -17,7 +18,7 @@ PDK_ROOT ?= /opt/pdk
 corners = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(1)','rb'))['corner']))")
 ALL_CORNERS = $(call corners,signoff/elm.limits.toml)
 
-.PHONY: test pytest signoff run dc results pending clean crossings layout
+.PHONY: test pytest signoff run dc results datasheet pending clean crossings layout
 
 test: layout pytest signoff
 
@@ -55,6 +56,11 @@ dc:
 results: dc
 	$(PYTHON) tools/results.py
 	$(PYTHON) tools/plots.py
+
+# write docs/datasheet.md from tools/datasheet_template.md and the last whole run
+# (build/signoff/elm, and build/signoff/elm_core for the drawn core's area)
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 # the crossings of the specification's ranges that the locked corners do not
 # hold: each block's short benches once at each corner of signoff/crossings.toml;

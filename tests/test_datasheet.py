@@ -1,0 +1,328 @@
+"""The datasheet generator (tools/datasheet.py): its readers and pickers, with known answers.
+
+Inputs are tests/cases/datasheet/ (written for these tests; model_params.json and
+model_command.log are the model bench's own output at tt, see tests/cases/README.md).
+"""
+import hashlib
+import os
+import shutil
+import subprocess
+import time
+
+import pytest
+
+from tools import datasheet as ds
+from tools.datasheet import DatasheetError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "datasheet")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+GAIN = {"name": "gain", "figure": "ac.gain_min_db", "min": 18, "unit": "dB"}
+NF = {"name": "nf", "figure": "noise.nf_max_db", "max": 4.0, "unit": "dB"}
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def vals(row, pairs):
+    """values as read_values gives them, from (where, value) pairs."""
+    out = []
+    for where, value in pairs:
+        corner, code, sample = ds.parse_where(where, CORNERS)
+        out.append({"row": row, "corner": corner, "code": code, "sample": sample,
+                    "where": where, "value": value, "unit": "dB"})
+    return out
+
+
+# ---- signoff/pending --------------------------------------------------------
+
+def test_pending_parser_sorts_rows_parts_and_tool_notes():
+    items = ds.parse_pending(open(case("pending_ok")).read())
+    assert [it["key"] for it in items] == ["elm:spec:nf", "elm:spec:gain_*", "model",
+                                          "view_label", "elm_core:spec:core_s11"]
+    assert [it["kind"] for it in items] == ["row", "row", "part", "tool", "row"]
+    nf = items[0]
+    assert (nf["config"], nf["check"], nf["item"]) == ("elm", "spec", "nf")
+    assert nf["reason"].startswith("4.32 dB at ss_hot against 4.0.")
+    assert items[2]["reason"] == "the model is not built yet"
+
+
+def test_pending_rows_take_this_configuration_and_wildcards():
+    items = ds.parse_pending(open(case("pending_ok")).read())
+    specs = {"nf": NF, "gain": GAIN, "gain_500_low": GAIN, "s11": {}}
+    rows = ds.pending_rows(items, specs, "elm")
+    # gain_* covers gain_500_low only; the elm_core row is another configuration's
+    assert sorted(rows) == ["gain_500_low", "nf"]
+    assert rows["nf"].startswith("4.32 dB")
+
+
+def test_pending_row_that_names_no_row_fails():
+    items = ds.parse_pending("elm:spec:nosuchrow   a reason\n")
+    with pytest.raises(DatasheetError):
+        ds.pending_rows(items, {"nf": NF}, "elm")
+
+
+@pytest.mark.parametrize("name", ["pending_no_reason", "pending_bad_key"])
+def test_garbled_pending_fails(name):
+    with pytest.raises(DatasheetError):
+        ds.parse_pending(open(case(name)).read())
+
+
+def test_best_figure_sentence():
+    items = ds.parse_pending(open(case("pending_ok")).read())
+    assert ds.best_figure(items[0]["reason"]) == "Best figure 4.24 dB at ss_hot (the 40 pF decap)"
+    assert ds.best_figure(items[1]["reason"]) == "Best figures 17.2 dB and 17.9 dB at ff_hot"
+    assert ds.best_figure("the model is not built yet") is None
+
+
+# ---- values.csv ---------------------------------------------------------------
+
+def test_values_read_with_codes_and_samples():
+    v = ds.read_values(case("values_ok.csv"), CORNERS)
+    assert len(v) == 9
+    assert (v[0]["row"], v[0]["corner"], v[0]["value"]) == ("gain", "tt", 27.5)
+    assert (v[6]["corner"], v[6]["code"], v[6]["value"]) == ("tt", 1, 65.2)
+    assert (v[8]["corner"], v[8]["sample"], v[8]["value"]) == ("tt", 2, -14.9)
+
+
+@pytest.mark.parametrize("name", ["values_garbled.csv", "values_short_row.csv", "values_nan.csv",
+                                  "values_unknown_corner.csv", "values_no_header.csv",
+                                  "values_empty.csv", "values_missing.csv"])
+def test_garbled_or_missing_values_fail(name):
+    with pytest.raises(DatasheetError):
+        ds.read_values(case(name), CORNERS)
+
+
+@pytest.mark.parametrize("where", ["tt rfsel=", "tt sample", "tt  rfsel=1", "", "rfsel=1"])
+def test_unparsed_place_fails(where):
+    with pytest.raises(DatasheetError):
+        ds.parse_where(where, CORNERS)
+
+
+# ---- typ, min, max ------------------------------------------------------------
+
+FIVE = [("tt", 27.5), ("ss_cold", 26.4), ("ss_hot", 26.1), ("ff_cold", 28.7), ("ff_hot", 26.7)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_picker_row_with_a_min(order):
+    s = ds.summarise(GAIN, vals("gain", FIVE[::order]), CORNERS)
+    assert s["typ"] == 27.5
+    assert (s["least"]["value"], s["least"]["corner"]) == (26.1, "ss_hot")
+    assert (s["greatest"]["value"], s["greatest"]["corner"]) == (28.7, "ff_cold")
+    assert s["worst"] is s["least"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_picker_row_with_a_max(order):
+    pairs = [("tt", 3.38), ("ss_cold", 3.0), ("ss_hot", 4.32), ("ff_cold", 2.44), ("ff_hot", 3.78)]
+    s = ds.summarise(NF, vals("nf", pairs[::order]), CORNERS)
+    assert s["typ"] == 3.38
+    assert s["least"]["value"] == 2.44 and s["greatest"]["value"] == 4.32
+    assert s["worst"] is s["greatest"] and s["worst"]["corner"] == "ss_hot"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_picker_codes_take_the_worst_code_at_tt(order):
+    spec = {"name": "loop_pm", "figure": "stability.loop_pm_deg", "min": 45,
+            "at": {"rfsel": [0, 1]}}
+    pairs = [(f"{c} rfsel={r}", 70.0 + 5 * r - i) for i, c in enumerate(CORNERS) for r in (0, 1)]
+    pairs = pairs[::order]
+    s = ds.summarise(spec, vals("loop_pm", pairs), CORNERS)
+    assert s["typ"] == 70.0                       # tt: 70 (code 0) and 75 (code 1)
+    assert s["least"]["where"] == "ff_hot rfsel=0" and s["least"]["value"] == 66.0
+    assert s["greatest"]["where"] == "tt rfsel=1" and s["greatest"]["value"] == 75.0
+    assert s["codes"] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_picker_mismatch_samples(order):
+    spec = {"name": "s11_mismatch", "figure": "ac.s11_max_db", "max": -10, "samples": 3}
+    pairs = [("tt sample 1", -16.0), ("tt sample 2", -15.0), ("tt sample 3", -17.0)][::order]
+    s = ds.summarise(spec, vals("s11_mismatch", pairs), CORNERS)
+    assert s["mean"] == pytest.approx(-16.0)
+    assert s["sigma"] == pytest.approx(1.0)
+    assert s["worst"]["where"] == "tt sample 2"
+    assert s["typ"] is None
+
+
+def test_row_at_one_corner():
+    spec = {"name": "head_margin", "figure": "headroom.head_margin_mv", "min": 50,
+            "corners": ["ss_cold"]}
+    s = ds.summarise(spec, vals("head_margin", [("ss_cold", 236.0)]), CORNERS)
+    assert s["typ"] is None and s["corners"] == ["ss_cold"] and s["least"]["value"] == 236.0
+
+
+def test_missing_corner_fails():
+    with pytest.raises(DatasheetError, match="ff_hot"):
+        ds.summarise(GAIN, vals("gain", FIVE[:4]), CORNERS)
+
+
+def test_missing_code_or_sample_fails():
+    spec = {"name": "loop_pm", "figure": "stability.loop_pm_deg", "min": 45,
+            "at": {"rfsel": [0, 1]}}
+    pairs = [(f"{c} rfsel={r}", 70.0) for c in CORNERS for r in (0, 1)][:-1]
+    with pytest.raises(DatasheetError):
+        ds.summarise(spec, vals("loop_pm", pairs), CORNERS)
+    mm = {"name": "s11_mismatch", "figure": "ac.s11_max_db", "max": -10, "samples": 3}
+    with pytest.raises(DatasheetError):
+        ds.summarise(mm, vals("s11_mismatch", [("tt sample 1", -16.0)]), CORNERS)
+
+
+def test_value_where_the_row_does_not_run_fails():
+    spec = {"name": "power", "figure": "startup.power_mw", "max": 26, "corners": ["tt"]}
+    with pytest.raises(DatasheetError):
+        ds.summarise(spec, vals("power", [("tt", 21.6), ("ss_cold", 12.0)]), CORNERS)
+
+
+# ---- the figures table: never a blank shown as met ------------------------------
+
+def table(specs, values, said, pend=None):
+    return ds.figures_table(specs, values, said, pend or {}, "elm_core extracted; elm_bias schematic",
+                            CORNERS)
+
+
+def test_table_row_with_its_view_and_verdict():
+    out = table({"gain": GAIN}, vals("gain", FIVE), {"gain": ("met", "")})
+    line = [ln for ln in out.splitlines() if ln.startswith("| gain |")][0]
+    assert "| 27.5 |" in line and "**26.1 (ss_hot)**" in line and "| extracted |" in line
+    assert line.endswith("| met |")
+
+
+def test_table_model_row_is_marked_model():
+    spec = {"name": "model_nf", "figure": "model.nf_500_error_db", "max": 0.5, "unit": "dB"}
+    out = table({"model_nf": spec}, vals("model_nf", [(c, 0.04) for c in CORNERS]),
+                {"model_nf": ("met", "")})
+    assert "| model |" in out.splitlines()[-1]
+
+
+def test_table_row_without_figures_fails_unless_a_pending_miss():
+    spec = {"name": "model_nf", "figure": "model.nf_500_error_db", "max": 0.5, "unit": "dB"}
+    with pytest.raises(DatasheetError):
+        table({"model_nf": spec}, [], {"model_nf": ("met", "")})
+    with pytest.raises(DatasheetError):
+        table({"model_nf": spec}, [], {"model_nf": ("missed", "")})
+    out = table({"model_nf": spec}, [], {"model_nf": ("missed (signoff/pending)", "")},
+                {"model_nf": "the model bench is not built yet"})
+    assert "missed (pending): the model bench is not built yet" in out
+    assert "| met |" not in out
+
+
+def test_table_row_with_no_verdict_fails():
+    with pytest.raises(DatasheetError):
+        table({"gain": GAIN}, vals("gain", FIVE), {})
+
+
+def test_table_missing_corner_fails():
+    with pytest.raises(DatasheetError):
+        table({"gain": GAIN}, vals("gain", FIVE[1:]), {"gain": ("met", "")})
+
+
+def test_table_values_of_an_unknown_row_fail():
+    with pytest.raises(DatasheetError):
+        table({"gain": GAIN}, vals("gain", FIVE) + vals("gian", [("tt", 1.0)]),
+              {"gain": ("met", "")})
+
+
+# ---- the model bench's folders --------------------------------------------------
+
+def model_run(tmp_path, corners, drop=None):
+    for c in corners:
+        d = tmp_path / "spec" / "model" / c
+        d.mkdir(parents=True)
+        shutil.copy(case("model_params.json"), d / "params.json")
+        text = open(case("model_command.log")).read()
+        if drop:
+            text = "".join(ln for ln in text.splitlines(True) if not ln.startswith(drop))
+        (d / "command.log").write_text(text)
+    return str(tmp_path)
+
+
+def test_model_read_at_every_corner(tmp_path):
+    m = ds.read_model(model_run(tmp_path, CORNERS), CORNERS)
+    assert m["ss_hot"]["figures"]["nf_500_error_db"] == 0.03661
+    assert m["tt"]["figures"]["nf_500_db"] == 2.936
+    assert m["tt"]["params"]["gm_n"] == pytest.approx(0.0554, rel=1e-3)
+
+
+def test_no_model_bench_is_none(tmp_path):
+    assert ds.read_model(str(tmp_path), CORNERS) is None
+
+
+def test_model_missing_corner_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="ff_hot"):
+        ds.read_model(model_run(tmp_path, CORNERS[:4]), CORNERS)
+
+
+def test_model_missing_figure_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="go_share_pct"):
+        ds.read_model(model_run(tmp_path, CORNERS, drop="go_share_pct"), CORNERS)
+
+
+def test_model_garbled_params_fail(tmp_path):
+    run = model_run(tmp_path, CORNERS)
+    (tmp_path / "spec" / "model" / "ss_cold" / "params.json").write_text('{"gm_n": ')
+    with pytest.raises(DatasheetError):
+        ds.read_model(run, CORNERS)
+
+
+def test_model_per_code_table_orders_the_codes(tmp_path):
+    m = ds.read_model(model_run(tmp_path, CORNERS), CORNERS)
+    lines = ds.code_model_table(m, CORNERS).splitlines()[2:]
+    r_f = [float(ln.split("|")[2]) for ln in lines]
+    nf = [float(ln.split("|")[3]) for ln in lines]
+    # codes 00, 01, 10, 11: R_F falls and its noise rises, about 2 : 1 : 2/3 : 1/2
+    assert r_f[0] / r_f[1] == pytest.approx(2.0, rel=0.05)
+    assert r_f[3] / r_f[1] == pytest.approx(0.5, rel=0.05)
+    assert nf == sorted(nf)
+
+
+# ---- the design's own files and the template -----------------------------------
+
+def test_code_map_from_the_design():
+    rows, stated = ds.code_map(os.path.join(ds.ROOT, "design", "buffer.spice"))
+    assert [rows[c][0] for c in range(4)] == ["00", "01", "10", "11"]
+    assert [rows[c][3] for c in range(4)] == [2.0, 1.0, 0.667, 0.5]
+    assert rows[1][2] == 555
+    assert stated == {0: 1.92, 1: 1.0, 2: 0.69, 3: 0.53}
+
+
+def test_code_map_garbled_fails(tmp_path):
+    p = tmp_path / "buffer.spice"
+    p.write_text("* Code map (rf1 rf0), nominal\n*   00: base only  1110 ohm (2.00)\n"
+                 "* rf_ratio: 00=1.92\n")
+    with pytest.raises(DatasheetError):
+        ds.code_map(str(p))
+
+
+def test_template_pins_are_the_ips_pins():
+    pins = ds.subckt_ports(os.path.join(ds.ROOT, "design", "lna.spice"), "elm_lna")
+    assert pins == ["rfin", "outp", "outn", "rf0", "rf1", "en", "vdd", "vss"]
+    assert sorted(ds.template_pins(open(ds.TEMPLATE).read())) == sorted(pins)
+
+
+def test_render_fails_on_a_missing_or_unused_field():
+    assert ds.render("a {{x}} b", {"x": "1"}) == "a 1 b"
+    with pytest.raises(DatasheetError):
+        ds.render("a {{x}} {{y}}", {"x": "1"})
+    with pytest.raises(DatasheetError):
+        ds.render("a {{x}}", {"x": "1", "y": "2"})
+
+
+# ---- which commit ---------------------------------------------------------------
+
+def test_run_commit_by_the_inputs_hashes():
+    path = "design/lna.spice"
+    text = subprocess.run(["git", "-C", ds.ROOT, "show", f"HEAD:{path}"], capture_output=True,
+                          check=True).stdout
+    good = {"inputs": {f"benches/../{path}": hashlib.sha256(text).hexdigest()}}
+    commit, paths = ds.run_commit(good, time.time())
+    assert paths == [path]
+    # the newest commit before the run with that file's content
+    assert commit is not None
+    assert subprocess.run(["git", "-C", ds.ROOT, "show", f"{commit}:{path}"],
+                          capture_output=True, check=True).stdout == text
+    bad = {"inputs": {path: "0" * 64}}
+    assert ds.run_commit(bad, time.time())[0] is None
+    with pytest.raises(DatasheetError):
+        ds.run_commit({"inputs": {}}, time.time())

@@ -174,6 +174,7 @@ corner for the DC table).
 | tests/ | pytest cases of known answer for elm/; tests/cases/ holds their hand-written inputs |
 | signoff/ | elm.toml (the amplifier's configuration), elm.blocks.toml (its blocks and benches), elm_core.toml (the drawn core, kind analog), the two limits files (copies of the lock), crossings.toml (`make crossings`), pending (open items) |
 | tools/ | the README's tables and plot (results.py, plots.py), the crossings' record (crossings.py), the layout's picture (core_layout_png.py) |
+| [docs/datasheet.md](docs/datasheet.md) | the datasheet: pins, R_F codes, operating conditions, every row as typ/min/max marked model or extracted, the model's figures, plots; written by `make datasheet` (tools/datasheet.py, tools/datasheet_template.md) from the last whole run |
 | docs/ | failures.md (design failures, causes, fixes), review.md (review findings and their tests), crossings.md, curves.png, core_layout.png |
 
 R_F codes (pins rf1 rf0, bench parameter rfsel = 0..3): 00 highest (base
