@@ -4,7 +4,8 @@
 #   make run    the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
 #   make results  after a whole run: the README's tables and docs/curves.png
-#   make datasheet  after a whole run: docs/datasheet.md (tools/datasheet.py)
+#   make datasheet  after a whole run: docs/datasheet.md (tools/datasheet.py), with
+#               `make codes` (the ac and noise benches at every R_F code and corner)
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; docs/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
 CONFIG   := signoff/elm.toml
@@ -18,7 +19,7 @@ PDK_ROOT ?= /opt/pdk
 corners = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(1)','rb'))['corner']))")
 ALL_CORNERS = $(call corners,signoff/elm.limits.toml)
 
-.PHONY: test pytest signoff run dc results datasheet pending clean crossings layout
+.PHONY: test pytest signoff run dc results codes datasheet pending clean crossings layout
 
 test: layout pytest signoff
 
@@ -57,9 +58,28 @@ results: dc
 	$(PYTHON) tools/results.py
 	$(PYTHON) tools/plots.py
 
-# write docs/datasheet.md from tools/datasheet_template.md and the last whole run
-# (build/signoff/elm, and build/signoff/elm_core for the drawn core's area)
-datasheet:
+# the ac and noise benches at every R_F code and corner, for the datasheet's
+# per-code table: each run's figures (post.log) to build/codes/BENCH.CORNER.CODE.log
+# and the hashes of the sources they ran on to build/codes/sources.sha256. signoff
+# sim exits 1 when a row misses at a code other than 01 (the limits are code 01's),
+# so its status is not taken; tools/datasheet.py fails on a figure that is not there.
+CODE_BENCHES := ac noise
+codes:
+	@rm -rf build/codes
+	@mkdir -p build/codes
+	@sha256sum design/*.spice benches/*.sp benches/lib/*.spice build/layout/elm_core.gds > build/codes/sources.sha256
+	@for c in $(ALL_CORNERS); do for r in 0 1 2 3; do for b in $(CODE_BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 --at rfsel=$$r > build/codes/$$b.$$c.$$r.sim.log 2>&1; \
+	  logs=$$(ls build/signoff/elm.sim.$$b/spec/$$b/*/post.log 2>/dev/null); \
+	  [ $$(echo "$$logs" | grep -c post.log) -eq 1 ] || { echo "codes: $$b $$c rfsel=$$r left no single post.log"; exit 1; }; \
+	  cp $$logs build/codes/$$b.$$c.$$r.log; \
+	done; done; done
+	@echo "codes: build/codes/ holds the ac and noise figures at every code and corner"
+
+# write docs/datasheet.md from tools/datasheet_template.md, the last whole run
+# (build/signoff/elm, and build/signoff/elm_core for the drawn core's area) and
+# `make codes`
+datasheet: codes
 	$(PYTHON) tools/datasheet.py
 
 # the crossings of the specification's ranges that the locked corners do not

@@ -326,3 +326,77 @@ def test_run_commit_by_the_inputs_hashes():
     assert ds.run_commit(bad, time.time())[0] is None
     with pytest.raises(DatasheetError):
         ds.run_commit({"inputs": {}}, time.time())
+
+
+# ---- every R_F code (make codes) -----------------------------------------------
+
+SRC = "design/lna.spice"
+
+
+def codes_folder(tmp_path, gain_of, skip=None, hash_="a" * 64):
+    """A `make codes` folder: gain_min_db = gain_of(corner, code), other figures fixed."""
+    (tmp_path / "sources.sha256").write_text(f"{hash_}  {SRC}\n")
+    for c in CORNERS:
+        for code in ds.CODES:
+            if skip == ("ac", c, code):
+                continue
+            (tmp_path / f"ac.{c}.{code}.log").write_text(
+                f"gain_min_db = {gain_of(c, code)}\ngain_500_db = 29.0\ns11_max_db = -15.0\n"
+                f"s11_1g_db = -13.0\ns11_band_max_db = -13.0\n")
+            (tmp_path / f"noise.{c}.{code}.log").write_text("nf_max_db = 3.3\nnf_500_db = 2.9\n")
+    return str(tmp_path)
+
+
+REPORT = {"inputs": {f"benches/../{SRC}": "a" * 64}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_codes_table_typ_and_worst(tmp_path, order):
+    # gain falls with the corner's index in one order and rises in the other; tt is index 0
+    def gain(c, code):
+        i = CORNERS.index(c)
+        return 27.0 + code - (i if order > 0 else -i) * 0.5
+    figs, _, n = ds.read_codes(codes_folder(tmp_path, gain), REPORT, CORNERS)
+    assert n == 1
+    assert figs[("gain_min_db", "tt", 2)] == 29.0
+    line = ds.codes_table(figs, CORNERS).splitlines()[2 + 2]     # code 10
+    assert line.startswith("| 1 0 | 29 (worst ")
+    worst_corner = "ff_hot" if order > 0 else "tt"
+    worst_value = 27.0 if order > 0 else 29.0
+    assert f"(worst {worst_value:g} {worst_corner})" in line
+
+
+def test_codes_missing_log_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="ac.ss_hot.3.log"):
+        ds.read_codes(codes_folder(tmp_path, lambda c, k: 27.0, skip=("ac", "ss_hot", 3)),
+                      REPORT, CORNERS)
+
+
+def test_codes_on_other_sources_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="other sources"):
+        ds.read_codes(codes_folder(tmp_path, lambda c, k: 27.0, hash_="b" * 64), REPORT, CORNERS)
+
+
+def test_codes_garbled_fail(tmp_path):
+    folder = codes_folder(tmp_path, lambda c, k: 27.0)
+    (tmp_path / "noise.ff_cold.1.log").write_text("nf_max_db = 3.3\nnf_500_db = x2.9\n")
+    with pytest.raises(DatasheetError):
+        ds.read_codes(folder, REPORT, CORNERS)
+    folder = codes_folder(tmp_path, lambda c, k: 27.0)
+    (tmp_path / "noise.ff_cold.1.log").write_text("nf_max_db = 3.3\n")
+    with pytest.raises(DatasheetError, match="nf_500_db"):
+        ds.read_codes(folder, REPORT, CORNERS)
+    (tmp_path / "sources.sha256").write_text("not a hash line\n")
+    with pytest.raises(DatasheetError):
+        ds.read_codes(folder, REPORT, CORNERS)
+
+
+def test_codes_agree_with_the_run_at_code_01(tmp_path):
+    figs, _, _ = ds.read_codes(codes_folder(tmp_path, lambda c, k: 27.0 + k), REPORT, CORNERS)
+    run = vals("gain", [(c, 28.0) for c in CORNERS])
+    assert ds.codes_agree(figs, run) == 5
+    # one corner off by 0.1 dB (a factor of 2 would be further still): fails
+    with pytest.raises(DatasheetError, match="ss_cold"):
+        ds.codes_agree(figs, vals("gain", [(c, 28.1 if c == "ss_cold" else 28.0) for c in CORNERS]))
+    with pytest.raises(DatasheetError):
+        ds.codes_agree(figs, vals("power", [("tt", 21.6)]))

@@ -11,7 +11,9 @@ are tools/datasheet_template.md; every figure comes from the run of
   spec/model/C/         the model bench: its own figures (command.log) and the
                         parameters it took from block simulations (params.json)
 
-and from the drawn core's run `signoff run signoff/elm_core.toml`
+from `make codes` (build/codes/: the ac and noise benches at every R_F code
+and corner through `signoff sim`, with the hashes of the sources they ran
+on, which must be the whole run's), and from the drawn core's run `signoff run signoff/elm_core.toml`
 (build/signoff/elm_core/report.json: area, DRC, LVS) when it is there. The
 rows are those of signoff/elm.limits.toml and signoff/elm.toml; rows and
 parts still open are read from signoff/pending. The pins are read from
@@ -48,6 +50,7 @@ CORE_RUN = os.path.join(ROOT, "build", "signoff", "elm_core")
 TEMPLATE = os.path.join(ROOT, "tools", "datasheet_template.md")
 OUT = os.path.join(ROOT, "docs", "datasheet.md")
 PENDING = os.path.join(ROOT, "signoff", "pending")
+CODES_DIR = os.path.join(ROOT, "build", "codes")
 CONFIG_NAME = "elm"
 COMMAND = "signoff run signoff/elm.toml"
 
@@ -256,6 +259,59 @@ def read_model(run, corners=CORNERS):
             raise DatasheetError(str(err))
         out[c] = {"figures": figs, "params": params}
     return out
+
+
+# ---- every R_F code (make codes) --------------------------------------------
+
+CODE_FIGURES = {"ac": ["gain_min_db", "gain_500_db", "s11_max_db", "s11_1g_db"],
+                "noise": ["nf_max_db", "nf_500_db"]}
+CODES = (0, 1, 2, 3)
+
+
+def read_codes(folder, report, corners=CORNERS):
+    """The ac and noise figures at every code and corner from `make codes`
+    (BENCH.CORNER.CODE.log), after checking that they ran on the sources the whole run
+    hashed (sources.sha256 against report.json's inputs). Anything missing fails."""
+    sums = os.path.join(folder, "sources.sha256")
+    if not os.path.isfile(sums):
+        raise DatasheetError(f"no {os.path.relpath(sums, ROOT)}: run `make codes`")
+    ran = {}
+    for line in open(sums):
+        parts = line.split()
+        if len(parts) != 2 or not re.fullmatch(r"[0-9a-f]{64}", parts[0]):
+            raise DatasheetError(f"{sums}: unparsed line {line.strip()!r}")
+        ran[os.path.normpath(parts[1])] = parts[0]
+    inputs = {os.path.normpath(k): v for k, v in report.get("inputs", {}).items()}
+    common = sorted(set(ran) & set(inputs))
+    if not common:
+        raise DatasheetError(f"{sums} shares no file with the whole run's inputs")
+    differ = [p for p in common if ran[p] != inputs[p]]
+    if differ:
+        raise DatasheetError("`make codes` ran on other sources than the whole run: "
+                             + ", ".join(differ))
+    out = {}
+    for bench, names in CODE_FIGURES.items():
+        for c in corners:
+            for code in CODES:
+                log = os.path.join(folder, f"{bench}.{c}.{code}.log")
+                if not os.path.isfile(log):
+                    raise DatasheetError(f"no {os.path.relpath(log, ROOT)}: run `make codes`")
+                got = {}
+                for line in open(log):
+                    m = re.match(r"^(\w+) = (\S+)\s*$", line)
+                    if m and m.group(1) in names:
+                        try:
+                            got[m.group(1)] = float(m.group(2))
+                        except ValueError:
+                            raise DatasheetError(f"{log}: {line.strip()!r} does not parse")
+                        if not math.isfinite(got[m.group(1)]):
+                            raise DatasheetError(f"{log}: {line.strip()!r} is not finite")
+                lost = [n for n in names if n not in got]
+                if lost:
+                    raise DatasheetError(f"{log}: no {', '.join(lost)}")
+                for n, v in got.items():
+                    out[(n, c, code)] = v
+    return out, os.path.getmtime(sums), len(common)
 
 
 # ---- which run, which commit ----------------------------------------------
@@ -510,6 +566,60 @@ def code_model_table(runs, corners=CORNERS, f0=500e6):
     return "\n".join(out)
 
 
+# the whole run's rows that are the same figure at code 01 as `make codes` gives
+SAME_AT_01 = {"gain": "gain_min_db", "s11": "s11_max_db", "s11_1g": "s11_1g_db",
+              "nf": "nf_max_db", "gain_500_low": "gain_500_db"}
+
+
+def codes_agree(figs, values, tol_db=2e-3):
+    """`make codes` at code 01 must give the whole run's figures (the same circuit, deck and
+    corner): a difference means the per-code table is of another circuit, and fails."""
+    off = []
+    n = 0
+    for v in values:
+        key = SAME_AT_01.get(v["row"])
+        if key is None or v["code"] is not None or v["sample"] is not None:
+            continue
+        n += 1
+        mine = figs.get((key, v["corner"], 1))
+        if mine is None or abs(mine - v["value"]) > tol_db:
+            off.append(f"{v['row']} at {v['corner']}: {v['value']:g} in the run, {mine} at code 01")
+    if not n:
+        raise DatasheetError("the whole run has none of the rows that `make codes` repeats at 01")
+    if off:
+        raise DatasheetError("`make codes` at code 01 differs from the whole run: " + "; ".join(off))
+    return n
+
+
+CODE_COLUMNS = [("gain_min_db", "gain, lowest over 0.2-1 GHz (dB)", min),
+                ("gain_500_db", "gain at 500 MHz (dB)", None),
+                ("s11_max_db", "S11, highest over 0.2-0.8 GHz (dB)", max),
+                ("s11_1g_db", "S11 at 1 GHz (dB)", max),
+                ("nf_max_db", "NF, highest over 0.2-1 GHz (dB)", max),
+                ("nf_500_db", "NF at 500 MHz (dB)", max)]
+
+
+def codes_table(figs, corners=CORNERS):
+    """Per code: each figure at tt, and its worst over the corners (with where)."""
+    out = ["| rf1 rf0 | " + " | ".join(label for _, label, _ in CODE_COLUMNS) + " |",
+           "|---|" + "---|" * len(CODE_COLUMNS)]
+    for code in CODES:
+        cells = []
+        for key, _, pick in CODE_COLUMNS:
+            typ = figs[(key, corners[0], code)]
+            if pick is None:
+                lo = min(corners, key=lambda c: figs[(key, c, code)])
+                hi = max(corners, key=lambda c: figs[(key, c, code)])
+                cells.append(f"{fmt(typ)} ({fmt(figs[(key, lo, code)])} {lo} to "
+                             f"{fmt(figs[(key, hi, code)])} {hi})")
+            else:
+                w = pick(corners, key=lambda c: figs[(key, c, code)])
+                cells.append(f"{fmt(typ)} (worst {fmt(figs[(key, w, code)])} {w})")
+        bits = format(code, "02b")
+        out.append(f"| {bits[0]} {bits[1]} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
 def model_table(runs, corners=CORNERS):
     if runs is None:
         return ("This run has no `model` bench: its row model_nf stands in signoff/pending "
@@ -603,7 +713,7 @@ def render(template, fields):
     return re.sub(r"\{\{(\w+)\}\}", lambda m: fields[m.group(1)], template)
 
 
-def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING):
+def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES_DIR):
     if not os.path.isfile(template_path):
         raise DatasheetError(f"no template {template_path}")
     template = open(template_path).read()
@@ -638,6 +748,8 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING):
                              f"elm_lna's pins {pins} (design/lna.spice)")
     rows, stated = code_map(os.path.join(ROOT, "design", "buffer.spice"))
     model_runs = read_model(run)
+    code_figs, codes_time, codes_files = read_codes(codes_dir, report)
+    codes_agree(code_figs, values)
     plots, missing_plots = plots_section()
     short = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", commit],
                            capture_output=True, text=True, check=True).stdout.strip()
@@ -658,6 +770,11 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING):
         "corners": corners_table(),
         "supply": supply_table(run),
         "code_map": code_table(rows, stated, values),
+        "codes": codes_table(code_figs),
+        "codes_run": (f"`make codes` of {utc(codes_time)} UTC (`signoff sim signoff/elm.toml "
+                      f"BENCH --corner C --samples 0 --at rfsel=N`, the ac and noise benches at "
+                      f"every code and corner; the {codes_files} source files it hashed, the "
+                      f"drawn core's GDS among them, are those of the whole run)"),
         "figures": figures_table(specs, values, said, pend, view_run),
         "model": model_table(model_runs),
         "pending": pending_section(items),
@@ -674,10 +791,11 @@ def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--run", default=RUN, help="the whole run's folder (build/signoff/elm)")
+    ap.add_argument("--codes", default=CODES_DIR, help="`make codes`'s folder (build/codes)")
     ap.add_argument("--out", default=OUT)
     args = ap.parse_args(argv)
     try:
-        text, missing = build(args.run)
+        text, missing = build(args.run, codes_dir=args.codes)
     except DatasheetError as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1

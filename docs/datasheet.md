@@ -145,6 +145,21 @@ How to read it:
 | model_nf | \|model NF - transistor NF\| at 500 MHz, model parameters from this corner's block simulations | <= 0.5 dB | no figure in this run | no figure in this run | no figure in this run | model | - | missed (pending): the model bench is not built yet: no [[bench]] named model |
 | rf_code_map | R_F code map: impedance into fbk against code 01, off its stated ratio | <= 10 % | 1.425 (worst of 4 codes) | 0 (tt rfsel=1) | **3.631 (ff_cold rfsel=3)** | extracted | - | met |
 
+### Every R_F code
+
+Gain, S11 and NF at each code, from `make codes` of 2026-12-23 02:32 UTC (`signoff sim signoff/elm.toml BENCH --corner C --samples 0 --at rfsel=N`, the ac and noise benches at every code and corner; the 20 source files it hashed, the drawn core's GDS among them, are those of the whole run); extracted core, bias and
+balun as schematics. Each cell is the figure at tt, and in brackets the
+worst over the five corners (for the gain at 500 MHz, its range). The
+specification's limits are for code 01 alone; the other codes are reported,
+not judged.
+
+| rf1 rf0 | gain, lowest over 0.2-1 GHz (dB) | gain at 500 MHz (dB) | S11, highest over 0.2-0.8 GHz (dB) | S11 at 1 GHz (dB) | NF, highest over 0.2-1 GHz (dB) | NF at 500 MHz (dB) |
+|---|---|---|---|---|---|---|
+| 0 0 | 28.19 (worst 26.66 ss_hot) | 29.61 (27.64 ff_hot to 30.27 ff_cold) | -8.51 (worst -7.205 ff_hot) | -7.991 (worst -6.677 ff_hot) | 3.059 (worst 4.028 ss_hot) | 2.539 (worst 3.335 ss_hot) |
+| 0 1 | 27.55 (worst 26.13 ss_hot) | 29.31 (27.4 ff_hot to 29.95 ff_cold) | -15.97 (worst -12.84 ff_hot) | -13.77 (worst -11.19 ff_hot) | 3.378 (worst 4.324 ss_hot) | 2.899 (worst 3.684 ss_hot) |
+| 1 0 | 26.95 (worst 25.61 ss_hot) | 29.02 (27.17 ff_hot to 29.64 ff_cold) | -14.35 (worst -10.43 ff_cold) | -17.7 (worst -12.1 ff_cold) | 3.706 (worst 4.626 ss_hot) | 3.271 (worst 4.042 ss_hot) |
+| 1 1 | 26.38 (worst 25.13 ss_hot) | 28.73 (26.94 ff_hot to 29.34 ff_cold) | -10.15 (worst -7.671 ff_cold) | -13.99 (worst -9.373 ff_cold) | 4.045 (worst 4.937 ss_hot) | 3.651 (worst 4.406 ss_hot) |
+
 Planted faults of that run (each a patch on a copy of the project, which
 must turn a passing row into a failing one):
 

@@ -17,7 +17,7 @@ the balun as schematics.
 | DR5 | A is not a ratio of like parts if g_o loads x | the g_o share of the x load measured and stated beside R_L in design/transconductor.spice (not the plan's third: R6); goal gain_500_spread_db; the model's g_o share per corner is not built yet (signoff/pending: model) | spread 2.55 dB against 3 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core); share 72-83 %, not a third (R6) |
 | DR6 | The noise source was not at 290 K | noiseless port (benches/lib/port.spice) and F = 1 + inoise^2/(4k 290 K 50 ohm) (elm/noise.py); tests/test_noise.py and tests/test_port_noise.py: a matched 50 ohm load through the bench's own port reads 10 log10(1 + T/290) at -40, 27 and 85 C in ngspice | pytest: passes |
 | DR7 | The start-up bench passed a dead bias | static en-gated start-up in design/bias.spice; `startup` bench reads 1000 for a settled current under a tenth of the supply-current budget (R5) or a 2 % mismatch between ramp and enable (elm/settle.py, tests/test_settle.py, tests/test_post.py); the stand-in mixer on its own supply; `tran` measures after re-enable. [[fault]] bias_startup_device_missing (the start-up device left out) must fail the startup row | met: startup 1.51 us worst (ss_cold), function 26.3 dB worst (ss_hot); the fault was caught (startup read 1000 at tt and three more corners) (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
-| DR8 | The R_F code map could not be built | codes 00 highest (base branch), 01 default, 10 low, 11 lowest in design/buffer.spice; row loop_pm at rfsel 0-3 | met: 58.5 deg worst (ss_cold, code 11), 64 deg or more at the other corners (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
+| DR8 | The R_F code map could not be built | codes 00 highest (base branch), 01 default, 10 low, 11 lowest in design/buffer.spice; row loop_pm at rfsel 0-3; the ac and noise benches at each code and corner (`make codes`) in docs/datasheet.md's per-code table | met: 58.5 deg worst (ss_cold, code 11), 64 deg or more at the other corners (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core). Per code at tt (`make codes` of 2026-12-23, signoff sim, extracted core; code 01 equal to the whole run's): gain 28.2, 27.6, 27.0, 26.4 dB and S11 over 0.2-0.8 GHz -8.5, -16.0, -14.4, -10.2 dB for 00, 01, 10, 11; NF over the band 3.06 to 4.05 dB at tt. Only code 01 is held to the limits |
 | DR9 | The loop can oscillate with a shorted or inductive source | `stability` bench: least margin over pin open, shorted and 10 nH shunt; the margin is 0 where the loop passes beyond -1 (elm/stability.py, tests/test_stability.py) | met: least over all conditions, codes and crossings 58.5 deg at ss_cold, code 11 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
 | DR10 | A capacitor across R_F was counted at its face value | no capacitor across R_F other than the array's own parasitics; in the drawing fb is kept off `in` and the couplers (R8); rows s11, s11_1g and nf at every corner | s11 -12.84 dB worst (ff_hot) and s11_1g -11.19 dB worst (ff_hot), met; nf 4.32 dB at ss_hot, missed (signoff/pending) (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
 | DR11 | The loop has a low-frequency crossing too | `stability` bench sweeps from 10 kHz and takes the least margin over every unity crossing | met: the pin-open low crossing sets the worst margin, 58.5 deg at ss_cold, code 11 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |

@@ -108,6 +108,16 @@ How to read it:
 
 {{figures}}
 
+### Every R_F code
+
+Gain, S11 and NF at each code, from {{codes_run}}; extracted core, bias and
+balun as schematics. Each cell is the figure at tt, and in brackets the
+worst over the five corners (for the gain at 500 MHz, its range). The
+specification's limits are for code 01 alone; the other codes are reported,
+not judged.
+
+{{codes}}
+
 Planted faults of that run (each a patch on a copy of the project, which
 must turn a passing row into a failing one):
 
