@@ -91,7 +91,8 @@ How to read it:
 
 - typ is the figure at tt; min and max are the least and greatest over the
   corners the row runs at (five unless the row names its corner), with where
-  each was. A row over the four R_F codes shows at tt the code nearest its
+  each was; the one of the two on the side of the row's limit, its worst,
+  is in bold. A row over the four R_F codes shows at tt the code nearest its
   limit. A mismatch row (30 fixed-seed samples at tt) shows the samples'
   mean as typ and their spread in the mismatch column.
 - view: "extracted" means the drawn elm_core, extracted, with the other
