@@ -69,7 +69,7 @@ MODEL_PARAMS = [("gm_n", "gm_n", 1e3, "mS"), ("gm_p", "gm_p", 1e3, "mS"),
                 ("gamma", "gamma (drain noise)", 1.0, "")]
 PLOTS = [("docs/curves.png", "Gain, S11 and NF against frequency at the five corners",
           "extracted core (bias and balun as schematics), `ac` and `noise` benches of the whole "
-          "run, drawn by tools/plots.py"),
+          "run at the last `make results`, drawn by tools/plots.py"),
          ("docs/model_noise.png", "The model's noise temperature and sensitivity per R_F code",
           "model (elm/model.py), parameters from the `model` bench's block simulations"),
          ("docs/core_layout.png", "The drawn core (elm_core)",
@@ -664,23 +664,39 @@ def faults_section(report):
     return "\n".join(f"- {it['name']}: {it['status']}, {it.get('text', '')}" for it in items)
 
 
-def core_section():
-    """Area and checks of the drawn core: from its own run if there, else the README."""
-    report = os.path.join(CORE_RUN, "report.json")
+GDS = "build/layout/elm_core.gds"
+
+
+def core_section(run_report, core_run=CORE_RUN):
+    """Area and checks of the drawn core: from its own run if there (which must have run on
+    the GDS the whole run simulated), else the README."""
+    report = os.path.join(core_run, "report.json")
     if os.path.isfile(report):
-        r = json.load(open(report))
+        try:
+            r = json.load(open(report))
+        except json.JSONDecodeError as err:
+            raise DatasheetError(f"{report}: {err}")
         area = r.get("figures", {}).get("elm_core.area_um2")
         if area is None:
             raise DatasheetError(f"{report}: no elm_core.area_um2")
-        _, end = run_stamp(CORE_RUN)
+        mine = {os.path.normpath(k): v for k, v in r.get("inputs", {}).items()}.get(GDS)
+        theirs = {os.path.normpath(k): v for k, v in run_report.get("inputs", {}).items()}.get(GDS)
+        if mine is None or mine != theirs:
+            raise DatasheetError(f"the drawn core's run ({report}) and the whole run did not "
+                                 f"take the same {GDS}")
+        start, end = run_stamp(core_run)
+        commit, _ = run_commit(r, start)
+        if commit is None:
+            raise DatasheetError(f"no commit has the files the run {report} hashed")
         checks = r.get("checks", {})
         said = []
         for key in ("drc", "lvs", "pex", "spec", "faults"):
             for it in checks.get(key, {}).get("items", []):
                 said.append(f"{key} {it['name']}: {it['status']} ({it.get('text', '')})")
         return (f"Area of the drawn core: {area:,.0f} um2, reported only (from the run "
-                f"`signoff run signoff/elm_core.toml` of {utc(end)} UTC, verdict "
-                f"{r.get('verdict')}). That run's checks:\n\n" + "\n".join(f"- {s}" for s in said))
+                f"`signoff run signoff/elm_core.toml` of {utc(start)} UTC, verdict "
+                f"{r.get('verdict')}, commit {commit[:7]}, on the GDS the figures above "
+                f"simulated). That run's checks:\n\n" + "\n".join(f"- {s}" for s in said))
     text = open(os.path.join(ROOT, "README.md")).read()
     m = re.search(r"Area\s+([\d,]+)\s+um2", text)
     if not m:
@@ -713,7 +729,8 @@ def render(template, fields):
     return re.sub(r"\{\{(\w+)\}\}", lambda m: fields[m.group(1)], template)
 
 
-def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES_DIR):
+def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES_DIR,
+          core_run=CORE_RUN):
     if not os.path.isfile(template_path):
         raise DatasheetError(f"no template {template_path}")
     template = open(template_path).read()
@@ -780,7 +797,7 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES
         "model": model_table(model_runs),
         "pending": pending_section(items),
         "faults": faults_section(report),
-        "core": core_section(),
+        "core": core_section(report, core_run),
         "plots": plots,
         "missing_plots": ("every plot above is made" if not missing_plots else
                           "not made yet: " + ", ".join(f"`{p}`" for p in missing_plots)),

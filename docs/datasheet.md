@@ -44,8 +44,8 @@ The IP's subcircuit is `elm_lna` in `design/lna.spice`.
 | pin | direction | what |
 |---|---|---|
 | `rfin` | input | RF input, 50 ohm, DC at 0 V (the R_F array holds it; no DC may be forced into it). The feedback end of R_F joins it inside the IP |
-| `outp` | output | differential output, non-inverting side (the balun's common-gate drain), about 0.4-0.7 V under vdd; AC-couple the load |
-| `outn` | output | differential output, inverting side (the balun's common-source drain), about 0.4-0.7 V under vdd; AC-couple the load |
+| `outp` | output | differential output, non-inverting side (the balun's common-gate drain), about 0.3-0.75 V under vdd over the corners (the README's DC table); AC-couple the load |
+| `outn` | output | differential output, inverting side (the balun's common-source drain), about 0.3-0.75 V under vdd over the corners (the README's DC table); AC-couple the load |
 | `rf0` | static input | R_F code, low bit: at vdd (switch on) or vss, static |
 | `rf1` | static input | R_F code, high bit: at vdd (switch on) or vss, static |
 | `en` | static input | enable: high runs the amplifier; low turns every current off |
@@ -179,7 +179,7 @@ This run has no `model` bench: its row model_nf stands in signoff/pending (below
 
 ![Gain, S11 and NF against frequency at the five corners](curves.png)
 
-Gain, S11 and NF against frequency at the five corners: extracted core (bias and balun as schematics), `ac` and `noise` benches of the whole run, drawn by tools/plots.py.
+Gain, S11 and NF against frequency at the five corners: extracted core (bias and balun as schematics), `ac` and `noise` benches of the whole run at the last `make results`, drawn by tools/plots.py.
 
 The model's noise temperature and sensitivity per R_F code: `docs/model_noise.png` is not made yet (model (elm/model.py), parameters from the `model` bench's block simulations).
 
@@ -190,7 +190,7 @@ The drawn core (elm_core): layout/core.tcl as drawn by `make layout`, pictured b
 
 ## The drawn core
 
-Area of the drawn core: 117,510 um2, reported only (from the run `signoff run signoff/elm_core.toml` of 2026-12-23 01:53 UTC, verdict PASS). That run's checks:
+Area of the drawn core: 117,510 um2, reported only (from the run `signoff run signoff/elm_core.toml` of 2026-12-23 01:52 UTC, verdict PASS, commit 54fd3eb, on the GDS the figures above simulated). That run's checks:
 
 - drc elm_core: pass (no violation)
 - lvs elm_core: pass (40 devices and 11 ports match)

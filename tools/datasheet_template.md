@@ -42,8 +42,8 @@ The IP's subcircuit is `elm_lna` in `design/lna.spice`.
 | pin | direction | what |
 |---|---|---|
 | `rfin` | input | RF input, 50 ohm, DC at 0 V (the R_F array holds it; no DC may be forced into it). The feedback end of R_F joins it inside the IP |
-| `outp` | output | differential output, non-inverting side (the balun's common-gate drain), about 0.4-0.7 V under vdd; AC-couple the load |
-| `outn` | output | differential output, inverting side (the balun's common-source drain), about 0.4-0.7 V under vdd; AC-couple the load |
+| `outp` | output | differential output, non-inverting side (the balun's common-gate drain), about 0.3-0.75 V under vdd over the corners (the README's DC table); AC-couple the load |
+| `outn` | output | differential output, inverting side (the balun's common-source drain), about 0.3-0.75 V under vdd over the corners (the README's DC table); AC-couple the load |
 | `rf0` | static input | R_F code, low bit: at vdd (switch on) or vss, static |
 | `rf1` | static input | R_F code, high bit: at vdd (switch on) or vss, static |
 | `en` | static input | enable: high runs the amplifier; low turns every current off |
