@@ -437,7 +437,10 @@ def fake_run(tmp_path, drop=None):
                           check=True).stdout
     digest = hashlib.sha256(text).hexdigest()
     report = {"verdict": "PASS", "inputs": {SRC: digest},
-              "checks": {"spec": {"items": items,
+              "figures": {g["figure"]: 1.0 for g in ds.goals()},
+              "checks": {"goals": {"items": [{"name": g["figure"], "status": "pass"}
+                                             for g in ds.goals()]},
+                         "spec": {"items": items,
                                   "notes": ["elm_bias, elm_balun: simulated from the SPICE "
                                             "netlist, with no layout extracted"]}}}
     (run / "report.json").write_text(json.dumps(report))
@@ -513,3 +516,16 @@ def test_core_area_from_its_run_on_the_same_gds(tmp_path):
     (core / "report.json").write_text(json.dumps(core_report))
     with pytest.raises(DatasheetError, match="area"):
         ds.core_section(report, str(core))
+
+
+def test_goal_with_its_figure_and_verdict():
+    goal = [{"figure": "gain_500_spread_db", "value": "spec.a - spec.b", "max": 3}]
+    report = {"figures": {"gain_500_spread_db": 2.5504},
+              "checks": {"goals": {"items": [{"name": "gain_500_spread_db", "status": "pass"}]}}}
+    out = ds.goals_section(report, "elm_core extracted", goal)
+    assert "| gain_500_spread_db | `spec.a - spec.b` | <= 3 | 2.55 | extracted | met |" in out
+    del report["figures"]["gain_500_spread_db"]
+    with pytest.raises(DatasheetError):
+        ds.goals_section(report, "elm_core extracted", goal)
+    with pytest.raises(DatasheetError):
+        ds.goals_section({"figures": {"gain_500_spread_db": 2.55}}, "x", goal)

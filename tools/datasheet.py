@@ -657,6 +657,33 @@ def pending_section(items):
     return "\n".join(out)
 
 
+def goals():
+    """The [[goal]] entries of the locked limits and the project's configuration."""
+    out = []
+    for path in (LOCK, os.path.join(ROOT, "signoff", "elm.toml")):
+        with open(path, "rb") as f:
+            out += tomllib.load(f).get("goal", [])
+    return out
+
+
+def goals_section(report, view_run, wanted=None):
+    """Each goal's figure, its bound and the run's word on it; a goal without them fails."""
+    wanted = goals() if wanted is None else wanted
+    if not wanted:
+        return "The configuration sets no goal."
+    items = {it["name"]: it for it in report.get("checks", {}).get("goals", {}).get("items", [])}
+    figs = report.get("figures", {})
+    out = ["| goal | from | limit | figure | view | verdict |", "|---|---|---|---|---|---|"]
+    for g in wanted:
+        name = g["figure"]
+        if name not in items or name not in figs:
+            raise DatasheetError(f"goal {name}: the run gives no figure or no verdict")
+        word = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
+        out.append(f"| {name} | `{esc(g.get('value', ''))}` | {bound(g)} | {fmt(figs[name])} | "
+                   f"{'extracted' if 'extracted' in view_run else 'schematic'} | {word} |")
+    return "\n".join(out)
+
+
 def faults_section(report):
     items = report.get("checks", {}).get("faults", {}).get("items", [])
     if not items:
@@ -797,6 +824,7 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES
         "model": model_table(model_runs),
         "pending": pending_section(items),
         "faults": faults_section(report),
+        "goals": goals_section(report, view_run),
         "core": core_section(report, core_run),
         "plots": plots,
         "missing_plots": ("every plot above is made" if not missing_plots else

@@ -90,7 +90,7 @@ The figures of the specification are at the default code 01.
   of nfet_01v8 (W 40 um, L 0.15 um a side) with a 2 mA tail and 500 ohm loads
   on its own supply, AC-coupled through 20 pF, and 50 fF of wire a side.
 - Supply current and power, settled, at each corner (the `startup` bench of
-  the run below, extracted core; reported, the row power judges tt alone):
+  the whole run, extracted core; reported, the row power judges tt alone):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -145,6 +145,13 @@ How to read it:
 | gain_mismatch | Gain over 0.2-1 GHz, every mismatch sample | >= 18 dB | 27.52 (mean) | **26.69 (tt sample 20)** | 28.09 (tt sample 28) | extracted | 30 samples: mean 27.52, 1 sigma 0.374, 26.69 to 28.09 | met |
 | model_nf | \|model NF - transistor NF\| at 500 MHz, model parameters from this corner's block simulations | <= 0.5 dB | no figure in this run | no figure in this run | no figure in this run | model | - | missed (pending): the model bench is not built yet: no [[bench]] named model |
 | rf_code_map | R_F code map: impedance into fbk against code 01, off its stated ratio | <= 10 % | 1.425 (worst of 4 codes) | 0 (tt rfsel=1) | **3.631 (ff_cold rfsel=3)** | extracted | - | met |
+
+The goals of the configuration (the gain spread at 500 MHz over the
+corners: the rows gain_500_low and gain_500_high above pick its two ends):
+
+| goal | from | limit | figure | view | verdict |
+|---|---|---|---|---|---|
+| gain_500_spread_db | `spec.gain_500_high - spec.gain_500_low` | <= 3 | 2.55 | extracted | met |
 
 ### Every R_F code
 

@@ -77,7 +77,7 @@ The figures of the specification are at the default code 01.
   of nfet_01v8 (W 40 um, L 0.15 um a side) with a 2 mA tail and 500 ohm loads
   on its own supply, AC-coupled through 20 pF, and 50 fF of wire a side.
 - Supply current and power, settled, at each corner (the `startup` bench of
-  the run below, extracted core; reported, the row power judges tt alone):
+  the whole run, extracted core; reported, the row power judges tt alone):
 
 {{supply}}
 
@@ -108,6 +108,11 @@ How to read it:
   "What is open".
 
 {{figures}}
+
+The goals of the configuration (the gain spread at 500 MHz over the
+corners: the rows gain_500_low and gain_500_high above pick its two ends):
+
+{{goals}}
 
 ### Every R_F code
 
