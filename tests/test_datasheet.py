@@ -111,7 +111,7 @@ def test_picker_row_with_a_min(order):
     assert s["typ"] == 27.5
     assert (s["least"]["value"], s["least"]["corner"]) == (26.1, "ss_hot")
     assert (s["greatest"]["value"], s["greatest"]["corner"]) == (28.7, "ff_cold")
-    assert s["worst"] is s["least"]
+    assert s["worst"] is s["least"] and s["side"] == "least"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -121,6 +121,7 @@ def test_picker_row_with_a_max(order):
     assert s["typ"] == 3.38
     assert s["least"]["value"] == 2.44 and s["greatest"]["value"] == 4.32
     assert s["worst"] is s["greatest"] and s["worst"]["corner"] == "ss_hot"
+    assert s["side"] == "greatest"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -194,7 +195,10 @@ def test_table_model_row_is_marked_model():
     spec = {"name": "model_nf", "figure": "model.nf_500_error_db", "max": 0.5, "unit": "dB"}
     out = table({"model_nf": spec}, vals("model_nf", [(c, 0.04) for c in CORNERS]),
                 {"model_nf": ("met", "")})
-    assert "| model |" in out.splitlines()[-1]
+    line = out.splitlines()[-1]
+    assert "| model |" in line
+    # equal values everywhere: the max column, the side of its limit, is the bold one
+    assert "| 0.04 (tt) | **0.04 (tt)** |" in line
 
 
 def test_table_row_without_figures_fails_unless_a_pending_miss():

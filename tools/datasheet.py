@@ -206,8 +206,9 @@ def summarise(spec, values, corners=CORNERS):
     hi = max(allv, key=lambda v: v["value"])
     # worst: the side of the row's one bound (tools/results.py's worst picks the same value)
     w = worst(spec, [v["value"] for v in allv])
-    side = None if w is None else (lo if "min" in spec else hi)
-    out = {"name": name, "n": len(allv), "least": lo, "greatest": hi, "worst": side,
+    side = None if w is None else ("least" if "min" in spec else "greatest")
+    out = {"name": name, "n": len(allv), "least": lo, "greatest": hi,
+           "worst": None if side is None else (lo if side == "least" else hi), "side": side,
            "corners": list(want), "samples": "samples" in spec,
            "codes": max(want.values()) if "samples" not in spec else 1}
     typ = corners[0]
@@ -479,9 +480,9 @@ def figures_table(specs, values, said, pend, view_run, corners=CORNERS):
         lo = f"{fmt(s['least']['value'])} ({s['least']['where']})"
         hi = f"{fmt(s['greatest']['value'])} ({s['greatest']['where']})"
         # the worst of the two, nearest the limit, in bold
-        if s["worst"] is s["least"]:
+        if s["side"] == "least":
             lo = f"**{lo}**"
-        elif s["worst"] is s["greatest"]:
+        elif s["side"] == "greatest":
             hi = f"**{hi}**"
         verdict = word
         if name in pend:

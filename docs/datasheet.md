@@ -134,8 +134,8 @@ How to read it:
 | iip3 | IIP3, two tones at 500 and 510 MHz, available input power per tone | >= -12 dBm | -11.56 | **-12.9 (ss_cold)** | -10.9 (ff_cold) | extracted | - | missed (signoff/pending): Best figures -12.18 dBm at ss_cold and -12.22 at ss_hot (R_L of two RU, before the S11 repair raised the loop gain and fb's swing) |
 | head_margin | Head device V_SD minus V_DSAT | >= 50 mV | - (ss_cold only) | **236 (ss_cold)** | 236 (ss_cold) | extracted | - | met |
 | startup | Supply current settled within 5% of final, from the start of a 1 us supply ramp and from enable; a bias that never starts reads 1000 | <= 5 us | 1.299 | 1.091 (ff_hot) | **1.507 (ss_cold)** | extracted | - | met |
-| power | Supply power, settled, from the transient | <= 26 mW | 21.61 | **21.61 (tt)** | 21.61 (tt) | extracted | - | met |
-| nf_500 | Noise figure at 500 MHz (stretch) | <= 2.5 dB | 2.899 | **2.899 (tt)** | 2.899 (tt) | extracted | - | stretch, missed |
+| power | Supply power, settled, from the transient | <= 26 mW | 21.61 | 21.61 (tt) | **21.61 (tt)** | extracted | - | met |
+| nf_500 | Noise figure at 500 MHz (stretch) | <= 2.5 dB | 2.899 | 2.899 (tt) | **2.899 (tt)** | extracted | - | stretch, missed |
 | s11_band | S11, highest over 0.2-1 GHz (stretch) | <= -10 dB | -13.84 | -14.62 (ss_cold) | **-11.24 (ff_hot)** | extracted | - | stretch, met |
 | function_tt | Whole amplifier from power-up: 500 MHz tone gain, pin to differential output | >= 18 dB | 28.51 | **28.51 (tt)** | 28.51 (tt) | extracted | - | met |
 | function | Whole amplifier from power-up: 500 MHz tone gain, pin to differential output | >= 18 dB | 28.51 | **26.25 (ss_hot)** | 29.65 (ff_cold) | extracted | - | met |
