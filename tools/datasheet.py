@@ -843,7 +843,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         text, missing = build(args.run, codes_dir=args.codes)
-    except DatasheetError as err:
+    except (DatasheetError, subprocess.CalledProcessError, FileNotFoundError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
     with open(args.out, "w") as f:
