@@ -214,7 +214,7 @@ failed stands in `signoff/pending`).
 
 `make run CORNER=ss_cold` runs the same at another corner. `.ci/run` installs
 what it uses and runs `make test`; on a clean clone with an empty HOME it
-took 462 s on 8 cores (2026-12-23: elm SIGNOFF OPEN, all that failed standing
+took 512 s on 8 cores (2026-12-23, commit 90aa97a: elm SIGNOFF OPEN, all that failed standing
 in signoff/pending; elm_core SIGNOFF PASS). After a whole run, `make results` rewrites
 the tables and the plot above (`make dc` runs the headroom bench at each
 corner for the DC table).
