@@ -331,7 +331,7 @@ def fit(residual, x0, iterations=40):
         x = np.exp(u)
         worst = np.max(np.abs(residual(x)))
     if not worst <= 0.02:
-        raise MeasurementError(f"the R_F array's model does not fit its impedance (within 2 %)")
+        raise MeasurementError("the R_F array's model does not fit its impedance (within 2 %)")
     return x
 
 
@@ -380,10 +380,7 @@ def extract(run_dir, nets, temp_c, port):
     bp = read_wrdata(p("ac_gp.dat"))
     bf = read_wrdata(p("ac_fb.dat"))
     w_ref = 2 * math.pi * F_REF
-
-    def g(data, name, f0, path):
-        return _at(data, name, f0, path)
-
+    g = _at
     par = {"temp_k": temp_c + 273.15}
     par.update(port)
     # R_L from R_B (the same unit), at the lowest point of the sweep

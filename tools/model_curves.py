@@ -44,7 +44,7 @@ def main(argv=None):
     freq = model.band(*model.BAND, points_per_decade=40)
     fig, axes = plt.subplots(1, 2, figsize=(9.0, 3.3), dpi=90)
     colours = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
-    print(f"model: noise temperature (K) and sensitivity (dBm in 1 MHz) at 0.2 / 0.5 / 1 GHz")
+    print("model: noise temperature (K) and sensitivity (dBm in 1 MHz) at 0.2 / 0.5 / 1 GHz")
     for corner, style in (("tt", "-"), (worst, "--")):
         p = params[corner]
         for code, colour in zip(model.CODES, colours):

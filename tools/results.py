@@ -176,25 +176,22 @@ MODEL_PARAMS = [("gm_n", 1e3, "gm_n (mS)"), ("gm_p", 1e3, "gm_p (mS)"), ("g_o", 
 
 
 def model_table(run=RUN):
-    """The `model` bench's figures (command.log) and parameters (params.json) at each corner."""
-    figs, pars = {}, {}
-    for c in CORNERS:
-        folder = os.path.join(run, "spec", "model", c)
-        log = os.path.join(folder, "command.log")
-        if not os.path.isfile(log):
-            raise SystemExit(f"no {log}: the whole run has no model bench at {c}")
-        for line in open(log):
-            m = re.match(r"^(\w+) = (\S+)$", line.strip())
-            if m:
-                figs[(m.group(1), c)] = float(m.group(2))
-        with open(os.path.join(folder, "params.json")) as f:
-            pars[c] = json.load(f)
+    """The `model` bench's figures (command.log) and parameters (params.json) at each corner,
+    read by the datasheet's reader (tools/datasheet.py), which fails on anything missing."""
+    if ROOT not in sys.path:
+        sys.path.insert(0, ROOT)
+    from tools.datasheet import DatasheetError, read_model
+    try:
+        got = read_model(run)
+    except DatasheetError as err:
+        raise SystemExit(f"model bench: {err}")
+    if got is None:
+        raise SystemExit("the whole run has no model bench")
+    figs = {c: got[c]["figures"] for c in CORNERS}
+    pars = {c: got[c]["params"] for c in CORNERS}
     out = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for key, label in MODEL_FIGURES:
-        missing = [c for c in CORNERS if (key, c) not in figs]
-        if missing:
-            raise SystemExit(f"model bench: no {key} at {', '.join(missing)}")
-        out.append(f"| {label} | " + " | ".join(f"{figs[(key, c)]:.3g}" for c in CORNERS) + " |")
+        out.append(f"| {label} | " + " | ".join(f"{figs[c][key]:.3g}" for c in CORNERS) + " |")
     for key, scale, label in MODEL_PARAMS:
         out.append(f"| {label} | " + " | ".join(f"{pars[c][key] * scale:.3g}" for c in CORNERS) + " |")
     out.append("| gm_n R_L (the product the bias holds) | "
