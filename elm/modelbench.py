@@ -38,7 +38,8 @@ import numpy as np
 from . import MeasurementError
 from . import model
 from .data import at_frequency, column, read_wrdata
-from .noise import _instance_path, noise_factor, read_noise_listing, source_totals
+from .noise import (POWER_TOLERANCE, block_of, noise_factor, read_noise_listing,
+                    source_totals)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_LO = 200e6        # where the conductances and low-band gains are read
@@ -284,15 +285,9 @@ def block_powers(listing, f0, ip="xdut."):
         col = np.asarray(listing[n], dtype=float)
         if not np.all(np.isfinite(col)) or np.any(col < 0):
             raise MeasurementError(f"noise listing: {n} is not finite or is negative")
-        power = float(at_frequency(f, col ** 2, f0))
-        path = _instance_path(n)
-        if path.startswith(ip):
-            block = path[len(ip):].split(".", 1)[0]
-            out[{"xcore": "core", "xbias": "bias", "xbalun": "balun"}.get(block, "top")] += power
-        else:
-            out["bench"] += power
+        out[block_of(n, ip)] += float(at_frequency(f, col ** 2, f0))
     total = float(at_frequency(f, np.asarray(column(listing, "onoise_spectrum"), dtype=float) ** 2, f0))
-    if total <= 0 or abs(sum(out.values()) / total - 1) > 0.02:
+    if total <= 0 or abs(sum(out.values()) / total - 1) > POWER_TOLERANCE:
         raise MeasurementError("noise listing: the listed sources do not add to the output noise")
     return out
 

@@ -138,6 +138,16 @@ def _instance_path(name):
     raise MeasurementError(f"not a noise source: {name}")
 
 
+def block_of(name, ip=IP_PATH):
+    """The block a listed source belongs to: core, balun, bias, top (the IP's own
+    level under ip) or bench (outside the IP)."""
+    path = _instance_path(name)
+    if not path.startswith(ip):
+        return "bench"
+    block = path[len(ip):].split(".", 1)[0]
+    return block[1:] if block in BLOCKS else "top"
+
+
 def noise_shares(listing, f0=500e6, r_s=50.0, t0=T0):
     """Parts of F - 1 at f0 by block and by device.
 
@@ -176,13 +186,7 @@ def noise_shares(listing, f0=500e6, r_s=50.0, t0=T0):
 
     blocks = {"core": 0.0, "balun": 0.0, "bias": 0.0, "top": 0.0, "bench": 0.0}
     for n, v in parts.items():
-        path = _instance_path(n)
-        if path.startswith(IP_PATH):
-            inner = path[len(IP_PATH):]
-            block = inner.split(".", 1)[0]
-            blocks[block[1:] if block in BLOCKS else "top"] += v
-        else:
-            blocks["bench"] += v
+        blocks[block_of(n)] += v
 
     found = {}
     for key, patterns in DEVICES.items():
