@@ -3,12 +3,12 @@
 #               then the whole sign-off of the amplifier and of the drawn core
 #   make run    the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
-#   make results  after a whole run: the README's tables, docs/curves.png and docs/model_noise.png
-#   make datasheet  after a whole run: docs/datasheet.md (tools/datasheet.py), with
+#   make results  after a whole run: the README's tables, doc/curves.png and doc/model_noise.png
+#   make datasheet  after a whole run: doc/datasheet.md (tools/datasheet.py), with
 #               `make codes` (the ac and noise benches at every R_F code and corner)
-#   make crossings  the crossings (signoff/crossings.toml), once, outside CI; docs/crossings.md
+#   make crossings  the crossings (signoff/crossings.toml), once, outside CI; doc/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
-#   make reach  after a whole run: the model study of how far NF moves (docs/nf_reach.md)
+#   make reach  after a whole run: the model study of how far NF moves (doc/nf_reach.md)
 CONFIG   := signoff/elm.toml
 CORE_CONFIG := signoff/elm_core.toml
 CORNER   ?= tt
@@ -61,7 +61,7 @@ results: dc
 	$(PYTHON) tools/model_curves.py
 
 # the model study of the noise figure's reach (elm/model.py at every corner of
-# the last whole run): docs/nf_reach.md
+# the last whole run): doc/nf_reach.md
 reach:
 	$(PYTHON) tools/nf_reach.py
 
@@ -83,7 +83,7 @@ codes:
 	done; done; done
 	@echo "codes: build/codes/ holds the ac and noise figures at every code and corner"
 
-# write docs/datasheet.md from tools/datasheet_template.md, the last whole run
+# write doc/datasheet.md from tools/datasheet_template.md, the last whole run
 # (build/signoff/elm, and build/signoff/elm_core for the drawn core's area) and
 # `make codes`
 datasheet: codes
@@ -92,7 +92,7 @@ datasheet: codes
 # the crossings of the specification's ranges that the locked corners do not
 # hold: each block's short benches once at each corner of signoff/crossings.toml;
 # every line printed goes to build/crossings/crossings.log, and
-# tools/crossings.py writes it into docs/crossings.md (failures too)
+# tools/crossings.py writes it into doc/crossings.md (failures too)
 CROSS_CORNERS = $(call corners,signoff/crossings.toml)
 CROSS_BENCHES := ac noise startup bias_loop headroom
 crossings:
@@ -106,7 +106,7 @@ crossings:
 	    signoff sim signoff/crossings.toml stability --corner $$c --samples 0 --at rfsel=$$r 2>&1 | tee -a build/crossings/crossings.log; \
 	  done; \
 	done
-	$(PYTHON) tools/crossings.py build/crossings/crossings.log docs/crossings.md
+	$(PYTHON) tools/crossings.py build/crossings/crossings.log doc/crossings.md
 
 # the drawn core: layout/core.tcl run headless in Magic with the kit's device
 # generators; writes build/layout/elm_core.gds and .mag (never committed)

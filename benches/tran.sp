@@ -9,7 +9,7 @@
 * bench elements that touch nothing of the IP) holds the step to a few tens of
 * ps by its own truncation error; before it the step is at most 2 ns
 * (power-up, en off and on). Holding 40 ps over the whole 7.1 us took 18
-* minutes a corner with the extracted core (docs/failures.md).
+* minutes a corner with the extracted core (doc/failures.md).
 .include ../design/lna.spice
 .include lib/amp.spice
 .param rfsel=1

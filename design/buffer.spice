@@ -26,7 +26,7 @@ XMrn sref sref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd
 * Measured (.op, whole amplifier, block test deck, schematic): I_D 2.62 mA tt, 1.75 ss_cold, 2.46
 * ss_hot, 2.69 ff_cold, 4.01 ff_hot; gm 35.7, 31.0, 30.2, 42.2, 42.5 mS; fb 0.70, 0.67, 0.68, 0.72,
 * 0.75 V. Msf and its sink at 45 units (same density) did not raise the core's own IIP3 at ss_cold
-* or ff_hot (scratch copy of the iip3 bench; docs/failures.md): kept at 30.
+* or ff_hot (scratch copy of the iip3 bench; doc/failures.md): kept at 30.
 XMsf vdd gsf fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Sink: 30 x NU on vbn = 3 mA nominal; V_DSAT 0.15 V tt, 0.10 ss_cold, 0.18 ss_hot, 0.11 ff_cold,
 * 0.20 ff_hot under V_DS = fb (0.67-0.75 V) (same .op deck as Msf).

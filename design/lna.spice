@@ -22,7 +22,7 @@ xbalun fb outp outn vbp vbn vdd vss elm_balun
 * 30 x 40x20 um (L 20 um is the longest model bin), about 200 pF at 8.4 fF/um2.
 * With the 1.0 nH vdd and 0.5 nH vss bond wires a 40 pF decap resonated near
 * 0.65 GHz, in band: undamped, the IP's supply rang +16 dB over the source
-* there and S11 went above 0 dB (docs/failures.md). Rdamp, about
+* there and S11 went above 0 dB (doc/failures.md). Rdamp, about
 * sqrt(1.5 nH/200 pF) = 2.7 ohm in series, makes the resonance (now ~0.29 GHz)
 * a loss: poly 36 um wide, 2 um long at 48 ohm/sq. 200 pF, not 40: the
 * amplifier's signal current (about 0.1 S times the pin voltage) returns

@@ -21,7 +21,7 @@ XMp x gp hs hs sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=10 ad=5.8 as=5.8 pd=40.
 * Mn: 63 x NU (w=7 l=0.35 per I_u) at the head current: gm_n = 63 gm_u (gm_u ~0.51/R_B measured):
 * 54.2 mS tt, 40.9 ss_cold, 44.0 ss_hot, 68.8 ff_cold, 64.7 ff_hot (block test deck, .op). 1.8x, not
 * 2x: at 70 units (R_L half an RU) S11 at ff_cold read -9.55 dB (ac bench) as the input's capacitance
-* grew; at 56 units NF at ss_hot read 4.00 dB (noise bench); docs/failures.md, NF attempts 1-4.
+* grew; at 56 units NF at ss_hot read 4.00 dB (noise bench); doc/failures.md, NF attempts 1-4.
 XMn x gn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=63 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * Input couplers, ~26x and ~19x the gate capacitance of Mn (Cgg 0.77 pF) and Mp (0.40 pF), ss_cold
 * .op: < 5 % divider loss. Ccn grew with Mn (6 -> 11 units).
@@ -46,7 +46,7 @@ XRgn x gn vss sky130_fd_pr__res_xhigh_po_0p35 l=800
 XMcl x x gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Mp gate tap: divider 0.273 vdd (~4.4 uA); gp 0.49 V at tt puts hs 1.37 V: Mp V_SD 0.69 V (headroom
 * bench, tt). Lowered from 0.327 vdd with the larger stack current: at 0.327 Mp's larger V_SG left Mh
-* 43 mV of margin at ss_hot, its current fell short and NF there read 3.90 dB (docs/failures.md).
+* 43 mV of margin at ss_hot, its current fell short and NF there read 3.90 dB (doc/failures.md).
 XRpt1 vdd ptap vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 XRpt2 ptap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 * Series gate resistor ~0.15 Mohm (+ ~90 kohm of tap): corner with Ccp ~90 kHz, under the dominant
@@ -54,7 +54,7 @@ XRpt2 ptap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 * 1.33 us after the ramp and 3.11 us after enable at ss_cold, 1.90 us at ff_cold (startup bench,
 * signoff sim, schematic, this cut; after enable the bias's vbp still settles for ~2 us, and halving
 * Rgp moved nothing). At ~0.52 Mohm gp still drifted after 10 us, and the supply current read
-* after the ramp and after enable differed by 2.8 % at ss_cold (docs/failures.md).
+* after the ramp and after enable differed by 2.8 % at ss_cold (doc/failures.md).
 * Loop margin, least over pin conditions, codes and crossings: 59.0 deg at ss_cold (code 11), 64.8
 * deg or more at the other corners (stability bench, rfsel 3 and 1, signoff sim, extracted core, with
 * R_L of one RU; codes 00 and 10 not run on it). Schematic before that change: 60.5 deg (rfsel 0-3).
@@ -63,7 +63,7 @@ XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * with 1 RU, where 2 RU and 11 units had ~14 MHz: no DC out of x). Was 2 RU in parallel (scaled with
 * the stack current, R13); one RU raises the loop gain A by ~20 % (|A| at 100 MHz, ss_hot, 8.4 -> 10.1;
 * scratch copy of the `ac` bench's extracted deck, one R_L unit removed), which lowers R_in at the
-* high-R corners and the input-referred noise behind x: S11 attempt 2 in docs/failures.md. Figures
+* high-R corners and the input-referred noise behind x: S11 attempt 2 in doc/failures.md. Figures
 * (signoff sim, extracted core, with the 40 pF supply decap of that time): s11 -11.16 dB ff_hot, -12.75 ss_hot, -11.77 ff_cold, -13.54 tt,
 * -16.72 ss_cold (core_s11 the same); nf 4.26 dB at ss_hot (was 4.47). Cost: IIP3 0.5-1 dB lower at
 * each corner (fb swings ~1.6 dB more per pin dBm; `iip3` bench, schematic). With the 200 pF decap

@@ -1,4 +1,4 @@
-"""Generates docs/core_layout.png: a picture of the drawn core (elm_core).
+"""Generates doc/core_layout.png: a picture of the drawn core (elm_core).
 
 Reads build/layout/elm_core.gds (written by `make layout`) and draws it with the
 kit's KLayout layer colours, top metals last so the channel and couplers show.
@@ -12,7 +12,7 @@ import pya
 ROOT = os.getcwd()
 GDS = os.path.join(ROOT, "build", "layout", "elm_core.gds")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-OUT = os.path.join(ROOT, "docs", "core_layout.png")
+OUT = os.path.join(ROOT, "doc", "core_layout.png")
 # (layer, datatype) shown: well, diffusion, poly, li, metals 1-5, MIM
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
          (72, 20), (89, 44), (66, 13)}

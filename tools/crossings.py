@@ -1,6 +1,6 @@
-"""Writes the recorded part of docs/crossings.md from `make crossings`.
+"""Writes the recorded part of doc/crossings.md from `make crossings`.
 
-Generator of the block between the markers in docs/crossings.md: every line
+Generator of the block between the markers in doc/crossings.md: every line
 that `signoff sim signoff/crossings.toml ...` printed in the last
 `make crossings` (build/crossings/crossings.log), verbatim and in order, with
 the date of the run. A log that is missing, empty, or holds no row line fails.

@@ -1,4 +1,4 @@
-"""Write docs/datasheet.md from its template and the last whole sign-off run.
+"""Write doc/datasheet.md from its template and the last whole sign-off run.
 
 The hand-written parts (what the IP is, its pins, how to read the figures)
 are tools/datasheet_template.md; every figure comes from the run of
@@ -48,7 +48,7 @@ from tools.results import CORNERS, LOCK, bound, limits, run_view, verdicts, wors
 RUN = os.path.join(ROOT, "build", "signoff", "elm")
 CORE_RUN = os.path.join(ROOT, "build", "signoff", "elm_core")
 TEMPLATE = os.path.join(ROOT, "tools", "datasheet_template.md")
-OUT = os.path.join(ROOT, "docs", "datasheet.md")
+OUT = os.path.join(ROOT, "doc", "datasheet.md")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 CODES_DIR = os.path.join(ROOT, "build", "codes")
 CONFIG_NAME = "elm"
@@ -67,12 +67,12 @@ MODEL_PARAMS = [("gm_n", "gm_n", 1e3, "mS"), ("gm_p", "gm_p", 1e3, "mS"),
                 ("g_o", "g_o", 1e3, "mS"), ("r_l", "R_L", 1.0, "ohm"),
                 ("a_sf", "a_sf (follower gain)", 1.0, ""), ("c_in", "C_in", 1e12, "pF"),
                 ("gamma", "gamma (drain noise)", 1.0, "")]
-PLOTS = [("docs/curves.png", "Gain, S11 and NF against frequency at the five corners",
+PLOTS = [("doc/curves.png", "Gain, S11 and NF against frequency at the five corners",
           "extracted core (bias and balun as schematics), `ac` and `noise` benches of the whole "
           "run at the last `make results`, drawn by tools/plots.py"),
-         ("docs/model_noise.png", "The model's noise temperature and sensitivity per R_F code",
+         ("doc/model_noise.png", "The model's noise temperature and sensitivity per R_F code",
           "model (elm/model.py), parameters from the `model` bench's block simulations"),
-         ("docs/core_layout.png", "The drawn core (elm_core)",
+         ("doc/core_layout.png", "The drawn core (elm_core)",
           "layout/core.tcl as drawn by `make layout`, pictured by tools/core_layout_png.py")]
 
 

@@ -1,4 +1,4 @@
-"""The model's noise temperature and sensitivity for each R_F code (docs/model_noise.png).
+"""The model's noise temperature and sensitivity for each R_F code (doc/model_noise.png).
 
 Reads the parameter file that the `model` bench wrote at each corner of the
 last whole sign-off run (build/signoff/elm/spec/model/CORNER/params.json),
@@ -37,7 +37,7 @@ def worst_corner(params):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "elm", "spec", "model"))
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "model_noise.png"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "model_noise.png"))
     args = ap.parse_args(argv)
     params = load(args.run)
     worst = worst_corner(params)

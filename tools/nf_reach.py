@@ -1,4 +1,4 @@
-"""How far the noise figure can move in this topology: a study on the model (docs/nf_reach.md).
+"""How far the noise figure can move in this topology: a study on the model (doc/nf_reach.md).
 
 The row nf misses at ss_hot near 1 GHz (signoff/pending). This study takes
 the `model` bench's parameters at every corner of the last whole sign-off run
@@ -77,7 +77,7 @@ def study(params):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "elm", "spec", "model"))
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "nf_reach.md"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "nf_reach.md"))
     args = ap.parse_args(argv)
     params = load(args.run)
     rows = study(params)

@@ -1,4 +1,4 @@
-"""Plot gain, S11 and NF against frequency at the five corners (docs/curves.png).
+"""Plot gain, S11 and NF against frequency at the five corners (doc/curves.png).
 
 Reads the ac and noise benches' data files of the last whole sign-off run
 (build/signoff/elm/spec/{ac,noise}/CORNER/) through the measurement code, and
@@ -23,7 +23,7 @@ from tools.results import CORNERS  # noqa: E402
 
 
 def main(run=os.path.join(ROOT, "build", "signoff", "elm", "spec"),
-         out=os.path.join(ROOT, "docs", "curves.png")):
+         out=os.path.join(ROOT, "doc", "curves.png")):
     fig, axes = plt.subplots(1, 3, figsize=(10.5, 3.2), dpi=90)
     for c in CORNERS:
         d = read_wrdata(os.path.join(run, "ac", c, "ac.dat"))

@@ -64,7 +64,7 @@ def run_view(report):
     """What the whole-amplifier benches simulated: the blocks that have a layout in
     signoff/elm.blocks.toml extracted, the others as schematics (signoff's own note
     names those). values.csv labels every row 'schematic' even with a drawn block
-    in the deck (docs/failures.md), so the view is taken from here."""
+    in the deck (doc/failures.md), so the view is taken from here."""
     with open(os.path.join(ROOT, "signoff", "elm.blocks.toml"), "rb") as f:
         drawn = [c["name"] for c in tomllib.load(f).get("cell", []) if c.get("layout")]
     notes = report.get("checks", {}).get("spec", {}).get("notes", [])

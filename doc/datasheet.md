@@ -247,16 +247,16 @@ Plots: every plot above is made.
 
 Rows still missed (each shown as missed in the table above):
 
-- `elm:spec:nf`: 4.32 dB at ss_hot against 4.0 (extracted core, whole run of 2026-12-23); met at tt 3.38, ss_cold 3.00, ff_cold 2.44, ff_hot 3.78 dB. Best figure 4.24 dB at ss_hot (the same circuit with the 40 pF supply decap, traded for S11 margin at the fast corners). The worst point is 1 GHz at ss_hot, F-1 = 1.65: the core's transistors 1.28 (Mn's drain noise most), the balun 0.27; every further step of gm (more Mn, Mp or coupler units) adds input capacitance that costs NF at 1 GHz and S11 at the fast corners. Attempts: NF 1-9 in docs/failures.md (9 recorded). Analysis on the model (docs/nf_reach.md, make reach): scaling the pair, R_L and R_F (rematched) alone leaves NF at ss_hot at 4.01 dB or more while S11 at ff_hot rises above -10 dB past a 1.2x pair; 4.0 dB is reached only with the balun's noise cut by a quarter (about 1.33x its current) as well, which raises fb's swing per pin dBm by 1.0-1.3 dB and lowers the follower's and balun's pin-referred IIP3 by as much at ss_cold, where iip3 already misses; printed as unmet with its best figure
-- `elm:spec:iip3`: -12.90 dBm at ss_cold and -12.74 dBm at ss_hot against -12 (extracted core, whole run of 2026-12-23); met at tt -11.56, ff_cold -10.90, ff_hot -11.05 dBm. Best figures -12.18 dBm at ss_cold and -12.22 at ss_hot (R_L of two RU, before the S11 repair raised the loop gain and fb's swing). The core's own figure at fb (-11.1 dBm ss_cold, -12.1 ss_hot, pin-referred, schematic) leaves the balun no room at the slow corners; a difference-frequency product at ss_cold is not found yet. Attempts: IIP3 1-5 (balun) and IIP3 (core) 1-3 in docs/failures.md; the NF repairs that remain (docs/nf_reach.md) raise fb's swing and lower it further; printed as unmet with its best figures
+- `elm:spec:nf`: 4.32 dB at ss_hot against 4.0 (extracted core, whole run of 2026-12-23); met at tt 3.38, ss_cold 3.00, ff_cold 2.44, ff_hot 3.78 dB. Best figure 4.24 dB at ss_hot (the same circuit with the 40 pF supply decap, traded for S11 margin at the fast corners). The worst point is 1 GHz at ss_hot, F-1 = 1.65: the core's transistors 1.28 (Mn's drain noise most), the balun 0.27; every further step of gm (more Mn, Mp or coupler units) adds input capacitance that costs NF at 1 GHz and S11 at the fast corners. Attempts: NF 1-9 in doc/failures.md (9 recorded). Analysis on the model (doc/nf_reach.md, make reach): scaling the pair, R_L and R_F (rematched) alone leaves NF at ss_hot at 4.01 dB or more while S11 at ff_hot rises above -10 dB past a 1.2x pair; 4.0 dB is reached only with the balun's noise cut by a quarter (about 1.33x its current) as well, which raises fb's swing per pin dBm by 1.0-1.3 dB and lowers the follower's and balun's pin-referred IIP3 by as much at ss_cold, where iip3 already misses; printed as unmet with its best figure
+- `elm:spec:iip3`: -12.90 dBm at ss_cold and -12.74 dBm at ss_hot against -12 (extracted core, whole run of 2026-12-23); met at tt -11.56, ff_cold -10.90, ff_hot -11.05 dBm. Best figures -12.18 dBm at ss_cold and -12.22 at ss_hot (R_L of two RU, before the S11 repair raised the loop gain and fb's swing). The core's own figure at fb (-11.1 dBm ss_cold, -12.1 ss_hot, pin-referred, schematic) leaves the balun no room at the slow corners; a difference-frequency product at ss_cold is not found yet. Attempts: IIP3 1-5 (balun) and IIP3 (core) 1-3 in doc/failures.md; the NF repairs that remain (doc/nf_reach.md) raise fb's swing and lower it further; printed as unmet with its best figures
 
 Parts not built, and other open items:
 
-- `crossing_head_margin`: the head device leaves saturation at two crossings (make crossings, docs/crossings.md, extracted core): -33 mV at ss_hot_rclow (ss, 1.7 V, 85 C, low R and C) and 11 mV at ff_hot_1v7 (ff, 1.7 V, 85 C), against the 50 mV the locked row asks at ss_cold (236 mV there): with low resistors the gm*R bias raises the stack current and Mp's V_SG lifts hs. Crossing attempt 1 (Mp's gate tap 0.273 -> 0.22 of vdd) gave 18 and 64 mV but cost S11, NF and IIP3 at the locked corners; not kept
+- `crossing_head_margin`: the head device leaves saturation at two crossings (make crossings, doc/crossings.md, extracted core): -33 mV at ss_hot_rclow (ss, 1.7 V, 85 C, low R and C) and 11 mV at ff_hot_1v7 (ff, 1.7 V, 85 C), against the 50 mV the locked row asks at ss_cold (236 mV there): with low resistors the gm*R bias raises the stack current and Mp's V_SG lifts hs. Crossing attempt 1 (Mp's gate tap 0.273 -> 0.22 of vdd) gave 18 and 64 mV but cost S11, NF and IIP3 at the locked corners; not kept
 - `crossing_nf`: NF 4.08 dB at the crossing ss_hot_rclow (make crossings, extracted core) against 4.0; the same cause as elm:spec:nf
 
 Notes on the sign-off command (what stands in for it):
 
 - `view_label`: tool: with the drawn core in the deck, `signoff sim` prints "met on the schematic" and the whole run's spec/values.csv gives netlist = schematic for rows that simulated the extracted core (its cells file says "extracted by Magic"; S11 at ff_hot -12.84 dB extracted against -15.80 dB with --schematic). Stands in: the README's table takes each row's view from signoff/elm.blocks.toml and the run's note on which blocks stayed schematic (tools/results.py)
-- `wrapper_m`: tool: under `signoff sim`, m= on the kit's fixed-width resistor wrapper (res_high_po_2p85 l=8.5 m=8) did not multiply (the balun's gain read 38.0 dB against 26.2), where plain ngspice 45 with the kit's combined models does. Stands in: copies made with m= use the scalable res_high_po w=2.85 (the balun); the drawn core has no m= on resistors (docs/failures.md)
-- `inner_net_names`: tool: `signoff help spec` says to probe inner nets as in the schematic (v(xdut.x1.n)), but on the extracted core v(xa.xdut.xopen.xcore.xtc.hs) errored and an element naming it got a floating node (the headroom bench hung). Stands in: benches/headroom.sp names the core's inner nets as the extracted netlist does (xcore.xtc_hs), the view every run of it takes (docs/failures.md)
+- `wrapper_m`: tool: under `signoff sim`, m= on the kit's fixed-width resistor wrapper (res_high_po_2p85 l=8.5 m=8) did not multiply (the balun's gain read 38.0 dB against 26.2), where plain ngspice 45 with the kit's combined models does. Stands in: copies made with m= use the scalable res_high_po w=2.85 (the balun); the drawn core has no m= on resistors (doc/failures.md)
+- `inner_net_names`: tool: `signoff help spec` says to probe inner nets as in the schematic (v(xdut.x1.n)), but on the extracted core v(xa.xdut.xopen.xcore.xtc.hs) errored and an element naming it got a floating node (the headroom bench hung). Stands in: benches/headroom.sp names the core's inner nets as the extracted netlist does (xcore.xtc_hs), the view every run of it takes (doc/failures.md)
