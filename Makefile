@@ -1,7 +1,7 @@
 # ELM Broadband: make targets.
 #   make test   what CI runs: the drawn core's layout, the measurement code's tests,
 #               then the whole sign-off of the amplifier and of the drawn core
-#   make run    the main benches at tt through `signoff sim`, and their table
+#   make run    the drawn core, then the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
 #   make results  after a whole run: the README's tables, doc/curves.png and doc/model_noise.png
 #   make datasheet  after a whole run: doc/datasheet.md (tools/datasheet.py), with
@@ -28,7 +28,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run, whole, even when the first fails; either failing fails
-signoff:
+signoff: layout
 	@rc=0; \
 	signoff run $(CONFIG) || rc=1; \
 	signoff run $(CORE_CONFIG) || rc=1; \
@@ -37,7 +37,7 @@ signoff:
 pending:
 	@cat signoff/pending
 
-run:
+run: layout
 	@rm -f build/run_*.log
 	@mkdir -p build
 	@for b in $(BENCHES); do \
@@ -47,7 +47,7 @@ run:
 	@$(PYTHON) tools/results_table.py build/run_*.log
 
 # the DC point of every named node at the five corners (headroom bench)
-dc:
+dc: layout
 	@mkdir -p build/dc
 	@for c in $(ALL_CORNERS); do \
 	  signoff sim $(CONFIG) headroom --corner $$c --samples 0 > build/dc/$$c.sim.log || exit 1; \
@@ -71,7 +71,7 @@ reach:
 # sim exits 1 when a row misses at a code other than 01 (the limits are code 01's),
 # so its status is not taken; tools/datasheet.py fails on a figure that is not there.
 CODE_BENCHES := ac noise
-codes:
+codes: layout
 	@rm -rf build/codes
 	@mkdir -p build/codes
 	@sha256sum design/*.spice benches/*.sp benches/lib/*.spice build/layout/elm_core.gds > build/codes/sources.sha256
@@ -95,7 +95,7 @@ datasheet: codes
 # tools/crossings.py writes it into doc/crossings.md (failures too)
 CROSS_CORNERS = $(call corners,signoff/crossings.toml)
 CROSS_BENCHES := ac noise startup bias_loop headroom
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@rm -f build/crossings/crossings.log
 	@for c in $(CROSS_CORNERS); do \

@@ -511,11 +511,22 @@ not kept in the project.
   under 0.04 dB and 1 mV (signoff sim, schematic).
 - **m= on the fixed-width wrapper did not multiply under `signoff sim`.** The
   balun's loads written as res_high_po_2p85 l=8.5 m=8 read as one unit: the
-  gain at tt rose from 26.2 to 38.0 dB. In plain ngspice 45 with the kit's
-  combined models the same line multiplies (a trial deck). Fix: where copies
-  are made with m= (the balun, not drawn), RU is written as the scalable
-  res_high_po w=2.85 l=8.5, the same device; the drawn core has no resistor
-  copies made with m=, each unit is its own instance.
+  gain at tt rose from 26.2 to 38.0 dB. The balun was then written with the
+  scalable res_high_po w=2.85 l=8.5, the same device, and the drawn core has
+  no resistor copies made with m= (each unit is its own instance). This was
+  listed in signoff/pending as a fault of `signoff`, which it is not: the
+  model files that `signoff sim` loads are the kit's combined ones, and plain
+  ngspice 45 with the same files gives the same reading as `signoff sim`
+  (design review R18). Runs of 2026-12-23 no longer show the loss of m= at
+  all. A plain ngspice deck on the header that `signoff sim` writes for the
+  corner reads 138.9 ohm at tt and 157.4 ohm at ss_hot for both
+  res_high_po_2p85 l=8.5 m=8 and res_high_po w=2.85 l=8.5 m=8, at the top
+  level and inside a subcircuit, and one unit reads 1111.4 ohm at tt. A copy
+  of the project with the balun's loads written as res_high_po_2p85 l=8.5 m=4
+  gives the same gain as the scalable form under `signoff sim ac` at tt
+  (27.55 dB, extracted core). The 38.0 dB reading is therefore not
+  reproduced. The balun keeps the scalable form, and the row is off
+  signoff/pending, because nothing is skipped under it.
 
 ## Benches on the drawn core
 
