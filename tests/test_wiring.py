@@ -1,0 +1,32 @@
+import pytest
+
+from tools.wiring import WiringError, parse_value, wiring
+
+CASES = "tests/cases/"
+
+
+def test_pairs_add_in_either_order():
+    w = wiring(CASES + "wiring_ok.spice")
+    assert w[("g", "vss")] == pytest.approx(250e-15)
+    assert w[("g", "x")] == pytest.approx(20e-15)
+    assert w[("in", "vss")] == pytest.approx(40e-15)
+    assert len(w) == 3
+
+
+def test_suffixes():
+    assert parse_value("2p") == pytest.approx(2e-12)
+    assert parse_value("2f") == pytest.approx(2e-15)
+    assert parse_value("2e-15") == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("text", ["100q", "nan", "-1f", ""])
+def test_bad_value_fails(text):
+    with pytest.raises(WiringError):
+        parse_value(text)
+
+
+def test_garbled_and_missing_fail():
+    with pytest.raises(WiringError):
+        wiring(CASES + "wiring_garbled.spice")
+    with pytest.raises(WiringError):
+        wiring(CASES + "wiring_missing.spice")
