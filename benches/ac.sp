@@ -1,19 +1,15 @@
-* ELM Broadband bench: ac - whole amplifier, .ac 10 MHz to 3 GHz, R_F code {rfsel}
-*
-* Figures (python3 -m elm.post ac, from ac.dat): gain_min_db (pin to differential
-* output, lowest over 0.2-1 GHz), gain_500_db, s11_max_db (0.2-0.8 GHz),
-* s11_1g_db, s11_band_max_db (0.2-1 GHz). S11 = 2 v(pin)/v(src) - 1.
-* Printed here: the balun's DC currents (design review DR2), the bias unit's
-* current (M1's four units in elm_bias, which stays a schematic, over four) and its I*R_B, the voltage
-* across R_B that sets gm (design review R4), and the IP's supply current.
+* ac: gain and S11 of the whole amplifier
 .include ../design/lna.spice
 .include lib/amp.spice
 .param rfsel=1
+* drive the supply and the static pins
 Vsup vraw 0 {vdd}
 Ven en 0 {vdd}
 Vrf0 rf0 0 {vdd*(rfsel-2*floor(rfsel/2))}
 Vrf1 rf1 0 {vdd*floor(rfsel/2)}
+* apply the source
 Vsrc src 0 dc 0 ac 1
+* place the amplifier in its bench
 xa src pin vraw en rf0 rf1 outp outn bench_amp
 .control
 set num_threads=1

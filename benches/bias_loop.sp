@@ -1,9 +1,4 @@
-* ELM Broadband bench: bias_loop - phase margin of the bias's drain-equalising loop
-*
-* The whole amplifier with the R_F loop closed at the port and the bias loop
-* broken by a Tian probe between lpo (a: the loop amplifier's output) and lpi
-* (b: the mirror gates). Run 1 injects a voltage, run 2 a current into b.
-* python3 -m elm.post bias_loop: pm_deg, the least margin over every crossing.
+* bias_loop: margin of the bias's drain-equalising loop
 .include ../design/lna.spice
 .include lib/port.spice
 .include lib/supply.spice

@@ -1,16 +1,4 @@
-* ELM Broadband bench: stability - the R_F loop's phase margin, R_F code {rfsel}
-*
-* Three copies of the amplifier with the R_F loop broken by a Tian probe between
-* fbk (a, returns the signal) and rfin (b, receives it), each with its input pin
-* (port side of the bond wire) in one condition: open, shorted, 10 nH to ground
-* (design review DR9). Run 1 injects a voltage (vinj = 1), run 2 a current into
-* b (iinj = 1). python3 -m elm.post stability: loop_pm_deg, the least margin over
-* the three conditions and over every unity crossing (the couplers make a low
-* one too, DR11); 0 when the pin-open loop never crosses unity.
-* Two more copies, rfin on the port but fbk fed by 1 A AC instead of joined to
-* rfin, give the impedance into the open fbk node at this code and at code 01:
-* rf_ratio, and rf_ratio_error_pct against the ratio stated for the code in
-* design/buffer.spice (row rf_code_map: a missing or wrong R_F setting).
+* stability: R_F loop margin and the impedance into the open fbk node
 .include ../design/lna.spice
 .include lib/open.spice
 .include lib/port.spice

@@ -1,20 +1,15 @@
-* ELM Broadband bench: startup - 1 us supply ramp, then en low and high again
-*
-* Supply 0 -> vdd in 1 us from t = 0 with en following it; en low at 10 us, high
-* at 12 us; the IP's own supply current (the stand-in mixer has its own source)
-* is written with v(vsup) and v(en). python3 -m elm.post startup: settle_us, the
-* worse of the settling times (5 %) after the ramp and after en rises, reading
-* 1000 when the settled current is under a tenth of the supply-current budget
-* (a dead bias; design review R5) or differs by 2 % between the two (DR7);
-* power_mw, settled.
+* startup: supply ramp, then en low and high again
 .include ../design/lna.spice
 .include lib/amp.spice
 .param rfsel=1
+* drive the supply and the static pins
 Vsup vsup 0 pwl(0 0 1u {vdd})
 Ven en 0 pwl(0 0 1u {vdd} 10u {vdd} 10.01u 0 12u 0 12.01u {vdd})
 Vrf0 rf0 0 {vdd*(rfsel-2*floor(rfsel/2))}
 Vrf1 rf1 0 {vdd*floor(rfsel/2)}
+* apply the source
 Vsrc src 0 dc 0
+* place the amplifier in its bench
 xa src pin vsup en rf0 rf1 outp outn bench_amp
 .control
 set num_threads=1
