@@ -1,19 +1,22 @@
 * ELM Broadband bench: headroom - the whole amplifier's DC operating point
 *
 * head_margin_mv = V_SD - |V_DSAT| of the head device Mh (design review DR1),
-* judged at ss_cold (slow process, -40 C, 1.7 V). Mh is inside elm_core, whose
-* devices are renumbered once it is extracted (design review R9), so its
-* V_DSAT is read from a replica in the bench: one finger of Mh's unit (PU,
-* pfet_01v8_lvt w 20 l 0.35) with its gate on vbp, its source and drain held
-* by ideal copies of the IP's vdd and of the core's hs node, so it sits at
-* Mh's V_SG and V_SD and draws nothing from the IP. The core's inner nets are
-* named as in its extracted netlist, the view every run of this bench takes
-* (signoff/elm.blocks.toml gives elm_core its layout): hs inside elm_tc is
-* xcore.xtc_hs there (xcore.xtc.hs on the schematic, where `--schematic` makes
-* this deck fail rather than read another node). Printed at any corner with
-* the DC point of every named node, for the README's DC table. Every printed
-* node must lie within the rails (res_xhigh_po can give a false operating point
-* of hundreds of volts); if one does not, the margin is printed as -1000 mV.
+* judged at ss_cold (slow process, -40 C, 1.7 V); mp_margin_mv the same for Mp,
+* and stack_spare_mv what the supply leaves over the stack's sum x + V_DSAT(Mp)
+* + 0.1 + V_DSAT(Mh) + 0.05 V (design review R19). Mh and Mp are inside
+* elm_core, whose devices are renumbered once it is extracted (design review
+* R9), so each V_DSAT is read from a replica in the bench: one finger of the
+* device's unit with its gate on the core's gate net and its source and drain
+* held by ideal copies of the core's nets, body on its source as in the core,
+* so it sits at the device's V_SG and V_SD and draws nothing from the IP. The
+* core's inner nets are named as in its extracted netlist, the view every run
+* of this bench takes (signoff/elm.blocks.toml gives elm_core its layout): hs
+* inside elm_tc is xcore.xtc_hs there (xcore.xtc.hs on the schematic, where
+* `--schematic` makes this deck fail rather than read another node). Printed at
+* any corner with the DC point of every named node, for the README's DC table.
+* Every printed node must lie within the rails (res_xhigh_po can give a false
+* operating point of hundreds of volts); if one does not, every margin is
+* printed as -1000 mV.
 .include ../design/lna.spice
 .include lib/amp.spice
 .param rfsel=1
@@ -27,6 +30,10 @@ xa src pin vraw en rf0 rf1 outp outn bench_amp
 Erep_s rep_s 0 xa.vdd 0 1
 Erep_d rep_d 0 xa.xdut.xopen.xcore.xtc_hs 0 1
 xrep rep_d xa.xdut.xopen.vbp rep_s rep_s sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* replica of Mp (bench element): V_SG and V_SD copied from Mp, body on its source
+Erepp_s repp_s 0 xa.xdut.xopen.xcore.xtc_hs 0 1
+Erepp_d repp_d 0 xa.xdut.xopen.xcore.x 0 1
+xrepp repp_d xa.xdut.xopen.xcore.xtc_gp repp_s repp_s sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .control
 set num_threads=1
 op
@@ -34,11 +41,18 @@ let vdd_ip = v(xa.vdd) - v(xa.vss)
 let vsd_mh = v(rep_s) - v(rep_d)
 let vdsat_mh = abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let head_margin_mv = 1e3*(vsd_mh - vdsat_mh)
+let vsd_mp = v(repp_s) - v(repp_d)
+let vdsat_mp = abs(@m.xrepp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mp_margin_mv = 1e3*(vsd_mp - vdsat_mp)
+let x_ip = v(xa.xdut.xopen.xcore.x) - v(xa.vss)
+let stack_spare_mv = 1e3*(vdd_ip - (x_ip + vdsat_mp + 0.1 + vdsat_mh + 0.05))
 let v_rfin = v(xa.rfin)
 let v_x = v(xa.xdut.xopen.xcore.x)
 let v_hs = v(xa.xdut.xopen.xcore.xtc_hs)
 let v_gp = v(xa.xdut.xopen.xcore.xtc_gp)
 let v_gn = v(xa.xdut.xopen.xcore.xtc_gn)
+let v_ptap = v(xa.xdut.xopen.xcore.xtc_ptap)
+let v_pr = v(xa.xdut.xopen.xcore.xtc_pr)
 let v_gsf = v(xa.xdut.xopen.xcore.xbuf_gsf)
 let v_fb = v(xa.xdut.xopen.fb)
 let v_vbp = v(xa.xdut.xopen.vbp)
@@ -53,6 +67,8 @@ let nbad = nbad + (v_x gt vhi) + (v_x lt -0.1)
 let nbad = nbad + (v_hs gt vhi) + (v_hs lt -0.1)
 let nbad = nbad + (v_gp gt vhi) + (v_gp lt -0.1)
 let nbad = nbad + (v_gn gt vhi) + (v_gn lt -0.1)
+let nbad = nbad + (v_ptap gt vhi) + (v_ptap lt -0.1)
+let nbad = nbad + (v_pr gt vhi) + (v_pr lt -0.1)
 let nbad = nbad + (v_gsf gt vhi) + (v_gsf lt -0.1)
 let nbad = nbad + (v_fb gt vhi) + (v_fb lt -0.1)
 let nbad = nbad + (v_vbp gt vhi) + (v_vbp lt -0.1)
@@ -61,8 +77,10 @@ let nbad = nbad + (v_outp gt vhi) + (v_outp lt -0.1)
 let nbad = nbad + (v_outn gt vhi) + (v_outn lt -0.1)
 if nbad > 0
   let head_margin_mv = -1000
+  let mp_margin_mv = -1000
+  let stack_spare_mv = -1000
 end
-print vdd_ip vsd_mh vdsat_mh head_margin_mv idd_ma
-print v_rfin v_x v_hs v_gp v_gn v_gsf v_fb v_vbp v_vbn v_outp v_outn
+print vdd_ip vsd_mh vdsat_mh head_margin_mv vsd_mp vdsat_mp mp_margin_mv stack_spare_mv idd_ma
+print v_rfin v_x v_hs v_gp v_ptap v_pr v_gn v_gsf v_fb v_vbp v_vbn v_outp v_outn
 .endc
 .end

@@ -12,13 +12,13 @@
 *          11 ->  278 ohm;  319 ohm, ratio 0.53   (lowest)
 *          Ratios over the five corners at 100 and 500 MHz: 1.89-1.94, 1, 0.68-0.70, 0.52-0.56.
 *          (the array and its comments are in buffer.spice)
-*   vbp, vbn : bias from elm_bias (one PU / one NU at I_u)
+*   vbp, vbn : bias from elm_bias (one PH / one NU at I_u)
 *   rba, rbb : the two ends of R_B, the bias resistor of elm_bias (rbb at the degenerated source side)
 * Loop gain A = v(fb)/v(in) = (gm_n + gm_p)*a_sf/(1/R_L + g_o); input resistance R_F/(1+A).
 .include transconductor.spice
 .include buffer.spice
 .subckt elm_core in fbk fb rf0 rf1 vbp vbn rba rbb vdd vss
-Xtc in x vbp vdd vss elm_tc
+Xtc in x vbp vbn vdd vss elm_tc
 Xbuf x fb fbk rf0 rf1 vbn vdd vss elm_buffer
 * R_B = eight RU in parallel (~139 ohm at tt), same unit as R_L and R_F so gm*R tracks; body
 * to vss. Eight, for the bias's four-unit core (four NU a side at I_u each, design/bias.spice).

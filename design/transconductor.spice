@@ -1,18 +1,17 @@
 * elm_tc: complementary common-source transconductor of ELM Broadband (second cut: Mn and its head
 * widened 1.8x for the noise figure at the hot corners, design review R2, R10, R13).
 * Ports: in  (RF input, 0 V DC; MIM top plates), x (output; self-biased at V_GS(Mn), 0.68 V at tt),
-*        vbp (head bias from elm_bias), vdd, vss.
+*        vbp (head bias from elm_bias), vbn (the tap's sink), vdd, vss.
 * Junction areas on every MOS, per finger of width W (um): ad=as=0.29*W, pd=ps=2*(W+0.29).
 * Copies made with m are the fingers of one device (one mismatch draw, as wanted here).
 * MIM: cap_mim_m3_1, ~2.06 fF/um2; c0 (top plate) on the driving side, bottom plate on the gate.
 * res_xhigh_po w=0.35: ~7.4 kohm per um of length at tt.
-.subckt elm_tc in x vbp vdd vss
-* Head Mh: 63 x PU (w=20 l=0.35 per I_u) on vbp, widened with Mn (was 35) so Mn keeps the bias
-* unit's density and gm_n stays a multiple of the bias's gm. Stack current (Mn's I_D, .op in a block
-* test deck on the whole amplifier, schematic): 4.87 mA tt, 2.47 ss_cold, 4.20 ss_hot, 5.49 ff_cold,
-* 8.35 ff_hot. Head margin (V_SD - V_DSAT): 219 mV tt, 236 ss_cold (row: >= 50 mV), 126 ss_hot,
-* 329 ff_cold, 114 ff_hot (`headroom` bench, signoff sim, schematic).
-XMh hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=63 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.subckt elm_tc in x vbp vbn vdd vss
+* Head Mh: 63 x PH (four fingers w=20 l=0.35 per I_u) on vbp, as many units as Mn so Mn keeps the bias unit's
+* density and gm_n stays a multiple of the bias's gm. PH is PU at a quarter of its density (vbp's
+* reference P3 widened alike, design/bias.spice), so the stack current is unchanged and Mh's V_DSAT
+* leaves the stack room at the hot, low-resistance corners (design review R19).
+XMh hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=252 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Mp: 10 fingers of 20 um (200 um), kept at its size (its Cgg per mS is about 1.5x Mn's, below) and
 * run at the larger stack current: gm_p 17.3 mS at tt, 14.4 ss_cold, 14.3 ss_hot, 21.0 ff_cold, 20.2
 * ff_hot, 24-26 % of the pair (block test deck, .op); V_DSAT 0.25 V at ss_cold (<= 0.45 V).
@@ -44,21 +43,21 @@ XRgn x gn vss sky130_fd_pr__res_xhigh_po_0p35 l=800
 * after the ramp, 1.33 us with this one (startup bench, ss_cold, signoff sim, schematic). It stays
 * off while x - gn < ~0.4 V, above the x swing at the iip3 bench's levels (~0.16 V peak, -34 dBm).
 XMcl x x gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Mp gate tap: divider 0.273 vdd (~4.4 uA); gp 0.49 V at tt puts hs 1.37 V: Mp V_SD 0.69 V (headroom
-* bench, tt). Lowered from 0.327 vdd with the larger stack current: at 0.327 Mp's larger V_SG left Mh
-* 43 mV of margin at ss_hot, its current fell short and NF there read 3.90 dB (doc/failures.md).
-XRpt1 vdd ptap vss sky130_fd_pr__res_xhigh_po_0p35 l=40
-XRpt2 ptap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
-* Series gate resistor ~0.15 Mohm (+ ~90 kohm of tap): corner with Ccp ~90 kHz, under the dominant
-* follower corner (DR11); time constant with Ccp ~1.8 us, so the supply current settles within
-* 1.33 us after the ramp and 3.11 us after enable at ss_cold, 1.90 us at ff_cold (startup bench,
-* signoff sim, schematic, this cut; after enable the bias's vbp still settles for ~2 us, and halving
-* Rgp moved nothing). At ~0.52 Mohm gp still drifted after 10 us, and the supply current read
-* after the ramp and after enable differed by 2.8 % at ss_cold (doc/failures.md).
-* Loop margin, least over pin conditions, codes and crossings: 59.0 deg at ss_cold (code 11), 64.8
-* deg or more at the other corners (stability bench, rfsel 3 and 1, signoff sim, extracted core, with
-* R_L of one RU; codes 00 and 10 not run on it). Schematic before that change: 60.5 deg (rfsel 0-3).
-XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+* Mp gate tap: a replica of Mp's V_SG under a drop from vdd (design review R16). A branch of I_u
+* runs from vdd through two RU (Rd1, Rd2) to pr, then through the diode Mpr at Mp's current density
+* into the sink Mpk, so ptap = vdd - 2 I_u RU - V_SG(Mp) and hs settles near pr: Mh keeps V_SD
+* = 2 I_u RU, which follows the bias's overdrive, at every corner and supply, and Mp gets the rest.
+* Two RU: Mh's V_DSAT plus margin at the hot corners, with Mp's own margin left at 1.7 V.
+XRd1 vdd pd vss sky130_fd_pr__res_high_po_2p85 l=8.5
+XRd2 pd pr vss sky130_fd_pr__res_high_po_2p85 l=8.5
+* Mpr: Mp's unit width per I_u (200 um at 63 I_u), body on its source as Mp's is
+XMpr ptap ptap pr pr sky130_fd_pr__pfet_01v8_lvt w=3.17 l=0.35 ad=0.919 as=0.919 pd=6.92 ps=6.92
+* Mpk: one NU on vbn, the branch's I_u
+XMpk ptap vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* Series gate resistor ~74 kohm: its corner with Ccp stays a decade and more under the dominant
+* follower corner (DR11). Short, because the tap's branch stops while en is low and ptap then
+* rises: gp must come back within the start-up time, and the head's current follows gp.
+XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 * Load R_L = 1 RU (~1.11 kohm at tt), returned to vss through C_L = 6 units (~11 pF, corner ~13 MHz
 * with 1 RU, where 2 RU and 11 units had ~14 MHz: no DC out of x). Was 2 RU in parallel (scaled with
 * the stack current, R13); one RU raises the loop gain A by ~20 % (|A| at 100 MHz, ss_hot, 8.4 -> 10.1;
@@ -82,7 +81,7 @@ XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 * signoff sim, extracted; goal 3 dB).
 XRL1 x xl vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-* C_S: MOS decap on the head drain, nfet_01v8 in inversion (gate at hs ~1.37 V), 200 fingers w=20 l=4:
+* C_S: MOS decap on the head drain, nfet_01v8 in inversion (gate at hs), 200 fingers w=20 l=4:
 * ~125 pF (measured 94 pF at m=150), |Z| ~6.4 ohm at 200 MHz: 0.11/gm_p at tt (17.3 mS), 0.13/gm_p
 * at ff_cold (21.0 mS), so slightly over the plan's 0.1/gm_p now that Mp runs at the larger
 * current (not resized in this cut); channel ESR ~10 mohm.

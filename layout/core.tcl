@@ -14,7 +14,8 @@
 # C_S sits beside the head Mh; the replica tap sits at the left end, under the
 # array. The input side is kept short: Ccp and Ccn stand side by side with their
 # `in` risers together (Ccp's from its last column, Ccn's from its first), Mp's gate
-# tap beside Ccp, so the in and gp tracks stay short and gn's ends at Ccn; Mn's gate and
+# tap beside Ccp (its drop in row B, its diode and sink in row A beside Mp), so the
+# in and gp tracks stay short and gn's ends at Ccn; Mn's gate and
 # drain risers have a source riser between them and the clamp's source joins Mn's
 # gate inside row A (x couples to gn and gp Miller-multiplied at the input). fb runs
 # at the bottom of the channel between two vss tracks and `in` at the top, 35 um and
@@ -33,10 +34,12 @@ set RU_L    8.5     ;# resistor unit RU: res_high_po_2p85, l 8.5 um
 # 15); R_L is one unit (design/transconductor.spice), on that slot; more R_L units go
 # as L pairs around the middle.
 set RU_ORDER {D B F0 B F2 B B L B B F2 B F1 B D}
-set MH  {20 0.35 63}   ;# head Mh: w per finger, l, fingers (63 x PU)
+set MH  {20 0.35 63 4} ;# head Mh: w, l, fingers a row, rows (63 x PH, four fingers each)
 set MP  {20 0.35 10}   ;# Mp
 set MN  {7 0.35 63}    ;# Mn (63 x NU)
 set MCL {2 0.15 1}     ;# start-up clamp (nfet_01v8_lvt)
+set MPR {3.17 0.35 1}  ;# Mp's gate tap: diode at Mp's density
+set MPK {7 0.35 1}     ;#   its sink (NU on vbn)
 set MSF {5 0.15 30}    ;# follower
 set MSK {7 0.35 30}    ;# its sink (30 x NU)
 set MQ1 {7 0.35 1}     ;# replica tap: NU on vbn
@@ -53,13 +56,13 @@ set MIM_W 30 ; set CSF_W 25 ; set MIM_NY 3
 # res_xhigh_po lengths (um), drawn as equal straight segments in series (LVS merges them)
 set SEG_L 50
 set RGN_L 800 ; set RHOLD_L 400
-set RPT1_L 40 ; set RPT2_L 15 ; set RGP_L 20 ; set RG0_L 20 ; set RG1_L 20
+set RGP_L 10 ; set RG0_L 20 ; set RG1_L 20
 set RGS_L 2.1 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of that width)
 # Channel tracks (metal2), bottom to top, with widths (um).
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
   nf 0.6  vbn 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 2.0  x 1.0  vss 0.6
-  ptap 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  gp 0.6  gn 0.6  vss 0.6  in 0.6
+  ptap 0.6  pr 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  gp 0.6  gn 0.6  vss 0.6  in 0.6
 }
 set TRACK_GAP 0.6
 set WR 0.4             ;# riser width (metal3/metal4)
@@ -317,9 +320,9 @@ set YA [expr {-2.5}]
 set YB [expr {$y + 2.0}]
 
 # row A, left to right: switches under the array, replica tap, sink and follower,
-# clamp, pair, head, C_S beside the stack. Columns: D G S B nets, then the widths
-# of the drain/source risers and of the gate risers, the gap between the drain and
-# source risers and the gap to the next device (the clamp's x and gn risers and
+# clamp, pair, Mp's tap diode and its sink, head, C_S beside the stack. Columns: D G
+# S B nets, then the widths of the drain/source risers and of the gate risers, the
+# gap between the drain and source risers and the gap to the next device (the clamp's x and gn risers and
 # Mn's x riser and Mp's gp riser kept 3 um apart: they run side by side up the
 # channel and their coupling is Miller-multiplied at the input).
 set JOINED {xmcl/S}   ;# terminals joined inside row A (below), with no riser
@@ -337,7 +340,8 @@ foreach {inst gen size d gg s b wsd wg sdgap after} [list \
     xmcl nfet_01v8_lvt $MCL x    x    gn   vss 0.4 0.38 3.0 1.5 \
     xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 0.6 1.0 3.0 \
     xmp  pfet_01v8_lvt $MP  x    gp   hs   hs  1.0 0.6 1.0 1.5 \
-    xmh  pfet_01v8_lvt $MH  hs   vbp  vdd  vdd 1.0 0.38 1.0 1.5 ] {
+    xmpr pfet_01v8_lvt $MPR ptap ptap pr   pr  0.4 0.38 1.0 1.5 \
+    xmpk nfet_01v8_lvt $MPK ptap vbn  vss  vss 0.4 0.38 1.0 1.5 ] {
     lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b $wsd $wg $sdgap] cx
     set cx [expr {$cx + $after}]
 }
@@ -350,6 +354,17 @@ if {$cya1 < $noy - $ngy2 || $cya2 > $noy + $ngy2} {
     error "the clamp's source band does not meet Mn's gate column: join it another way"
 }
 r m2 [expr {$crs - $cw/2.0}] $cya1 [expr {$ngl + 0.19}] $cya2
+
+# Mh: rows of fingers under one another, as C_S's, since a finger wider than 20 um
+# would put its middle too far from the ring's n-tap (latch-up rule LU.3)
+lassign $MH mhw mhl mhnf mhrows
+set yc $YA
+set mh0 $cx
+for {set i 0} {$i < $mhrows} {incr i} {
+    lassign [mos xmh$i sky130_fd_pr__pfet_01v8_lvt [list $mhw $mhl $mhnf] [expr {$mh0 + 0.5}] $yc hs vbp vdd vdd 1.0 0.38] cx ybot
+    set yc [expr {$ybot - 2.0}]
+}
+set cx [expr {$cx + 1.5}]
 
 # C_S: rows of fingers under one another (gate hs; drain, source and body vss)
 lassign $CS csw csl csnf csrows
@@ -374,8 +389,7 @@ set bx [mim xcsf $CSF_M $CSF_W [expr {$bx + 1.0}] $YB x gsf]
 proc xhigh {w} { return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]] }
 set bx [res xrgs [xhigh $RGS_W] $RGS_W [expr {$RGS_L/[segs $RGS_L]}] [segs $RGS_L] $bx $YB chain {stap gsf}]
 set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {x gn}]
-set bx [res xrpt1 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RPT1_L/[segs $RPT1_L]}] [segs $RPT1_L] $bx $YB chain {ptap vdd}]
-set bx [res xrpt2 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RPT2_L/[segs $RPT2_L]}] [segs $RPT2_L] $bx $YB chain {vss ptap}]
+set bx [res xrd sky130_fd_pr__res_high_po_2p85 2.85 $RU_L 2 $bx $YB chain {vdd pr}]
 set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGP_L/[segs $RGP_L]}] [segs $RGP_L] $bx $YB chain {gp ptap}]
 set bx [mim xccp $CCP_M $MIM_W [expr {$bx + 1.0}] $YB in gp last]
 set bx [mim xccn $CCN_M $MIM_W $bx $YB in gn]

@@ -18,10 +18,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "elm")
 LOCK = os.path.join(ROOT, "signoff", "elm.limits.toml")
 DC_NODES = [("v_rfin", "rfin (in, fbk)"), ("v_x", "x"), ("v_gn", "gn (Mn gate)"),
-            ("v_gp", "gp (Mp gate)"), ("v_hs", "hs (Mh drain)"), ("v_gsf", "gsf (follower gate)"),
+            ("v_gp", "gp (Mp gate)"), ("v_ptap", "ptap (Mp's gate tap)"), ("v_pr", "pr (Mpr source, under the tap's drop)"),
+            ("v_hs", "hs (Mh drain)"), ("v_gsf", "gsf (follower gate)"),
             ("v_fb", "fb"), ("v_vbn", "vbn"), ("v_vbp", "vbp"), ("v_outp", "outp"),
             ("v_outn", "outn"), ("vdd_ip", "IP supply (vdd - vss)"), ("idd_ma", "supply current (mA)"),
-            ("head_margin_mv", "head margin, Mh V_SD - V_DSAT (mV)")]
+            ("head_margin_mv", "head margin, Mh V_SD - V_DSAT (mV)"),
+            ("mp_margin_mv", "Mp margin, V_SD - V_DSAT (mV)"),
+            ("stack_spare_mv", "stack spare, vdd - (x + V_DSAT(Mp) + 0.1 + V_DSAT(Mh) + 0.05 V) (mV)")]
 
 
 def corners():

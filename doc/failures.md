@@ -223,6 +223,67 @@ not kept in the project.
   this change): gn to vss 214 fF, x to gn 24.5 fF (Miller ~15x at rfin), gp to vss 83 fF, in to
   vss 102 fF in the extraction of that run.
 
+- **The head device left saturation at two crossings** (design review R16, R19). `make
+  crossings` (extracted core): head margin -33 mV at ss_hot_rclow and 11 mV at ff_hot_1v7.
+  Cause: Mp's gate tap was a fixed 0.273 of vdd, so where the gm*R bias raises the stack current
+  (low resistors) or vdd is low, Mp's V_SG lifted hs. The `headroom` bench now prints Mp's margin
+  (from a replica finger of Mp in the bench) and the stack's spare, vdd - (x + V_DSAT(Mp) + 0.1 +
+  V_DSAT(Mh) + 0.05 V). With the old tap Mp read 205 mV at ss_hot_rclow and 62 mV at ff_hot_1v7,
+  and the stack's sum overran the supply by 77 mV at ff_hot_1v7, so no tap alone could give both
+  devices their margins there (scratch copies of the headroom decks that `signoff sim` wrote at
+  each corner, extracted core, 2026-12-23). Two changes, both kept:
+  - Head density. Mh and vbp's reference P3 run at a quarter of PU's density (PH, four fingers of
+    w 20 per I_u: Mh 252 fingers, P3 two), and the balun's two copies on vbp (Mpc, Mpg) are PH too,
+    so their currents stay as they were. The factor came from scratch copies of the headroom
+    decks, first with the old tap: Mh's V_DSAT at ff_hot_1v7 read 0.317 V at PU's density, 0.242
+    at half and 0.207 at a third. With the new tap a third left Mh 48 mV at ff_hot_1v7 (a miss)
+    and a quarter 59 mV (V_DSAT 0.185 V), Mp 120 mV. Kept at a quarter, the least factor that
+    meets both devices' budgets at every corner run. Fingers of w 80 failed Magic's DRC (LU.3, 18 places: the middle of a
+    finger over 15 um from the ring's n-tap), so Mh is drawn as four rows of 63 fingers of w 20.
+  - Tracking tap. A branch of I_u runs from vdd through two RU to pr, then through a diode Mpr at
+    Mp's density (w 3.17, 200 um at 63 I_u) into an NU on vbn. Its gate, ptap, feeds Rgp, so hs
+    settles near pr and Mh keeps V_SD = 2 I_u RU, which follows the bias's overdrive. With Rgp at
+    ~0.24 Mohm (the old divider's source resistance added) the `startup` bench read 1000 at
+    ss_cold: the current settled 3.6 us after the ramp and 1.95 us after enable, but the two final
+    currents differed by over 2 %. Cause: while en is low the branch stops and ptap rises, so gp
+    came back through Rgp*Ccp (~1.8 us), and at its lower V_SD the head's current follows gp. Rgp
+    at ~0.15 Mohm read 2.43 us and at ~74 kohm 1.41 us (scratch copies of the startup deck), and
+    the loop margin at ss_cold, code 11, moved by under 0.3 deg between the three. Kept ~74 kohm,
+    whose corner with Ccp is still 30 times under the follower's. The tap is kept because it
+    holds Mh's V_SD where a fixed fraction of vdd cannot, at no cost to S11, NF or IIP3 at the
+    worst locked corners (below).
+
+  Figures with both changes (`signoff sim`, headroom bench, extracted core, 2026-12-23; the
+  crossings with signoff/crossings.toml), in mV:
+
+  | corner | Mh margin | Mp margin | stack spare | old tap: Mh, Mp (scratch) |
+  |---|---|---|---|---|
+  | ss_cold | 176 | 562 | 588 | 236, 407 |
+  | ss_hot | 140 | 297 | 287 | 126, 205 |
+  | tt | 148 | 450 | 448 | 218, 251 |
+  | ff_cold | 159 | 627 | 636 | 329, 308 |
+  | ff_hot | 82 | 286 | 218 | 113, 117 |
+  | ss_hot_rclow | 123 | 110 | 82 | -33, 205 |
+  | ff_hot_1v7 | 59 | 120 | 29 | 11, 62 |
+  | ss_cold_rclow | 187 | 440 | 477 | 139, 405 |
+  | ff_cold_rchigh | 157 | 744 | 750 | 436, 304 |
+  | ff_hot_rchigh | 92 | 470 | 413 | 290, 109 |
+
+  Every budget of the stack is met (Mh >= 50 mV, Mp >= 100 mV). The same runs on the old tap
+  for comparison (`signoff sim` on a clean copy of the previous commit, extracted): S11 at ff_hot
+  -14.09 dB (was -12.84), -15.72 at ff_cold (was -14.60); gain at 500 MHz 28.59 dB at ff_hot (was
+  27.40); NF 4.28 dB at ss_hot (was 4.32, still a miss), 3.41 at tt (was 3.38), 2.54 at ff_cold
+  (was 2.44), 4.05 at ss_hot_rclow (was 4.08); IIP3 at ss_cold -12.42 dBm whole (was -12.90, still
+  a miss) and -10.98 dBm at the core (was -11.42); loop margin at ss_cold, code 11, 56.3 deg (was
+  58.5); start-up 1.41 us at ss_cold and 1.07 us at ff_cold; bias loop 87.7 deg at ss_cold and
+  89.4 deg at ff_cold (`ac`, `noise`, `iip3`, `stability`, `startup`, `bias_loop`). Mp's larger
+  V_SD lowers its output conductance and raises the loop gain, which helps S11 and the core's
+  IIP3. The cost: the stack now runs under 63 I_u where Mh's V_SD is well under P3's V_SG (its
+  output conductance at L 0.35 um): the supply current reads 11.76 mA at tt (was 12.03), 6.73 at
+  ss_cold (7.09) and 12.02 at ff_cold (12.88), which costs NF at tt and ff_cold by 0.03-0.10 dB.
+  Not run on the new tap: `make crossings` as a whole, the `tran` bench, `stability` at codes 00-10
+  and the other corners, `iip3` away from ss_cold, and the whole sign-off.
+
 ## Balun (design/balun.spice)
 
 - **The CG gate bias was too high.** Two stacked diode NUs put it near 1.5 V
@@ -486,6 +547,13 @@ not kept in the project.
   writes them whole. The estimated wire loads (Cw_*) inside elm_core,
   elm_tc and elm_buffer are deleted: ideal elements fail LVS and the
   extraction now gives those capacitances.
+- **A wide head finger broke the latch-up rule.** `signoff run signoff/elm_core.toml --only
+  lvs,drc` with Mh drawn as 63 fingers of w 80 um (the head at a quarter of PU's density): LVS
+  matched, Magic's DRC gave 18 LU.3 violations (p-diffusion over 15 um from an n-tap), because the
+  middle of an 80 um finger lies 40 um from the guard ring. Fix: Mh as four rows of 63 fingers of
+  w 20 um under one another, as C_S is drawn; LVS and DRC then pass. Mp's new tap (the diode Mpr
+  and its sink Mpk) stands in row A between Mp and Mh, its two-RU drop in row B where the old
+  divider stood, with one more channel track (pr).
 
 ## Known limits of the tools met here
 
