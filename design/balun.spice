@@ -21,7 +21,7 @@ XCret ret vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 ; ~40 pF, well under Res
 * CS gate replica
 * A PU feeds a diode NU over 1.5 RU (Res scaled 18:1) and 3 RU (the V_DS of Mrt), so gcr sits
 * where the CS's source stack needs its gate.
-XMpc gcr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; PU, ~I_u
+XMpc gcr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; PH, the head unit on vbp, ~I_u
 XMrc gcr gcr src vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; NU at the CS's density
 XRrc0 src rch vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 XRrch rch rr1 vss sky130_fd_pr__res_high_po w=2.85 l=8.5 m=2
@@ -42,7 +42,7 @@ XRLp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.5 m=4 ; RU/4, as RLn
 
 * CG gate replica over 7 RU
 * ncg = V_GS + 7 I_u RU: the sink's V_DS at ss_cold and the CG's V_DS at ff_hot bound the count.
-XMpg ncg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; PU, ~I_u
+XMpg ncg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; PH, the head unit on vbp, ~I_u
 XMrg ncg ncg srg vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; NU at the CG's density
 XRrg0 srg rg0 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 XRrg1 rg0 rg1 vss sky130_fd_pr__res_high_po w=2.85 l=8.5

@@ -2,7 +2,7 @@
 .include transconductor.spice
 .include buffer.spice
 .subckt elm_core in fbk fb rf0 rf1 vbp vbn rba rbb vdd vss
-Xtc in x vbp vdd vss elm_tc
+Xtc in x vbp vbn vdd vss elm_tc
 Xbuf x fb fbk rf0 rf1 vbn vdd vss elm_buffer
 
 * R_B, eight RU in parallel
