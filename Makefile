@@ -8,7 +8,7 @@
 #               `make codes` (the ac and noise benches at every R_F code and corner)
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; doc/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
-#   make reach  after a whole run: the model study of how far NF moves (doc/nf_reach.md)
+#   make reach  the joint study of NF, S11, IIP3, the stack and the power (doc/nf_reach.md)
 CONFIG   := signoff/elm.toml
 CORE_CONFIG := signoff/elm_core.toml
 CORNER   ?= tt
@@ -60,9 +60,16 @@ results: dc
 	$(PYTHON) tools/plots.py
 	$(PYTHON) tools/model_curves.py
 
-# the model study of the noise figure's reach (elm/model.py at every corner of
-# the last whole run): doc/nf_reach.md
+# the joint study (doc/nf_reach.md): the model bench at the corners it reads, each
+# into its own folder, then elm/model.py with the transistor figures of
+# tools/nf_reach_data.toml
+REACH_CORNERS := ss_cold ss_hot ff_hot
 reach:
+	@mkdir -p build
+	@for c in $(REACH_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$c --samples 0 --out build/reach/$$c > build/reach.$$c.log 2>&1 || \
+	    { tail -5 build/reach.$$c.log; exit 1; }; \
+	done
 	$(PYTHON) tools/nf_reach.py
 
 # the ac and noise benches at every R_F code and corner, for the datasheet's

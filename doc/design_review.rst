@@ -4,7 +4,8 @@ The project's own record of the faults found in the plan, each with the test
 or run that covers it and its latest result. DR1-DR11 are the first review
 round (by reading, before any circuit); SR1 is a case from a second review of
 the plan; R1-R8 were found on the first circuit and R9-R13 on the revised
-plan, M1-M2 while building the model. "Latest result" names the run and its view: since the core is drawn,
+plan, M1-M2 while building the model, R19-R23 in the review of the plan for
+the margins. "Latest result" names the run and its view: since the core is drawn,
 every whole-amplifier bench simulates the extracted core with the bias and
 the balun as schematics.
 
@@ -35,5 +36,10 @@ the balun as schematics.
 | R11 | The IIP3 budget did not add up | budget referred to the pin: core >= -8, each balun side >= -5, whole >= -9.8 dBm; the `iip3` bench prints each part | open: the core at fb -8.8 to -12.1 dBm, the balun sides -3.3 to -8.7 dBm (schematic, `iip3` with --schematic); whole -10.90 to -12.90 dBm (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
 | R12 | Start-up settling was set by a coupler time constant | Mp kept at its size; the dominant follower corner raised rather than the others lowered; the gn clamp made low-threshold (design/transconductor.spice); `startup` at every corner | met: 1.51 us worst (ss_cold), 1.09-1.50 us elsewhere, under the 3 us target (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core) |
 | R13 | More stack current raises the g_o share and the gain spread | R_L scaled with the current (two RU), then one RU for S11 and NF on the extracted core (doc/failures.md, S11 attempt 2) | spread 2.55 dB against 3 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core); g_o share 72.6-83.8 % (the model's per corner, same run; R6) |
+| R19 | The stack has about 20 mV to spare at ss_hot_rclow, and more pair current wants it | the stack's sum x + V_DSAT(Mp) + 0.1 V + V_DSAT(Mh) + 0.05 V from operating points (scratch copies of the `headroom` deck at ss_hot_rclow, tools/joint_decks.py), a constraint of the joint study (tools/nf_reach.py) | +22 mV as drawn, -70 mV with the head at 1.25x and Mn narrowed to hold gm (doc/nf_reach.md, extracted core, 2026-12-23): no pair current can be added without the head tap and density of R16 |
+| R20 | The pair and the balun spend the same power | power at tt from operating points (the unchanged circuit 21.6 mW; the balun at 1.5x +3.1 mW, the head at 1.25x +1.7 mW; scratch copies of the `noise` deck at tt), a constraint of the joint study | every point of the study's table is priced; the best point spends nothing (21.6 mW) (doc/nf_reach.md) |
+| R21 | A larger balun loads fb and lowers the core's intercept | `iip3` scratch runs at ss_cold and ss_hot with the balun at 1.33x and 1.5x, at 1.3x degeneration, and with a linear load on fb alone (tools/nf_reach_data.toml); every balun point of the study judged on IIP3 as well as NF | core -11.42 -> -12.93 (1.33x) and -13.61 dBm (1.5x) at ss_cold, -11.93 -> -12.58 and -12.91 at ss_hot; the linear load explains 1.25 of the 1.51 dB at 1.33x (doc/nf_reach.md, extracted core, 2026-12-23) |
+| R22 | The IIP3 budget did not add up to its own whole | the rule 1/whole = 1/core + (1/CG + 1/CS)/2 in mW in tools/nf_reach.py, with known answers (unequal parts in both orders, the halving of the sides; tests/test_nf_reach.py); the joint study over pair size, pair current, R_L, the balun's current and degeneration and C_in | open: no point of 216 meets NF <= 3.9 dB with IIP3 >= -11.5 dBm, none meets 4.0 dB with -12 dBm; best point NF 4.40 dB, IIP3 -11.48 and -12.03 dBm (study); scratch decks at that point NF 4.45 dB at ss_hot, IIP3 -11.52 dBm at ss_cold and -11.96 at ss_hot (doc/nf_reach.md, extracted core, 2026-12-23) |
+| R23 | R15's NF credit counted capacitance that no redraw can move | C_in is a knob of the joint study, at most 0.14 pF off | worth 0.07-0.08 dB of NF at ss_hot and about 0.8 dB of S11 at ff_hot on the model (doc/nf_reach.md, 2026-12-23); the scratch decks took it off as an ideal negative capacitance, so no redraw has shown it |
 | M1 | The model's input network took the R_F array's body capacitance across R_F: the first cut of elm/model.py read S11 3-4 dB above the transistors' at tt while NF agreed (doc/failures.md, Model) | the array as R_F with its capacitance to ground at each end, fitted to the impedance into fbk (tests/test_modelbench.py: the fit recovers known R_F, C_e, C_F); model.log of each corner compares model and transistors over the band | S11 within 1.5 dB, NF within 0.06 dB, gain within 0.4 dB over 0.2-1 GHz at tt; model_nf 0.022-0.038 dB at the five corners (whole run of 2026-12-23, `signoff run signoff/elm.toml`, core extracted) |
 | M2 | A slip in the circuit must move the model | the model's parameters come from block runs of the circuit, never from the design's text; [[fault]] ccp_to_mn_gate (Mp's coupler on Mn's gate, schematic and drawing) against the row model_nf_500; a negative gate divider is allowed and the loop is checked for negative feedback (model.check_loop, tests/test_model.py) | caught: model NF at 500 MHz 5.43 dB at ss_hot, 4 of 5 corners over 4.0 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, faults) |

@@ -222,6 +222,22 @@ not kept in the project.
   less capacitance at rfin from the drawn wiring (extracted 4.47 against 4.12 dB schematic before
   this change): gn to vss 214 fF, x to gn 24.5 fF (Miller ~15x at rfin), gp to vss 83 fF, in to
   vss 102 fF in the extraction of that run.
+- **NF and IIP3 do not close together in this topology** (design review R19-R22). The joint
+  study (doc/nf_reach.md, `make reach`) judges 216 points of pair size, pair current at fixed gm,
+  R_L, the balun's current and degeneration and C_in on NF (ss_hot), S11 (ff_hot), IIP3 (ss_cold,
+  ss_hot), the stack (ss_hot_rclow) and the power (tt), from the model and from scratch copies of
+  the `iip3`, `noise` and `ac` decks (extracted core, 2026-12-23; tools/nf_reach_data.toml). No
+  point meets NF <= 3.9 dB with IIP3 >= -11.5 dBm, and none meets even 4.0 dB with -12 dBm.
+  Causes, each from a scratch run at ss_cold: the balun at 1.33x current takes the core's own
+  intercept from -11.42 to -12.93 dBm (its CG loads fb, and its input current adds IM3 there),
+  and at 1.5x to -13.61; the pair at 1.25x head current with Mn narrowed lowers the core to
+  -11.70 dBm and puts the stack 70 mV over the supply at ss_hot_rclow; R_L at 1.5x lowers it to
+  -11.79. More degeneration (gm R times 1.3 at the balun's current) lifts both sides by about
+  3 dB and the whole to -11.99 dBm, but raises the balun's noise. At the study's best point (R_L
+  0.75x with R_F rematched, degeneration 1.3x, 0.14 pF off C_in) the scratch decks read NF
+  4.45 dB at ss_hot, IIP3 -11.52 dBm at ss_cold and -11.96 at ss_hot, S11 -13.87 dB at ff_hot.
+  Not fixed: the next lever is the core's own intercept at a fixed swing and load,
+  or a balun input whose noise is not tied to the resistance it puts on fb.
 
 ## Balun (design/balun.spice)
 
