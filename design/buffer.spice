@@ -36,8 +36,9 @@ XCF fb nf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 * ~2.9 Mohm hold, corner ~3 kHz with the pin open
 XRhold nf vss vss sky130_fd_pr__res_xhigh_po_0p35 l=400
 
-* Code map (rf1 rf0), nominal R_F of the resistors and its ratio to code 01. The stability bench
-* fails a code whose impedance into the open fbk node is more than 10 % off its stated ratio.
+* The stability bench fails a code whose impedance into the open fbk node is more than 10 % off
+* the ratio stated on the rf_ratio line.
+* Code map (rf1 rf0), nominal R_F of the resistors and its ratio to code 01:
 *   00: base only             1110 ohm (2.00)   highest, loop still closed
 *   01: base || branch 0       555 ohm (1.00)   default, ~50*(1+A)
 *   10: base || branch 1       370 ohm (0.667)  low
