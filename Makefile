@@ -9,6 +9,8 @@
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; doc/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
 #   make reach  after a whole run: the model study of how far NF moves (doc/nf_reach.md)
+#   make im3split  the core's third-order product split by mechanism at ss_cold and ss_hot
+#               (scratch decks under build/im3, table for doc/core_im3.md)
 CONFIG   := signoff/elm.toml
 CORE_CONFIG := signoff/elm_core.toml
 CORNER   ?= tt
@@ -20,7 +22,7 @@ PDK_ROOT ?= /opt/pdk
 corners = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(1)','rb'))['corner']))")
 ALL_CORNERS = $(call corners,signoff/elm.limits.toml)
 
-.PHONY: test pytest signoff run dc results codes datasheet pending clean crossings layout reach
+.PHONY: test pytest signoff run dc results codes datasheet pending clean crossings layout reach im3split
 
 test: layout pytest signoff
 
@@ -64,6 +66,19 @@ results: dc
 # the last whole run): doc/nf_reach.md
 reach:
 	$(PYTHON) tools/nf_reach.py
+
+# the core's third-order product at fb split by mechanism (doc/core_im3.md): the
+# iip3 bench's deck at each slow corner (extracted core), then scratch copies of it
+# with one part linearised or held at a time, and the pair's current and density
+IM3_CORNERS := ss_cold ss_hot
+im3split: layout
+	@for c in $(IM3_CORNERS); do \
+	  rm -rf build/im3/signoff.$$c; \
+	  signoff sim $(CONFIG) iip3 --corner $$c --samples 0 --out build/im3/signoff.$$c || true; \
+	  test -f build/im3/signoff.$$c/spec/iip3/$$c/iip3_1.dat || exit 1; \
+	done
+	$(PYTHON) tools/im3_split.py $(foreach c,$(IM3_CORNERS),--corner $(c))
+	$(PYTHON) tools/im3_split.py $(foreach c,$(IM3_CORNERS),--corner $(c)) --sensitivity
 
 # the ac and noise benches at every R_F code and corner, for the datasheet's
 # per-code table: each run's figures (post.log) to build/codes/BENCH.CORNER.CODE.log

@@ -37,3 +37,4 @@ the balun as schematics.
 | R13 | More stack current raises the g_o share and the gain spread | R_L scaled with the current (two RU), then one RU for S11 and NF on the extracted core (doc/failures.md, S11 attempt 2) | spread 2.55 dB against 3 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, extracted core); g_o share 72.6-83.8 % (the model's per corner, same run; R6) |
 | M1 | The model's input network took the R_F array's body capacitance across R_F: the first cut of elm/model.py read S11 3-4 dB above the transistors' at tt while NF agreed (doc/failures.md, Model) | the array as R_F with its capacitance to ground at each end, fitted to the impedance into fbk (tests/test_modelbench.py: the fit recovers known R_F, C_e, C_F); model.log of each corner compares model and transistors over the band | S11 within 1.5 dB, NF within 0.06 dB, gain within 0.4 dB over 0.2-1 GHz at tt; model_nf 0.022-0.038 dB at the five corners (whole run of 2026-12-23, `signoff run signoff/elm.toml`, core extracted) |
 | M2 | A slip in the circuit must move the model | the model's parameters come from block runs of the circuit, never from the design's text; [[fault]] ccp_to_mn_gate (Mp's coupler on Mn's gate, schematic and drawing) against the row model_nf_500; a negative gate divider is allowed and the loop is checked for negative feedback (model.check_loop, tests/test_model.py) | caught: model NF at 500 MHz 5.43 dB at ss_hot, 4 of 5 corners over 4.0 (whole run of 2026-12-23, `signoff run signoff/elm.toml`, faults) |
+| R14 | The core's own intercept misses at the slow corners, and its mechanism was not known | doc/core_im3.md (`make im3split`, tools/im3_split.py): scratch copies of the `iip3` bench's deck with one part linearised or held at a time, the IM3 at fb compared as pin-referred phasors; the pair's current at fixed gm_n and its density | open: core at fb -11.45 dBm at ss_cold and -11.95 at ss_hot (scratch copies, -40 dBm, extracted core, 2026-12-23). Largest mechanism at ss_hot the pair's output conductance over x's swing, mostly Mp's (0.71 of the product); at ss_cold the follower Msf's own V_GS curvature (0.69); the pair's gm curvature under 0.1 at both. 1.2x the stack current at the same gm_n: -0.26 and -0.38 dB; Mp's V_SD +38 mV: +0.17 and +0.71 dB |

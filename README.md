@@ -211,6 +211,7 @@ failed stands in `signoff/pending`).
     make results    # after a whole run: the README's tables and plots
     make datasheet  # after a whole run: doc/datasheet.md (runs `make codes`, ~7 min)
     make reach      # after a whole run: the model study doc/nf_reach.md
+    make im3split   # the core's IM3 at fb split by mechanism at ss_cold and ss_hot (doc/core_im3.md)
 
 `make run CORNER=ss_cold` runs the same at another corner. `.ci/run` installs
 what it uses and runs `make test`; on a clean clone with an empty HOME it
@@ -235,9 +236,9 @@ corner for the DC table).
 | elm/ | measurement code: S11 and gain, NF, IIP3 from the FFT, loop gain and phase margin, settling; model.py (the loop's equations) and modelbench.py (the `model` bench) |
 | tests/ | pytest cases of known answer for elm/; tests/cases/ holds their hand-written inputs |
 | signoff/ | elm.toml (the amplifier's configuration), elm.blocks.toml (its blocks and benches), elm_core.toml (the drawn core, kind analog), the two limits files (copies of the lock), crossings.toml (`make crossings`), pending (open items) |
-| tools/ | the README's tables and plots (results.py, plots.py, model_curves.py), the datasheet (datasheet.py, datasheet_template.md), the model study (nf_reach.py), the crossings' record (crossings.py), the layout's picture (core_layout_png.py) |
+| tools/ | the README's tables and plots (results.py, plots.py, model_curves.py), the datasheet (datasheet.py, datasheet_template.md), the model study (nf_reach.py), the crossings' record (crossings.py), the layout's picture (core_layout_png.py), the core's IM3 split by mechanism (im3_split.py, `make im3split`) |
 | [doc/datasheet.md](doc/datasheet.md) | the datasheet: pins, R_F codes, operating conditions, every row as typ/min/max marked model or extracted, the model's figures, plots; written by `make datasheet` (tools/datasheet.py, tools/datasheet_template.md) from the last whole run |
-| doc/ | failures.md (design failures, causes, fixes), review.md (review findings and their tests), crossings.md, nf_reach.md, curves.png, model_noise.png, core_layout.png |
+| doc/ | failures.md (design failures, causes, fixes), review.md (review findings and their tests), crossings.md, nf_reach.md, core_im3.md, curves.png, model_noise.png, core_layout.png |
 
 R_F codes (pins rf1 rf0, bench parameter rfsel = 0..3): 00 highest (base
 branch only, the loop stays closed), 01 default, 10 low, 11 lowest. en high
