@@ -24,10 +24,11 @@ XMrs stap stap sref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 p
 XMrn sref sref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * follower and sink
-* 30 fingers at ~I_u each, short L for gm per gate capacitance, since its Cgd loads x
-XMsf vdd gsf fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 30 NU on vbn
-XMsk fb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=30 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* 45 fingers at ~I_u each: the follower's own V_GS curvature sets the core's IM3 at the cold
+* corners, and more gm cuts it; short L for gm per gate capacitance, since its Cgd loads x
+XMsf vdd gsf fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 45 NU on vbn, the follower's current
+XMsk fb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=45 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * R_F array
 * The array is DC-isolated from fb by C_F and held at 0 V, so every switch sees V_GS = vdd.

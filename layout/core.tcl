@@ -40,8 +40,8 @@ set MN  {7 0.35 63}    ;# Mn (63 x NU)
 set MCL {2 0.15 1}     ;# start-up clamp (nfet_01v8_lvt)
 set MPR {3.17 0.35 1}  ;# Mp's gate tap: diode at Mp's density
 set MPK {7 0.35 1}     ;#   its sink (NU on vbn)
-set MSF {5 0.15 30}    ;# follower
-set MSK {7 0.35 30}    ;# its sink (30 x NU)
+set MSF {5 0.15 45}    ;# follower
+set MSK {7 0.35 45}    ;# its sink (45 x NU)
 set MQ1 {7 0.35 1}     ;# replica tap: NU on vbn
 set MQ2 {20 0.35 1}    ;#   PU diode
 set MRP {20 0.35 1}    ;#   PU mirror
