@@ -12,16 +12,18 @@
 # of metal2 tracks, one a net, in a hand-set order; each terminal drops one straight
 # riser to its track: metal3 from row A, metal4 from row B, so the rows never cross.
 # C_S sits beside the head Mh; the replica tap sits at the left end, under the
-# array. The input side is kept short: Ccp and Ccn stand side by side with their
-# `in` risers together (Ccp's from its last column, Ccn's from its first), Mp's gate
-# tap beside Ccp (its drop in row B, its diode and sink in row A beside Mp), so the
-# in and gp tracks stay short and gn's ends at Ccn; Mn's gate and
-# drain risers have a source riser between them and the clamp's source joins Mn's
-# gate inside row A (x couples to gn and gp Miller-multiplied at the input). fb runs
-# at the bottom of the channel between two vss tracks and `in` at the top, 35 um and
-# three vss tracks apart; the only fb metal in row B is C_F's own, right of the
-# input couplers, so nothing of fb lies over `in` or a coupler's top plate (design
-# review R8). Each port is labelled on its track.
+# array. The input side is kept short: Ccp and Ccn stand over the pair, Ccp's gp
+# riser by Mp's gate and Ccn's gn riser (Ccn mirrored) over Mn beside Rgn's gn end,
+# so the gn and gp tracks span little more than Mn; the couplers' top plates are
+# joined over the top, so `in` has one riser. Mp stays beside Mn (the stack current
+# runs through x there). in, gp and gn take the top three tracks, whose coupling to
+# one another lies across the couplers; Mn's gate and drain risers have a source
+# riser between them and the clamp's source joins Mn's gate inside row A (x couples
+# to gn and gp Miller-multiplied at the input). fb runs at the bottom of the channel
+# between two vss tracks and `in` near the top, 33 um and two vss tracks apart; the
+# only fb metal in row B is C_F's own, right of the input couplers, so nothing of fb
+# lies over `in` or a coupler's top plate (design review R8). Each port is labelled
+# on its track.
 # The script checks its own risers for clashes and stops on one.
 
 # ---------------------------------------------------------------------------
@@ -62,7 +64,7 @@ set RGS_L 2.1 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of th
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
   nf 0.6  vbn 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 2.0  x 1.0  vss 0.6
-  ptap 0.6  pr 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  gp 0.6  gn 0.6  vss 0.6  in 0.6
+  ptap 0.6  pr 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  in 0.6  gp 0.6  gn 0.6
 }
 set TRACK_GAP 0.6
 set WR 0.4             ;# riser width (metal3/metal4)
@@ -153,10 +155,12 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38} {sdgap 1.0}} {
     set hw [expr {$w/2.0}]
     # source / drain bands
     set bw [expr {min(1.5, ($w - 0.3)/2.0)}]
-    set ya1 [expr {$oy - $hw}] ; set ya2 [expr {$ya1 + $bw}]
     # the drain band stands 1 um below the top gate strap where the stripe is long
-    # enough: the band's edge beside the strap is where drain couples to gate
+    # enough, and the source band 1 um above the bottom one where there is room
+    # between the bands: a band's edge beside a strap couples it to the gate
     set boff [expr {$w >= 5.0 ? 1.0 : 0.0}]
+    set soff [expr {$w - 2*$bw - 2*$boff >= 0.7 ? $boff : 0.0}]
+    set ya1 [expr {$oy - $hw + $soff}] ; set ya2 [expr {$ya1 + $bw}]
     set yb2 [expr {$oy + $hw - $boff}] ; set yb1 [expr {$yb2 - $bw}]
     # gate straps over the poly contacts, top and bottom, joined at both ends
     set gy1 [expr {$hw + 0.21}] ; set gy2 [expr {$hw + 0.385}]
@@ -249,18 +253,26 @@ proc res {inst gen w l n x ybot mode nets} {
 }
 
 # A MIM coupler of m units in columns of up to MIM_NY: top plates joined in metal4
-# and bottom plates in metal3 across the columns; one riser each, the bottom plate's
-# from the first column, the top plate's from the first or the last (topcol).
-proc mim {inst m side x ybot top bot {topcol first}} {
+# and bottom plates in metal3 across the columns; one riser each: the bottom plate's
+# from the first column's side (right, or left with flip 1, which mirrors the
+# columns), the top plate's from the centre of the column topcol (0 .. end; with
+# topcol - none: the top plates are joined to a neighbour's over the top).
+proc mim {inst m side x ybot top bot {topcol 0} {flip 0}} {
     global MIM_NY
     set colw [expr {$side + 1.86}]
     set hpitch [expr {$side + 1.6}]
+    set s [expr {$flip ? -1 : 1}]
     set cols {}
     set left $m ; set c 0 ; set cx [expr {$x + $colw/2.0}]
     while {$left > 0} {
         set ny [expr {min($left, $MIM_NY)}]
         set pl [place ${inst}_$c sky130_fd_pr__cap_mim_m3_1 [expr {$cx - $colw/2.0}] $ybot bot w $side l $side nx 1 ny $ny]
-        lassign $pl ox oy
+        lassign $pl ox oy bx1 by1 bx2
+        set oxr $ox
+        if {$flip} {
+            select cell ${inst}_$c ; sideways ; select clear
+            set ox [expr {$bx1 + $bx2 - $ox}]
+        }
         set hh [expr {$ny*$hpitch/2.0}]
         set dy [expr {$ybot + 1.5 + $hh - $oy}]
         shift ${inst}_$c 0 $dy
@@ -276,28 +288,26 @@ proc mim {inst m side x ybot top bot {topcol first}} {
     foreach col $cols { lassign $col ox yb yt ; set ytop [expr {max($ytop, $yt)}] }
     foreach col $cols {
         lassign $col ox yb yt
-        r m4 [expr {$ox-0.99}] [expr {($yb+$yt)/2.0}] [expr {$ox-0.47}] [expr {$ytop+1.5}]
+        r m4 [expr {$ox-$s*0.99}] [expr {($yb+$yt)/2.0}] [expr {$ox-$s*0.47}] [expr {$ytop+1.5}]
     }
-    r m4 [expr {$ox0-0.99}] [expr {$ytop+0.9}] [expr {$oxn-0.47}] [expr {$ytop+1.5}]
+    set ex [list [expr {$ox0-$s*0.99}] [expr {$ox0-$s*0.47}] [expr {$oxn-$s*0.99}] [expr {$oxn-$s*0.47}]]
+    set ::MIMTOP($inst) [list [tcl::mathfunc::min {*}$ex] [expr {$ytop+0.9}] [tcl::mathfunc::max {*}$ex] [expr {$ytop+1.5}]]
+    r m4 {*}$::MIMTOP($inst)
     if {[llength $cols] > 1} {
         r m3 [expr {$ox0}] [expr {$yb0+0.6}] [expr {$oxn}] [expr {$yb0+1.6}]
     }
-    # risers: bottom plate from the first column's stripe; top plate from the first
-    # column's top stub, or from the last column's (topcol last), drawn up to the
-    # column's centre where the top-plate join starts, so that two couplers' top-plate
-    # risers can stand side by side
-    set xb [expr {$ox0 + $side/2.0 + 0.93 - 0.26}]
-    if {$topcol eq "last"} {
-        lassign [lindex $cols end] oxt ybt ytt
-    } else {
-        lassign [lindex $cols 0] oxt ybt ytt
+    # risers: the top plate's drawn down from its column's centre (a column of one
+    # unit has no stub of its own), the bottom plate's from its column's stripe
+    if {$topcol ne "-"} {
+        lassign [lindex $cols $topcol] oxt ybt ytt
+        set xt [expr {$oxt-$s*0.73}]
+        r m4 [expr {$xt-0.26}] [expr {$ybt-0.8}] [expr {$xt+0.26}] [expr {($ybt+$ytt)/2.0}]
+        riser $top $xt [expr {$yb0-0.5}] B 0.52
     }
-    set xt [expr {$oxt-0.73}]
-    r m4 [expr {$xt-0.26}] [expr {$ybt-0.8}] [expr {$xt+0.26}] [expr {$topcol eq "last" ? ($ybt+$ytt)/2.0 : $ybt}]
+    set xb [expr {$ox0 + $s*($side/2.0 + 0.93 - 0.26)}]
     r m4 [expr {$xb-0.26}] [expr {$yb0-0.8}] [expr {$xb+0.26}] $yb0
-    riser $top $xt [expr {$yb0-0.5}] B 0.52
     riser $bot $xb [expr {$yb0-0.5}] B 0.52
-    return [expr {$oxn + $colw/2.0 + 2.5}]
+    return [expr {$oxr + $colw/2.0 + 2.5}]
 }
 
 # ---------------------------------------------------------------------------
@@ -376,8 +386,10 @@ for {set i 0} {$i < $csrows} {incr i} {
 }
 
 # row B, left to right: resistor array over the switches, follower coupler and its
-# gate resistor, Mn's self-bias (gn end towards Mn), Mp's tap, the input couplers
-# Ccp then Ccn, hold resistor, C_F, switch-gate resistors, C_L
+# gate resistor, Mp's tap drop, Mn's self-bias (x end first, gn end over Mn), then
+# over the pair Ccp (gp riser from its first column's right side, by Mp's gate),
+# Rgp and Ccn mirrored (gn riser from its first column's left side), then the hold
+# resistor, C_F, switch-gate resistors, C_L
 set bx 0.0
 set units {}
 foreach u $RU_ORDER {
@@ -388,11 +400,13 @@ proc segs {len} { global SEG_L ; return [expr {max(1, int(ceil($len / double($SE
 set bx [mim xcsf $CSF_M $CSF_W [expr {$bx + 1.0}] $YB x gsf]
 proc xhigh {w} { return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]] }
 set bx [res xrgs [xhigh $RGS_W] $RGS_W [expr {$RGS_L/[segs $RGS_L]}] [segs $RGS_L] $bx $YB chain {stap gsf}]
-set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {x gn}]
 set bx [res xrd sky130_fd_pr__res_high_po_2p85 2.85 $RU_L 2 $bx $YB chain {vdd pr}]
+set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {x gn}]
+set bx [mim xccp $CCP_M $MIM_W [expr {$bx + 1.0}] $YB in gp -]
 set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGP_L/[segs $RGP_L]}] [segs $RGP_L] $bx $YB chain {gp ptap}]
-set bx [mim xccp $CCP_M $MIM_W [expr {$bx + 1.0}] $YB in gp last]
-set bx [mim xccn $CCN_M $MIM_W $bx $YB in gn]
+set bx [mim xccn $CCN_M $MIM_W [expr {$bx + 1.0}] $YB in gn 0 1]
+# the input couplers' top plates (`in`) joined over Rgp
+r m4 [lindex $MIMTOP(xccp) 2] [lindex $MIMTOP(xccp) 1] [lindex $MIMTOP(xccn) 0] [lindex $MIMTOP(xccn) 3]
 set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
 set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
 set bx [res xrg0 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RG0_L/[segs $RG0_L]}] [segs $RG0_L] $bx $YB chain {rf0 g0}]

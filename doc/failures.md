@@ -541,6 +541,64 @@ not kept in the project.
   resistance of the gate risers is not extracted (pex is capacitance only),
   so Mn's wide gate risers stay as they are: a few ohms in the gate count
   against the 50 ohm source in the noise figure.
+- **Layout step 5: the input couplers over the pair (design review R15,
+  R23).** Row B was reordered so that the couplers stand over Mn and Mp. Ccp
+  brings its gp riser down from its first column beside Mp's gate, and Ccn is
+  drawn mirrored (the generator's cell flipped, so its bottom plate comes out
+  at the left) with its gn riser over Mn, next to Rgn's gn end. Rgn keeps its
+  x end left of Mn, so no x riser crosses an input track. The two couplers'
+  top plates are joined in metal4 over Rgp, so `in` drops one riser. in, gp
+  and gn take the top three tracks, and the vss track between gn and in is
+  gone, because coupling among the three lies across the couplers. The source
+  band of every device with room for it stands 1 um above the bottom gate
+  strap, as the drain band stands below the top one. The tracks went from gn
+  117 um, gp 50 um and in 35 um to gn 78 um, gp 38 um and in 1 um. Mp stays
+  beside Mn, because the stack current runs through x between them and pex
+  does not extract the resistance of that metal. Runs of 2026-12-23 on the
+  extracted core, before and after:
+
+  | figure | run | before | after |
+  |---|---|---|---|
+  | gn to vss | `tools/wiring.py` after `make layout` and `signoff extract signoff/elm_core.toml elm_core` | 221.1 fF | 214.3 fF |
+  | gp to vss | same | 74.6 fF | 75.0 fF |
+  | in to vss | same | 41.2 fF | 40.5 fF |
+  | x to gn | same | 20.1 fF | 19.9 fF |
+  | x to gp | same | 7.6 fF | 7.6 fF |
+  | C_in at tt | `signoff sim signoff/elm.toml model --corner tt --samples 0` (params.json, c_in) | 1.822 pF | 1.813 pF |
+  | C_in at ss_hot | the same at ss_hot | 1.815 pF | 1.806 pF |
+  | NF at ss_hot (nf_max_db) | `signoff sim signoff/elm.toml noise --corner ss_hot --samples 0` | 4.283 dB | 4.278 dB |
+  | S11 at ff_hot (s11_max_db) | `signoff sim signoff/elm.toml ac --corner ff_hot --samples 0` | -14.085 dB | -14.146 dB |
+  | core_s11 at ff_cold | `signoff sim signoff/elm_core.toml core --corner ff_cold --samples 0` | -15.721 dB | -15.732 dB |
+
+  x's own capacitance did not grow (c_x 302.1 -> 302.9 fF at tt, model
+  bench). LVS matches, and Magic and KLayout report no DRC violation
+  (`signoff run signoff/elm_core.toml --only drc`). The three planted faults
+  that touch the drawing were refreshed and still make their slip on a
+  patched copy. With the fb strap over the couplers, core_s11 reads -3.59 dB
+  at ff_cold (core bench, LVS matching and DRC clean). With Ccp on gn,
+  model_nf_500 reads 5.49 dB at ss_hot (model bench). With rf1's gate on vss,
+  rf_code_map reads 179 % at ss_cold, code 10 (stability bench). The whole
+  sign-off was not run. Tried and not kept:
+  - Mp moved after the head, under Ccp. This gave gn to vss 213.0 fF, gp to vss
+    73.1 fF and C_in 1.806 pF at tt. But x's track grew from 146 to 237 um
+    (c_x 315 fF at tt), NF at ss_hot read 4.287 dB, and the stack current
+    would have run along 90 um more of the 1 um x track.
+  - Mp left of the clamp. This gave gn to vss 214.1 fF and gp to vss 74.3 fF,
+    with 0.4 fF from fb to gp, because Mp's gate riser stood beside the
+    follower's fb riser. The x path also grew.
+  - Other orders of the in, gp and gn tracks, with or without an empty slot
+    below them. All came within 1 fF of one another.
+
+  What could not move: Ccn's bottom plates (about 166 fF of gn to vss),
+  Ccp's (about 60 fF of gp to vss), Mn's own gate (36.5 fF), Ccn's top plate
+  (22.5 fF of in to vss) and the gate-to-drain coupling inside the drawn Mn
+  and Mp (18.2 fF of x to gn, 6.9 fF of x to gp). Ccn is four columns wide
+  (136 um) and Ccp two (68 um), while Mn's gate risers stand 41 um apart and
+  Mp's 8.5 um beyond them. So one of the two couplers reaches its gate over a
+  track that runs past the pair, and here that is gn's, 33 um past Mn. gp to
+  vss did not fall with its shorter track, and the cause was not found. The
+  gain is about what R23 foresaw for the movable part. C_in fell by 8 fF, and
+  NF and S11 moved by hundredths of a dB.
 - **Drawability of the netlist.** No electrical value changed. The long
   res_xhigh_po resistors (Rgn 800 um, Rhold 400 um) are drawn as equal
   straight 50 um segments in series, which LVS merges; the netlist still
