@@ -1,30 +1,6 @@
-# elm_core drawn with the kit's device generators (Magic, sky130A).
-# Run headless from the project root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Writes build/layout/elm_core.gds and build/layout/elm_core.mag.
-#
-# Plan: row A (below) holds the MOS devices, each in the generator's own guard ring
-# (p+ on vss round each NMOS; n+ round each PMOS in its own n-well: vdd for the head
-# and the replica PMOS, hs for Mp, whose body is its source). Row B (above) holds the
-# resistor array (R_B, R_L and R_F units interdigitated about one centre, a dummy at
-# each end on vss), the res_xhigh_po resistors and the MIM couplers (top plate c0 on
-# the driving side, bottom plate on the gate side). Between the rows runs a channel
-# of metal2 tracks, one a net, in a hand-set order; each terminal drops one straight
-# riser to its track: metal3 from row A, metal4 from row B, so the rows never cross.
-# C_S sits beside the head Mh; the replica tap sits at the left end, under the
-# array. The input side is kept short: Ccp and Ccn stand over the pair, Ccp's gp
-# riser by Mp's gate and Ccn's gn riser (Ccn mirrored) over Mn beside Rgn's gn end,
-# so the gn and gp tracks span little more than Mn; the couplers' top plates are
-# joined over the top, so `in` has one riser. Mp stays beside Mn (the stack current
-# runs through x there). in, gp and gn take the top three tracks, whose coupling to
-# one another lies across the couplers; Mn's gate and drain risers have a source
-# riser between them and the clamp's source joins Mn's gate inside row A (x couples
-# to gn and gp Miller-multiplied at the input). fb runs at the bottom of the channel
-# between two vss tracks and `in` near the top, 33 um and two vss tracks apart; the
-# only fb metal in row B is C_F's own, right of the input couplers, so nothing of fb
-# lies over `in` or a coupler's top plate (design review R8). Each port is labelled
-# on its track.
-# The script checks its own risers for clashes and stops on one.
+# elm_core layout
+# fb runs at the bottom of the channel and nowhere over `in` or a coupler's top plate, because a
+# capacitance from fb to `in` appears about (1 + A) times at rfin.
 
 # ---------------------------------------------------------------------------
 # Sizes and counts that a resize moves (design/*.spice states the reasons).
