@@ -1,22 +1,9 @@
-* ELM Broadband bench: headroom - the whole amplifier's DC operating point
-*
-* head_margin_mv = V_SD - |V_DSAT| of the head device Mh (design review DR1),
-* judged at ss_cold (slow process, -40 C, 1.7 V); mp_margin_mv the same for Mp,
-* and stack_spare_mv what the supply leaves over the stack's sum x + V_DSAT(Mp)
-* + 0.1 + V_DSAT(Mh) + 0.05 V (design review R19). Mh and Mp are inside
-* elm_core, whose devices are renumbered once it is extracted (design review
-* R9), so each V_DSAT is read from a replica in the bench: one finger of the
-* device's unit with its gate on the core's gate net and its source and drain
-* held by ideal copies of the core's nets, body on its source as in the core,
-* so it sits at the device's V_SG and V_SD and draws nothing from the IP. The
-* core's inner nets are named as in its extracted netlist, the view every run
-* of this bench takes (signoff/elm.blocks.toml gives elm_core its layout): hs
-* inside elm_tc is xcore.xtc_hs there (xcore.xtc.hs on the schematic, where
-* `--schematic` makes this deck fail rather than read another node). Printed at
-* any corner with the DC point of every named node, for the README's DC table.
-* Every printed node must lie within the rails (res_xhigh_po can give a false
-* operating point of hundreds of volts); if one does not, every margin is
-* printed as -1000 mV.
+* headroom: DC operating point and the stack's margins
+* Mh and Mp sit inside the extracted core, whose devices are renumbered, so each V_DSAT is read
+* from a one-finger replica held at that device's voltages. The core's inner nets carry their
+* extracted names (xcore.xtc_hs), so a run on the schematic fails rather than read another node.
+* res_xhigh_po can give a false operating point of hundreds of volts, so a node off the rails
+* turns every margin into -1000 mV.
 .include ../design/lna.spice
 .include lib/amp.spice
 .param rfsel=1
