@@ -251,38 +251,38 @@ runs the amplifier; en low turns every current off.
 
 ## What was not done
 
-- Rows missed on the extracted core (signoff/pending, with figures, causes
-  and attempts): nf at ss_hot (4.32 dB against 4.0; every other corner met)
-  and iip3 at ss_cold and ss_hot (-12.90 and -12.74 dBm against -12; met at
-  tt, ff_cold and ff_hot). The stretch row nf_500 (2.90 dB against 2.5 at tt)
-  is printed and gates nothing. The joint study (doc/nf_reach.md) finds no
-  point of pair size, pair current, R_L, balun current and degeneration and
-  C_in that holds NF <= 3.9 dB with IIP3 >= -11.5 dBm, nor even the limits
-  themselves; its best point was checked on scratch decks only, and no
-  repair was made in design/.
-- The crossings (`make crossings`, doc/crossings.md): at ss_hot_rclow and
-  ff_hot_1v7 the head device leaves saturation (-33 and 11 mV of margin), and
-  NF reads 4.08 dB at ss_hot_rclow (signoff/pending).
-- The pair's output conductance is 72-83 % of the x load (measured, beside
-  R_L in design/transconductor.spice), not the architecture's third; the
-  gain spread at 500 MHz holds at 2.55 dB against 3.
-- The bias holds gm, not current: the IP's supply current runs from 7.1 mA
-  (ss_cold) to 19.4 mA (ff_hot) (`startup` bench, whole run); power at tt is
-  21.6 mW.
-- Mismatch (30 fixed-seed samples at tt, extracted core) passes its two rows;
-  the bias's four-unit core keeps its unit current within 75.4-99.5 uA over
-  the samples (87.0 uA nominal, 1 sigma 6.6 uA, 7.6 %; the first circuit's
-  one-unit core gave 45-140 uA), the gain within 26.7-28.1 dB and S11 at or
-  under -15.0 dB (`ac` bench, 30 samples, whole run of 2026-12-23, extracted
-  core). The architecture's +-5 % (1 sigma) on gm*R under mismatch is not
-  shown: the `model` bench, which reads gm on the extracted core, runs at the
-  corners without samples. Over the corners it reads gm_n R_L from 51.2
-  (ss_cold) to 65.9 (ff_cold), about +-13 % (the model table above; gm_n the
-  real part at 500 MHz): gm follows the bias by less than one to one in
+- The row nf misses at ss_hot: 4.36 dB against 4.0 (whole run of
+  2026-12-23, extracted core; every other corner met). It stands in
+  signoff/pending with its attempts (doc/failures.md, NF attempts 1-13), its
+  best figure (4.20 dB, the pair 1.2x, not kept for S11 at ff_hot) and the
+  analysis of the joint study (doc/nf_reach.md), which finds no point of pair
+  size, pair current, R_L, the balun's current and degeneration and C_in that
+  holds NF at 4.0 dB with IIP3 at -12 dBm. The stretch row nf_500 (2.99 dB
+  against 2.5 at tt) is printed and gates nothing.
+- The crossings (`make crossings`, doc/crossings.md): NF reads 4.14 dB at
+  ss_hot_rclow (signoff/pending). The head device and Mp keep their margins at
+  every crossing (least 59 mV for Mh at ff_hot_1v7, 109 mV for Mp at
+  ss_hot_rclow).
+- The joint study's sensitivities and the core's IM3 split were measured on
+  the circuit before this round's changes (the tracking tap, the follower at
+  45 units, the balun's degeneration). Their documents say so; the built
+  point was judged by the whole run, not by the study.
+- The pair's output conductance is most of the x load (the model's g_o share
+  per corner in the table above), not the architecture's third; the gain
+  spread at 500 MHz holds at 1.70 dB against 3.
+- The bias holds gm, not current: the IP's supply current rises from the
+  cold slow corner to the hot fast one (`startup` bench, whole run); power at
+  tt is 23.34 mW.
+- Mismatch (30 fixed-seed samples at tt, extracted core) passes its two rows.
+  The architecture's +-5 % (1 sigma) on gm*R under mismatch is not shown: the
+  `model` bench, which reads gm on the extracted core, runs at the corners
+  without samples, and over the corners gm_n R_L moves by more than that (the
+  model table above), because gm follows the bias by less than one to one in
   moderate inversion.
 - ngspice's .noise lists no noise from the body of res_xhigh_po (a
   voltage-dependent resistor in the kit's model): the noise figures leave out
   the self-bias resistors' share, estimated as negligible in the block tests
   (doc/failures.md).
 - Wire resistance is not extracted (capacitance only): no simulation sees the
-  resistance of C_S's gate wiring or of the gate straps.
+  resistance of C_S's gate wiring, of the gate straps or of the 1 um x risers
+  and track that carry the stack current between Mp and Mn.

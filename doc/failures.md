@@ -299,6 +299,57 @@ not kept in the project.
   ss_cold (7.09) and 12.02 at ff_cold (12.88), which costs NF at tt and ff_cold by 0.03-0.10 dB.
   Not run on the new tap: `make crossings` as a whole, the `tran` bench, `stability` at codes 00-10
   and the other corners, `iip3` away from ss_cold, and the whole sign-off.
+  Run since, on the kept circuit of the next entry (commit 7ca147f): `make crossings` as a whole
+  (doc/crossings.md: Mh 59 mV at ff_hot_1v7 and 122 mV at ss_hot_rclow, Mp 109 mV at
+  ss_hot_rclow and 119 mV at ff_hot_1v7, the least of each), and the whole sign-off (README).
+
+- **NF and IIP3, the round after the joint study** (design review R14-R23). Each change below
+  is one recorded attempt at the rows nf and iip3, built on the drawn core and run with `signoff
+  sim` at single corners (extracted core, 2026-12-23; `--out` folders of worktrees, so runs of
+  different attempts did not share a folder). The core's IM3 split by mechanism
+  (doc/core_im3.md, `make im3split`) named the levers: Mp's output conductance over x's swing
+  at ss_hot and the follower's own V_GS curvature at ss_cold, and it showed that more stack
+  current at the same gm lowers the core's figure.
+  - NF attempt 10, IIP3 attempt 6: the tracking tap for Mp's gate and the head at a quarter of
+    the unit's density (the entry above). NF 4.28 dB at ss_hot. IIP3 -12.42 dBm at ss_cold
+    (core -10.98), -11.86 at ss_hot (core -10.61), and -12.33 dBm at ff_hot, where it had been
+    met (-11.05): the higher loop gain swings fb more, and the CS side read -12.13 dBm there.
+    Kept for the stack's margins, with the CS's load below.
+  - NF attempt 11, IIP3 attempt 7: the follower and its sink 30 -> 45 units at the same
+    density. NF 4.21 dB at ss_hot, S11 -14.50 dB at ff_hot (was -14.09). IIP3: the core at fb
+    -9.74 dBm at ss_cold (was -10.98) and -10.10 at ss_hot, but the whole -12.22 and -11.70 dBm,
+    because the larger fb swing lowers both balun sides (CG -7.72, CS -9.22 dBm at ss_cold), and
+    -12.40 at ff_hot. Kept, with the next attempt. An earlier trial of 45 units (IIP3 (core)
+    attempt 1) found no gain on the circuit of that time, with the old tap and the undegenerated
+    balun.
+  - IIP3 attempt 8: the balun's degeneration 1.33x at the same current (Reg RU/8 -> RU/6, Res
+    RU/12 -> RU/9, one RU more in each gate replica). Alone on the tap: IIP3 -11.29 dBm at ss_cold,
+    -11.33 at ss_hot, -12.08 at ff_hot (CS -11.99); NF 4.41 dB at ss_hot. With attempt 7: -10.99
+    dBm at ss_cold, -11.12 at ss_hot, -8.92 tt, -9.06 ff_cold, and -12.14 at ff_hot (a whole run
+    of that commit, `signoff run signoff/elm.toml` in a worktree); NF 4.34 dB at ss_hot. Cause of
+    the ff_hot miss: the CS's V_DS at ff_hot is 0.46 V against a V_DSAT of 0.23 V (.op of that
+    run's deck), and outn swings about 0.28 V at -34 dBm a tone, so the CS reaches triode. The
+    same miss is in attempts 6 and 7 (runs at ff_hot of each).
+  - IIP3 attempt 9: the CS's load RU/4 -> RU/5, which lifts outn by about 0.14 V at ff_hot and
+    brings the CS's gain near the CG's. IIP3 -9.88 dBm at ff_hot (CS -5.62), -11.07 at ss_cold,
+    -10.91 at ss_hot; NF 4.36 dB at ss_hot; the least gain 23.31 dB (ss_cold). Kept.
+  - NF attempt 12: the input side redrawn (Layout step 5): C_in 1.822 -> 1.813 pF at tt, NF at
+    ss_hot 4.283 -> 4.278 dB. Kept; what wiring can move is worth about 0.005 dB.
+  - NF attempt 13: the pair 1.2x on attempts 6-9 and 12 (Mn 63 -> 76 NU, Mh 76 PH, Mp 12
+    fingers, Ccn 13 and Ccp 5 units, R_L and R_F as they are). NF 4.20 dB at ss_hot, 3.34 at tt;
+    S11 -11.58 dB at ff_hot (was -14.54), -12.72 at ff_cold; supply current 1.7 mA more at ff_hot.
+    Not kept: the row still misses by 0.2 dB, and it spends the S11 margin that attempt 7 bought,
+    power and some IIP3 (more stack current lowers the core's figure, doc/core_im3.md).
+  The kept circuit's whole run (`signoff run signoff/elm.toml`, 2026-12-23, commit 7ca147f,
+  extracted core): iip3 -8.73 tt, -11.07 ss_cold, -10.91 ss_hot, -8.37 ff_cold, -9.88 dBm ff_hot,
+  met at every corner; nf 3.48 tt, 3.26 ss_cold, 4.36 ss_hot, 2.60 ff_cold, 3.69 dB ff_hot; S11
+  -14.60 dB worst (ff_hot); power 23.34 mW at tt.
+  Not reached: NF <= 4.0 dB at ss_hot. The core's transistors carry about 0.8 of F - 1 at ss_hot
+  and grow with the input's capacitance towards 1 GHz; every step of gm (attempt 13) costs S11
+  at ff_hot, and every cut in the balun's noise costs the balun's intercept or fb's load (the
+  joint study). The next lever the study and the split name is outside these knobs: a balun
+  input whose noise is not tied to the resistance it puts on fb, or Mp's output conductance
+  (a longer Mp at a stated cost in the input's capacitance).
 
 ## Balun (design/balun.spice)
 
