@@ -9,7 +9,9 @@ in design/ was changed.
 Every figure comes from the extracted core (Magic, `make layout`), with
 elm_bias and elm_balun as schematics, in scratch copies of the deck that
 `signoff sim signoff/elm.toml iip3 --corner C --samples 0` wrote on
-2026-12-23. `make im3split` (tools/im3_split.py) writes and runs the copies
+2026-12-23. The circuit is that of commit 96dcdc3, before the
+tracking tap for Mp's gate and the follower at 45 units that this split led
+to (doc/failures.md). `make im3split` (tools/im3_split.py) writes and runs the copies
 again and prints the tables below.
 
 ## How the split is made
