@@ -131,12 +131,17 @@ crossings: layout
 	$(PYTHON) tools/crossings.py build/crossings/crossings.log doc/crossings.md
 
 # the drawn core: layout/core.tcl run headless in Magic with the kit's device
-# generators; writes build/layout/elm_core.gds and .mag (never committed)
-layout:
+# generators; writes build/layout/elm_core.gds and .mag (never committed). The GDS
+# is rebuilt only when the script changes, because Magic stamps the time into it and
+# the datasheet checks that `make codes` ran on the GDS of the whole run.
+GDS := build/layout/elm_core.gds
+layout: $(GDS)
+	@grep "^elm_core: " build/layout/magic.log
+
+$(GDS): layout/core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 </dev/null
-	@grep -q "^elm_core: " build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	@grep "^elm_core: " build/layout/magic.log
+	@grep -q "^elm_core: " build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $(GDS); exit 1; }
 
 clean:
 	rm -rf build
