@@ -173,7 +173,7 @@ coupler's top plate.
 `signoff run signoff/elm_core.toml` of 2026-12-23 (commit e81c623) passed DRC
 in Magic's full rules and the kit's KLayout deck with no error, LVS,
 extraction and the row core_s11 at the five corners, and caught the planted
-layout fault. The area is 120,010 um2 (reported only). core_s11 (S11 of the
+layout fault. Area 120,013 um2 (reported only). core_s11 (S11 of the
 extracted core from the port, 0.2-0.8 GHz, at most -10 dB) reads -19.77 tt,
 -17.77 ss_cold, -16.20 ss_hot, -14.62 ff_cold and -14.60 dB ff_hot in that
 run. The planted layout fault (fb drawn as a wide metal5 strap over the input
