@@ -83,8 +83,10 @@ tests:
     python3 -m pip install -r requirements.txt
     make test    # make layout, pytest, then `signoff run` on signoff/elm.toml and signoff/elm_core.toml
 
-`.ci/run` does the same from a clean clone. Every target that simulates
-builds the drawn core first (`make layout`, build/layout/elm_core.gds, never
+`.ci/run` does the same from a clean clone. On a clean clone of commit
+87c672b with an empty HOME it took 763 s on 8 cores (2026-12-23: elm SIGNOFF
+OPEN, all that failed standing in signoff/pending; elm_core SIGNOFF PASS).
+Every target that simulates builds the drawn core first (`make layout`, build/layout/elm_core.gds, never
 committed).
 
     make run        # the main benches at tt through `signoff sim`, and a table of their rows
