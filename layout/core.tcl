@@ -341,25 +341,24 @@ if {$cya1 < $noy - $ngy2 || $cya2 > $noy + $ngy2} {
 }
 r m2 [expr {$crs - $cw/2.0}] $cya1 [expr {$ngl + 0.19}] $cya2
 
-# Mh: rows of fingers under one another, as C_S's, since a finger wider than 20 um
-# would put its middle too far from the ring's n-tap (latch-up rule LU.3)
-lassign $MH mhw mhl mhnf mhrows
-set yc $YA
-set mh0 $cx
-for {set i 0} {$i < $mhrows} {incr i} {
-    lassign [mos xmh$i sky130_fd_pr__pfet_01v8_lvt [list $mhw $mhl $mhnf] [expr {$mh0 + 0.5}] $yc hs vbp vdd vdd 1.0 0.38] cx ybot
-    set yc [expr {$ybot - 2.0}]
+# A device drawn as rows of fingers under one another, each row its own generator
+# cell from x; size is {w l fingers-a-row rows}. Returns the x after the rows.
+proc rows {inst gen size x d gn s b wsd wg gap} {
+    lassign $size w l nf nrows
+    set y $::YA
+    for {set i 0} {$i < $nrows} {incr i} {
+        lassign [mos $inst$i sky130_fd_pr__$gen [list $w $l $nf] [expr {$x + 0.5}] $y $d $gn $s $b $wsd $wg] cx ybot
+        set y [expr {$ybot - $gap}]
+    }
+    return $cx
 }
-set cx [expr {$cx + 1.5}]
 
-# C_S: rows of fingers under one another (gate hs; drain, source and body vss)
-lassign $CS csw csl csnf csrows
-set yc $YA
-set cs0 $cx
-for {set i 0} {$i < $csrows} {incr i} {
-    lassign [mos xcs$i sky130_fd_pr__nfet_01v8 [list $csw $csl $csnf] [expr {$cs0 + 0.5}] $yc vss hs vss vss 1.0 2.0] cx ybot
-    set yc [expr {$ybot - 1.0}]
-}
+# Mh in rows, since a finger wider than 20 um would put its middle too far from the
+# ring's n-tap (latch-up rule LU.3)
+set cx [expr {[rows xmh pfet_01v8_lvt $MH $cx hs vbp vdd vdd 1.0 0.38 2.0] + 1.5}]
+
+# C_S in rows (gate hs; drain, source and body vss)
+set cx [rows xcs nfet_01v8 $CS $cx vss hs vss vss 1.0 2.0 1.0]
 
 # row B, left to right: resistor array over the switches, follower coupler and its
 # gate resistor, Mp's tap drop, Mn's self-bias (x end first, gn end over Mn), then
