@@ -11,6 +11,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from elm.iip3 import available_power_dbm  # noqa: E402
+
 # signoff sim CONFIG iip3 --corner C --samples 0 --out build/im3/signoff.C
 SOURCE = "build/im3/signoff.{corner}/spec/iip3/{corner}"
 OUT = ROOT / "build/im3"
@@ -326,15 +329,11 @@ def phasors(path):
     return out
 
 
-def available_dbm(emf_peak):
-    return 10 * math.log10(emf_peak ** 2 / (8 * 50.0) / 1e-3)
-
-
 def referred(ph):
     """Pin-referred IM3 phasors (lower, upper), in volts of source EMF, and P_in."""
     gain = ph["fb"][:2] / ph["src"][:2]
     im3 = ph["fb"][2:] / gain
-    p_in = available_dbm(abs(ph["src"][:2]).mean())
+    p_in = available_power_dbm(abs(ph["src"][:2]).mean())
     return im3, p_in, abs(ph["src"][:2]).mean(), gain
 
 
