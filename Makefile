@@ -9,6 +9,7 @@
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; doc/crossings.md
 #   make layout the drawn core (build/layout/elm_core.gds)
 #   make reach  the joint study of NF, S11, IIP3, the stack and the power (doc/nf_reach.md)
+#   make xload  x's capacitance by part on the extracted core (doc/x_load.md)
 #   make im3split  the core's third-order product split by mechanism at ss_cold and ss_hot
 #               (scratch decks under build/im3, table for doc/core_im3.md)
 CONFIG   := signoff/elm.toml
@@ -22,7 +23,7 @@ PDK_ROOT ?= /opt/pdk
 corners = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(1)','rb'))['corner']))")
 ALL_CORNERS = $(call corners,signoff/elm.limits.toml)
 
-.PHONY: test pytest signoff run dc results codes datasheet pending clean crossings layout reach im3split
+.PHONY: test pytest signoff run dc results codes datasheet pending clean crossings layout reach im3split xload
 
 test: layout pytest signoff
 
@@ -73,6 +74,17 @@ reach:
 	    { tail -5 build/reach.$$c.log; exit 1; }; \
 	done
 	$(PYTHON) tools/nf_reach.py
+
+# x's capacitance by part (doc/x_load.md): the model bench at each corner, each into
+# its own folder, then tools/x_load.py on its decks
+XLOAD_CORNERS := tt ss_hot
+xload: layout
+	@for c in $(XLOAD_CORNERS); do \
+	  echo "== model bench at $$c"; \
+	  signoff sim $(CONFIG) model --corner $$c --samples 0 --out build/xload/$$c > build/xload.$$c.log 2>&1 || \
+	    { tail -5 build/xload.$$c.log; exit 1; }; \
+	done
+	$(PYTHON) tools/x_load.py $(foreach c,$(XLOAD_CORNERS),--corner $(c))
 
 # the core's third-order product at fb split by mechanism (doc/core_im3.md): the
 # iip3 bench's deck at each slow corner (extracted core), then scratch copies of it
