@@ -37,14 +37,7 @@ XCF fb nf sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 * ~2.9 Mohm hold, corner ~3 kHz with the pin open
 XRhold nf vss vss sky130_fd_pr__res_xhigh_po_0p35 l=400
 
-* The stability bench fails a code whose impedance into the open fbk node is more than 10 % off
-* the ratio stated on the rf_ratio line.
-* Code map (rf1 rf0), nominal R_F of the resistors and its ratio to code 01:
-*   00: base only             1110 ohm (2.00)   highest, loop still closed
-*   01: base || branch 0       555 ohm (1.00)   default, ~50*(1+A)
-*   10: base || branch 1       370 ohm (0.667)  low
-*   11: base || both           278 ohm (0.500)  lowest
-* rf_ratio: 00=1.92 01=1.00 10=0.69 11=0.53
+* code map and stated ratios in rf_codes.toml
 
 * base branch, 1 RU, always in
 XRF0 nf fbk vss sky130_fd_pr__res_high_po_2p85 l=8.5

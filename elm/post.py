@@ -19,6 +19,7 @@ from .iip3 import (available_power_dbm, iip3_two_levels, iip3_two_levels_sides, 
                    stage_iip3_sides_dbm, tone_amplitudes)
 from .noise import nf_db, noise_shares, read_noise_listing, unlisted_generators
 from .rf import db20, gain, s11
+from .rf_codes import SOURCE as RF_CODES, read_rf_codes
 from .settle import settle_time, startup_figure
 from .stability import phase_margin, tian_loop_gain
 
@@ -38,31 +39,12 @@ I_BUDGET_A = 13.5e-3
 I_DEAD_A = 0.1 * I_BUDGET_A
 
 # R_F codes (rfsel = 2*rf1 + rf0): the ratio of each code's R_F to code 01 is
-# stated by the design, on the line '* rf_ratio: 00=... 01=... 10=... 11=...'
-# beside the array in design/buffer.spice. The stability bench reads the
-# impedance into the open fbk node and prints how far each code is from it
-# (the project's row rf_code_map holds it within 10 %).
-RF_RATIO_SOURCE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                               "design", "buffer.spice")
-
-
-def stated_rf_ratios(path=RF_RATIO_SOURCE):
-    """{rfsel: ratio} from the design's rf_ratio line; all four codes or an error."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing {path}: no stated R_F ratios")
-    lines = [ln for ln in open(path) if ln.lstrip("*").strip().startswith("rf_ratio:")]
-    if len(lines) != 1:
-        raise MeasurementError(f"{path}: expected one 'rf_ratio:' line, found {len(lines)}")
-    ratios = {}
-    for item in lines[0].split("rf_ratio:", 1)[1].split():
-        try:
-            code, value = item.split("=")
-            ratios[int(code, 2)] = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}: unparsed rf_ratio item {item!r}") from None
-    if sorted(ratios) != [0, 1, 2, 3] or ratios[1] != 1.0:
-        raise MeasurementError(f"{path}: rf_ratio must give codes 00-11 with 01 = 1")
-    return ratios
+# stated in design/rf_codes.toml. The stability bench reads the impedance into
+# the open fbk node and prints how far each code is from it (the project's row
+# rf_code_map holds it within 10 %).
+def stated_rf_ratios(path=RF_CODES):
+    """{rfsel: ratio} from the design's code map; all four codes or an error."""
+    return {code: float(entry["ratio"]) for code, entry in read_rf_codes(path).items()}
 
 
 def fmt(name, value):

@@ -285,19 +285,21 @@ def test_model_per_code_table_orders_the_codes(tmp_path):
 # ---- the design's own files and the template -----------------------------------
 
 def test_code_map_from_the_design():
-    rows, stated = ds.code_map(os.path.join(ds.ROOT, "design", "buffer.spice"))
+    rows, stated = ds.code_map()
     assert [rows[c][0] for c in range(4)] == ["00", "01", "10", "11"]
     assert [rows[c][3] for c in range(4)] == [2.0, 1.0, 0.667, 0.5]
     assert rows[1][2] == 555
     assert stated == {0: 1.92, 1: 1.0, 2: 0.69, 3: 0.53}
 
 
-def test_code_map_garbled_fails(tmp_path):
-    p = tmp_path / "buffer.spice"
-    p.write_text("* Code map (rf1 rf0), nominal\n*   00: base only  1110 ohm (2.00)\n"
-                 "* rf_ratio: 00=1.92\n")
+def test_code_map_garbled_or_missing_fails(tmp_path):
+    p = tmp_path / "rf_codes.toml"
+    p.write_text('[[code]]\npins = "00"\nbranches = "base only"\nrf_ohm = 1110\n'
+                 'resistor_ratio = 2.0\nratio = "1.92"\nnote = ""\n')
     with pytest.raises(DatasheetError):
         ds.code_map(str(p))
+    with pytest.raises(DatasheetError):
+        ds.code_map(str(tmp_path / "none.toml"))
 
 
 def test_template_pins_are_the_ips_pins():

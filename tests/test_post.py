@@ -3,8 +3,7 @@ import numpy as np
 import pytest
 
 from elm import MeasurementError
-from elm.post import (ac_figures, startup_figures, stability_figures, stated_rf_ratios,
-                      tran_figures)
+from elm.post import ac_figures, startup_figures, stability_figures, tran_figures
 
 STATED = {0: 2.0, 1: 1.0, 2: 2.0 / 3.0, 3: 0.5}
 
@@ -115,18 +114,3 @@ def test_stability_margin_and_code_map():
     # a loop that never reaches unity with the pin open reads 0
     dv2, di2, dz2 = stab_data(1.0, peak=0.5)
     assert stability_figures(dv2, di2, dz2, 1, STATED)["loop_pm_deg"] == 0.0
-
-
-def test_stated_ratios_read_from_the_design(tmp_path):
-    r = stated_rf_ratios()
-    assert sorted(r) == [0, 1, 2, 3] and r[1] == 1.0
-    assert r[0] > r[1] > r[2] > r[3]                 # 00 highest ... 11 lowest
-    bad = tmp_path / "b.spice"
-    bad.write_text("* rf_ratio: 00=1.9 01=1.0 10=0.7\n")
-    with pytest.raises(MeasurementError):
-        stated_rf_ratios(str(bad))
-    bad.write_text("* rf_ratio: 00=1.9 01=1.0 10=x 11=0.5\n")
-    with pytest.raises(MeasurementError):
-        stated_rf_ratios(str(bad))
-    with pytest.raises(MeasurementError):
-        stated_rf_ratios(str(tmp_path / "none.spice"))

@@ -17,7 +17,7 @@ on, which must be the whole run's), and from the drawn core's run `signoff run s
 (build/signoff/elm_core/report.json: area, DRC, LVS) when it is there. The
 rows are those of signoff/elm.limits.toml and signoff/elm.toml; rows and
 parts still open are read from signoff/pending. The pins are read from
-design/lna.spice, the R_F code map from design/buffer.spice, the port from
+design/lna.spice, the R_F code map from design/rf_codes.toml, the port from
 benches/lib/port.spice and the corners from the locked limits file.
 
 Nothing here judges a figure again: met or missed is signoff's word on the
@@ -42,7 +42,8 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from elm import model  # noqa: E402
+from elm import MeasurementError, model  # noqa: E402
+from elm.rf_codes import SOURCE as RF_CODES, read_rf_codes  # noqa: E402
 from tools.results import CORNERS, LOCK, bound, limits, run_view, verdicts, worst  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "elm")
@@ -383,31 +384,16 @@ def subckt_ports(path, name):
     raise DatasheetError(f"{path}: no .subckt {name}")
 
 
-def code_map(path):
-    """The R_F code map stated in design/buffer.spice: {code: (rf1rf0, what, ohm, ratio, note)}
-    from its 'Code map' comment, and the stated impedance ratios of its 'rf_ratio:' line."""
-    rows, stated = {}, {}
-    inside = False
-    for line in open(path):
-        if "Code map (rf1 rf0)" in line:
-            inside = True
-            continue
-        if inside:
-            m = re.match(r"^\*\s+([01]{2}):\s+(.*?)\s+(\d+) ohm \(([\d.]+)\)\s*(.*)$", line)
-            if m:
-                bits = m.group(1)
-                rows[int(bits, 2)] = (bits, m.group(2).strip(), int(m.group(3)),
-                                      float(m.group(4)), m.group(5).strip())
-                continue
-            inside = False
-        m = re.match(r"^\*\s*rf_ratio:\s*(.*)$", line)
-        if m:
-            for pair in m.group(1).split():
-                bits, value = pair.split("=")
-                stated[int(bits, 2)] = float(value)
-    if sorted(rows) != [0, 1, 2, 3] or sorted(stated) != [0, 1, 2, 3]:
-        raise DatasheetError(f"{path}: the code map or the rf_ratio line does not hold codes 00-11")
-    return rows, stated
+def code_map(path=RF_CODES):
+    """The R_F code map of design/rf_codes.toml: {code: (rf1rf0, branches, ohm, resistor
+    ratio, note)}, and the stated impedance ratios {code: ratio}."""
+    try:
+        codes = read_rf_codes(path)
+    except MeasurementError as err:
+        raise DatasheetError(str(err)) from None
+    rows = {k: (e["pins"], e["branches"], e["rf_ohm"], e["resistor_ratio"], e["note"])
+            for k, e in codes.items()}
+    return rows, {k: e["ratio"] for k, e in codes.items()}
 
 
 def template_pins(text):
@@ -791,7 +777,7 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES
     if sorted(template_pins(template)) != sorted(pins):
         raise DatasheetError(f"the template's pin table {template_pins(template)} is not "
                              f"elm_lna's pins {pins} (design/lna.spice)")
-    rows, stated = code_map(os.path.join(ROOT, "design", "buffer.spice"))
+    rows, stated = code_map()
     model_runs = read_model(run)
     code_figs, codes_time, codes_files = read_codes(codes_dir, report)
     codes_agree(code_figs, values)

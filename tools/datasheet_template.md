@@ -52,8 +52,8 @@ The IP's subcircuit is `elm_lna` in `design/lna.spice`.
 
 ## R_F code map
 
-R_F per code (pins rf1 rf0), as stated beside the array in
-`design/buffer.spice`; every R_F is a parallel set of the one resistor unit
+R_F per code (pins rf1 rf0), as stated in `design/rf_codes.toml` for the
+array of `design/buffer.spice`; every R_F is a parallel set of the one resistor unit
 (res_high_po, w 2.85 um, l 8.5 um, about 1.11 kohm at tt). The run's row
 rf_code_map reads the impedance into the open feedback node at each code,
 against code 01, at every corner (extracted core), and fails a code more than
