@@ -23,6 +23,7 @@ let bias_irb_mv = 1e3*(v(xa.xdut.xopen.rba) - v(xa.xdut.xopen.rbb))
 let idd_ma = 1e3*i(v.xa.xs.vidd)
 print balun_cg_ma balun_cs_ma bias_iu_ua bias_irb_mv idd_ma
 ac dec 200 10meg 3g
-wrdata ac.dat v(src) v(pin) v(outp) v(outn)
+* write the port, the outputs, and the core's input, x and fb
+wrdata ac.dat v(src) v(pin) v(outp) v(outn) v(xa.rfin) v(xa.xdut.xopen.xcore.x) v(xa.xdut.xopen.fb)
 .endc
 .end

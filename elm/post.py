@@ -25,6 +25,7 @@ from .stability import phase_margin, tian_loop_gain
 
 BAND = (200e6, 1e9)          # the specification's band
 S11_BAND = (200e6, 800e6)    # S11 row's band
+F_200M = 200e6
 F_500 = 500e6
 F_1G = 1e9
 
@@ -51,19 +52,36 @@ def fmt(name, value):
     return f"{name} = {value:.4f}"
 
 
+# The ac bench's inner nets: the core's input (the pin's net past the bond wire), x (the
+# pair's drains, inside elm_core; the extracted core keeps the name) and fb.
+RFIN_NET = "v(xa.rfin)"
+X_NET = "v(xa.xdut.xopen.xcore.x)"
+FB_NET = "v(xa.xdut.xopen.fb)"
+
+
 def ac_figures(d):
+    """The rows' figures, the gain's fall across the band (pin to differential output, gain
+    at 0.2 GHz less gain at 1 GHz, dB: positive when the gain falls), and the core's stages
+    at both band edges: x over its input (the pair and R_L) and fb over x (the follower)."""
     f = column(d, "frequency")
     s = s11(column(d, "v(pin)"), column(d, "v(src)"))
     g = gain(column(d, "v(outp)") - column(d, "v(outn)"), column(d, "v(pin)"))
     band = in_band(f, *BAND)
     s11_band = in_band(f, *S11_BAND)
-    return {
+    fig = {
         "gain_min_db": float(db20(g[band]).min()),
         "gain_500_db": float(db20(at_frequency(f, g, F_500))),
         "s11_max_db": float(db20(s[s11_band]).max()),
         "s11_1g_db": float(db20(at_frequency(f, s, F_1G))),
         "s11_band_max_db": float(db20(s[band]).max()),
+        "gain_fall_db": float(db20(at_frequency(f, g, F_200M)) - db20(at_frequency(f, g, F_1G))),
     }
+    x_over_rfin = gain(column(d, X_NET), column(d, RFIN_NET))
+    fb_over_x = gain(column(d, FB_NET), column(d, X_NET))
+    for label, f0 in (("200m", F_200M), ("1g", F_1G)):
+        fig[f"x_over_rfin_{label}_db"] = float(db20(at_frequency(f, x_over_rfin, f0)))
+        fig[f"fb_over_x_{label}_db"] = float(db20(at_frequency(f, fb_over_x, f0)))
+    return fig
 
 
 def noise_figures(d):
@@ -96,7 +114,6 @@ def noise_share_figures(listing):
 # The iip3 bench's nodes: the differential output (the row), the core's output fb
 # (a net on elm_lna_open's level, kept by name after extraction) and each balun
 # side's output (outp: the common-gate side, outn: the common-source side).
-FB_NET = "v(xa.xdut.xopen.fb)"
 IIP3_NODES = {"out": None, "fb": FB_NET, "outp": "v(outp)", "outn": "v(outn)"}
 
 

@@ -1,21 +1,29 @@
 """Bench-level figures from synthetic data with known answers."""
+import os
+
 import numpy as np
 import pytest
 
 from elm import MeasurementError
-from elm.post import ac_figures, startup_figures, stability_figures, tran_figures
+from elm.data import read_wrdata
+from elm.post import (FB_NET, RFIN_NET, X_NET, ac_figures, startup_figures, stability_figures,
+                      tran_figures)
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 STATED = {0: 2.0, 1: 1.0, 2: 2.0 / 3.0, 3: 0.5}
 
 F = np.logspace(7, np.log10(3e9), 801)
 
 
-def ac_data(gain_of_f, z_of_f):
+def ac_data(gain_of_f, z_of_f, x_gain=15.0, fb_gain=0.7):
     v_src = np.ones_like(F, dtype=complex)
     v_pin = z_of_f / (z_of_f + 50.0)
     v_out = gain_of_f * v_pin
+    v_x = x_gain * v_pin
     return {"frequency": F, "v(src)": v_src, "v(pin)": v_pin,
-            "v(outp)": v_out / 2, "v(outn)": -v_out / 2}
+            "v(outp)": v_out / 2, "v(outn)": -v_out / 2,
+            RFIN_NET: v_pin, X_NET: v_x, FB_NET: fb_gain * v_x}
 
 
 @pytest.mark.parametrize("dip_low", [True, False])
@@ -46,6 +54,39 @@ def test_ac_output_sign_and_missing_column():
     del d["v(outn)"]
     with pytest.raises(MeasurementError):
         ac_figures(d)
+
+
+def test_ac_fall_and_stages_known():
+    # tests/cases/ac_fall.dat: gain 20x at 0.2 GHz, 10x at 1 GHz (fall 6.02 dB); x over the
+    # core's input 16x and 12x; fb over x 0.75 and 0.70
+    fig = ac_figures(read_wrdata(os.path.join(CASES, "ac_fall.dat")))
+    assert fig["gain_fall_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert fig["x_over_rfin_200m_db"] == pytest.approx(24.0824, abs=1e-3)
+    assert fig["x_over_rfin_1g_db"] == pytest.approx(21.5836, abs=1e-3)
+    assert fig["fb_over_x_200m_db"] == pytest.approx(-2.4988, abs=1e-3)
+    assert fig["fb_over_x_1g_db"] == pytest.approx(-3.0980, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(20.0, 10.0), (10.0, 20.0)])
+def test_ac_fall_sign_follows_the_band_edges(low, high):
+    # gain low at 0.2 GHz and high at 1 GHz, linear in frequency between (so read exactly
+    # between sweep points), in both orders: the fall is low less high
+    g = (low + (high - low) * (F - 2e8) / 8e8).astype(complex)
+    fig = ac_figures(ac_data(g, np.full_like(F, 50.5, dtype=complex)))
+    assert fig["gain_fall_db"] == pytest.approx(20 * np.log10(low / high), abs=1e-6)
+
+
+def test_ac_inner_nets_missing_or_garbled_fail(tmp_path):
+    d = read_wrdata(os.path.join(CASES, "ac_fall.dat"))
+    for net in (RFIN_NET, X_NET, FB_NET):
+        short = {k: v for k, v in d.items() if k != net}
+        with pytest.raises(MeasurementError):
+            ac_figures(short)
+    lines = open(os.path.join(CASES, "ac_fall.dat")).read().splitlines()
+    garbled = tmp_path / "ac.dat"
+    garbled.write_text("\n".join(lines[:3] + [lines[3].replace("e-01", "e-0x", 1)] + lines[4:]) + "\n")
+    with pytest.raises(MeasurementError):
+        ac_figures(read_wrdata(str(garbled)))
 
 
 def test_tran_gain_known():
