@@ -92,22 +92,27 @@ def noise_figures(d):
 
 
 def noise_share_figures(listing):
-    """Parts of F - 1 at 500 MHz (elm/noise.py): by block always, by device on a schematic.
+    """Parts of F - 1 at 500 MHz and at 1 GHz (elm/noise.py): by block always, by device on
+    a schematic. At 500 MHz they are f1_500, f1_blk_BLOCK and f1_DEVICE; at 1 GHz f1_1g,
+    f1_1g_blk_BLOCK and f1_1g_DEVICE.
 
     Returns (figures, notes): lines without '=' saying what the listing leaves
     out: the per-device parts when the core's devices are not listed by their
     schematic names (an extracted core), and any generator ngspice wrote as nan.
     """
-    f_minus_1, blocks, devices = noise_shares(listing, F_500)
-    fig = {"f1_500": f_minus_1}
-    fig.update({f"f1_blk_{k}": v for k, v in blocks.items()})
+    fig = {}
+    devices = None
+    for prefix, total, f0 in (("f1_", "f1_500", F_500), ("f1_1g_", "f1_1g", F_1G)):
+        f_minus_1, blocks, devices = noise_shares(listing, f0)
+        fig[total] = f_minus_1
+        fig.update({f"{prefix}blk_{k}": v for k, v in blocks.items()})
+        if devices is not None:
+            fig.update({f"{prefix}{k}": v for k, v in devices.items()})
     notes = [f"noise: ngspice gave nan for the generator {n}; its device's total "
              "(and the noise figure) leave it out" for n in unlisted_generators(listing)]
     if devices is None:
         notes.append("noise: per-device parts of F-1 (Mn, Mp, R_F) not found in the listing: "
                      "the core's devices are not under their schematic names; block parts only")
-    else:
-        fig.update({f"f1_{k}": v for k, v in devices.items()})
     return fig, notes
 
 

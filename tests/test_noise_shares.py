@@ -6,7 +6,9 @@ the sources' shares of the output noise power there are Mn 0.40, Mp 0.10,
 R_F resistor 0.06 and switch 0.02, follower 0.05, balun 0.20, bias 0.05,
 elm_lna_open's damping resistor 0.02, the bench's mixer 0.10. The rows at
 400 and 600 MHz carry other values (F - 1 of 3 and 0.5, Mn and Mp swapped),
-so reading the wrong row shows.
+so reading the wrong row shows. At 1 GHz F - 1 is 2.0 and the shares are
+Mn 0.25, Mp 0.05, R_F resistor 0.06 and switch 0.02, follower 0.07, balun
+0.30, bias 0.10, damping resistor 0.02, mixer 0.13.
 """
 import os
 
@@ -49,6 +51,40 @@ def test_other_rows_are_not_500_mhz():
     assert noise_shares(listing("noise_dev_ok.dat"), f0=550e6)[0] == pytest.approx(1.0, rel=1e-6)
 
 
+def test_known_parts_at_1_ghz():
+    f1, blocks, devices = noise_shares(listing("noise_dev_ok.dat"), f0=1e9)
+    assert f1 == pytest.approx(2.0, rel=1e-6)
+    assert devices["mn"] == pytest.approx(0.50, rel=1e-6)
+    assert devices["mp"] == pytest.approx(0.10, rel=1e-6)
+    assert devices["rf"] == pytest.approx(0.16, rel=1e-6)
+    assert devices["balun"] == pytest.approx(0.60, rel=1e-6)
+    assert devices["rest"] == pytest.approx(0.64, rel=1e-6)
+    assert blocks["core"] == pytest.approx(0.90, rel=1e-6)
+    assert blocks["bias"] == pytest.approx(0.20, rel=1e-6)
+    assert blocks["top"] == pytest.approx(0.04, rel=1e-6)
+    assert blocks["bench"] == pytest.approx(0.26, rel=1e-6)
+    assert sum(blocks.values()) == pytest.approx(f1, rel=1e-6)
+
+
+def test_figures_at_500_mhz_and_1_ghz_are_not_swapped():
+    fig, _ = noise_share_figures(listing("noise_dev_ok.dat"))
+    assert (fig["f1_500"], fig["f1_1g"]) == (pytest.approx(1.5, rel=1e-6), pytest.approx(2.0, rel=1e-6))
+    assert fig["f1_blk_balun"] == pytest.approx(0.30, rel=1e-6)
+    assert fig["f1_1g_blk_balun"] == pytest.approx(0.60, rel=1e-6)
+    assert fig["f1_blk_bias"] == pytest.approx(0.075, rel=1e-6)
+    assert fig["f1_1g_blk_bias"] == pytest.approx(0.20, rel=1e-6)
+    assert fig["f1_mn"] == pytest.approx(0.60, rel=1e-6)
+    assert fig["f1_1g_mn"] == pytest.approx(0.50, rel=1e-6)
+
+
+def test_listing_short_of_1_ghz_fails(tmp_path):
+    lines = open(os.path.join(CASES, "noise_dev_ok.dat")).read().splitlines()
+    short = tmp_path / "noise_dev.dat"
+    short.write_text("\n".join(lines[:-1]) + "\n")        # the sweep stops at 600 MHz
+    with pytest.raises(MeasurementError):
+        noise_share_figures(read_noise_listing(str(short)))
+
+
 def test_generators_are_not_counted_twice():
     names = ["onoise.m.a.mx", "onoise.m.a.mx.id", "onoise.m.a.mx.1overf",
              "onoise_r.b.rbody", "onoise_r.b.rbody_thermal", "onoise_spectrum", "inoise_spectrum"]
@@ -58,7 +94,8 @@ def test_generators_are_not_counted_twice():
 def test_extracted_core_gives_blocks_and_says_so():
     fig, notes = noise_share_figures(listing("noise_dev_extracted.dat"))
     assert fig["f1_blk_core"] == pytest.approx(0.945, rel=1e-6)
-    assert "f1_mn" not in fig and "f1_mp" not in fig
+    assert fig["f1_1g_blk_core"] == pytest.approx(0.90, rel=1e-6)
+    assert "f1_mn" not in fig and "f1_mp" not in fig and "f1_1g_mn" not in fig
     assert len(notes) == 1 and "=" not in notes[0]
 
 
