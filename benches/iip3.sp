@@ -15,18 +15,20 @@ Vt1 src mid dc 0 sin(0 {emf} 500meg)
 Vt2 mid 0 dc 0 sin(0 {emf} 510meg)
 * place the amplifier in its bench
 xa src pin vraw en rf0 rf1 outp outn bench_amp
-.options reltol=1e-4
+* The step is held to 40 ps, within the 98 ps that the FFT's grid of 8192 points in 200 ns
+* allows. The record stays 300 ns: the FFT takes its last 200 ns, and the first 100 ns let
+* fb's DC settle after the tones start, which the balun sides' split figures need at ss_cold.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(src) v(outp) v(outn) v(xa.xdut.xopen.fb)
-tran 10p 300n 0 10p
+tran 40p 300n 0 40p
 wrdata iip3_1.dat v(src) v(outp) v(outn) v(xa.xdut.xopen.fb)
 alterparam pdbm=-34
 reset
 save v(src) v(outp) v(outn) v(xa.xdut.xopen.fb)
-tran 10p 300n 0 10p
+tran 40p 300n 0 40p
 wrdata iip3_2.dat v(src) v(outp) v(outn) v(xa.xdut.xopen.fb)
 .endc
 .end

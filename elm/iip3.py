@@ -36,7 +36,10 @@ def tone_amplitudes(t, v, freqs, window_s, points=8192):
     """Peak amplitudes of v at freqs, from a Hann-windowed FFT of the last window_s.
 
     Every frequency must sit on a bin of the window (coherent sampling);
-    the record is linearly resampled onto a uniform grid first.
+    the record is linearly resampled onto a uniform grid first. The periodic
+    Hann window passes a bin-centred tone into its two neighbouring bins and no
+    other, so no two of freqs may sit one bin apart (two tones 10 MHz apart
+    need a window of 200 ns, not 100).
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -54,16 +57,22 @@ def tone_amplitudes(t, v, freqs, window_s, points=8192):
     if step > window_s / points * 4:
         raise MeasurementError(
             f"simulator step {step:.3g} s too coarse for {points} points in {window_s:g} s")
-    w = np.hanning(points + 1)[:-1]          # periodic Hann: no leakage for bin-centred tones
-    spec = np.fft.rfft((samples - samples.mean()) * w)
-    scale = 2.0 / w.sum()
-    amps = []
+
+    bins = []
     for f in freqs:
         k = f * window_s
         if abs(k - round(k)) > 1e-6 or round(k) < 2 or round(k) >= points // 2:
             raise MeasurementError(f"{f:g} Hz is not on a bin of a {window_s:g} s window")
-        amps.append(abs(spec[int(round(k))]) * scale)
-    return np.array(amps)
+        bins.append(int(round(k)))
+    for k in bins:
+        if k + 1 in bins:
+            raise MeasurementError(f"bins {k} and {k + 1} of a {window_s:g} s window are "
+                                   "neighbours: the Hann window passes each into the other")
+
+    w = np.hanning(points + 1)[:-1]          # periodic Hann: no leakage for bin-centred tones
+    spec = np.fft.rfft((samples - samples.mean()) * w)
+    scale = 2.0 / w.sum()
+    return np.array([abs(spec[k]) * scale for k in bins])
 
 
 def im3_frequencies(f1, f2):

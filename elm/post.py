@@ -120,9 +120,13 @@ def noise_share_figures(listing):
 # (a net on elm_lna_open's level, kept by name after extraction) and each balun
 # side's output (outp: the common-gate side, outn: the common-source side).
 IIP3_NODES = {"out": None, "fb": FB_NET, "outp": "v(outp)", "outn": "v(outn)"}
+# the bench's tones, and the FFT's window: the last 200 ns of each transient, whole periods
+# of every tone and product, two 5 MHz bins between neighbours
+IIP3_F1, IIP3_F2 = 500e6, 510e6
+IIP3_WINDOW_S = 200e-9
 
 
-def iip3_levels(runs, f1, f2, window_s):
+def iip3_levels(runs, f1=IIP3_F1, f2=IIP3_F2, window_s=IIP3_WINDOW_S):
     """{node: [(p_in_dbm, amps), ...]} over the runs, one entry per level."""
     im_lo, im_hi = im3_frequencies(f1, f2)
     by_node = {node: [] for node in IIP3_NODES}
@@ -139,7 +143,7 @@ def iip3_levels(runs, f1, f2, window_s):
     return by_node
 
 
-def iip3_figures(runs, f1=500e6, f2=510e6, window_s=200e-9):
+def iip3_figures(runs, f1=IIP3_F1, f2=IIP3_F2, window_s=IIP3_WINDOW_S):
     """runs: two data sets with time, v(src), v(outp), v(outn) and fb.
 
     iip3_dbm (the row) is the differential output's figure; a miss there is a

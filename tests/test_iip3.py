@@ -104,3 +104,35 @@ def test_available_power():
     assert available_power_dbm(1.0) == pytest.approx(3.979, abs=1e-3)
     assert emf_for_power(available_power_dbm(0.3)) == pytest.approx(0.3)
     assert available_power_dbm(2 * emf_for_power(-30)) == pytest.approx(-30 + 6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("step", [10e-12, 40e-12, 80e-12])
+def test_known_iip3_at_the_bench_step(step):
+    # records sampled as coarsely as the iip3 bench's transient (40 ps) and twice that, with
+    # the products as far under the tones as in the bench (IIP3 -10 dBm, tones at -40 and
+    # -34 dBm: about 60 and 48 dB under)
+    a1 = 10.0
+    a3 = -a1 * 4.0 / 3.0 / 0.1 ** 2           # intercept at 0.1 V on the pin: -10 dBm
+    n = int(round(300e-9 / step)) + 1
+    levels = []
+    for p_dbm in (-40.0, -34.0):
+        a_pin = math.sqrt(2 * R_S * 1e-3 * 10 ** (p_dbm / 10))
+        t, y = cubic_record(a_pin, 500e6, 510e6, a1, a3, n=n)
+        amps = tone_amplitudes(t, y, [500e6, 510e6, 490e6, 520e6], WINDOW)
+        levels.append((p_dbm, dict(zip(["lo", "hi", "im_lo", "im_hi"], amps))))
+    iip3, slopes = iip3_two_levels(levels)
+    assert theory_iip3_dbm(a1, a3) == pytest.approx(-10.0, abs=1e-9)
+    assert iip3 == pytest.approx(-10.0, abs=0.05)
+    for s in slopes.values():
+        assert s == pytest.approx(3.0, abs=0.05)
+
+
+def test_neighbouring_bins_fail():
+    # a 100 ns window puts 490, 500, 510 and 520 MHz on neighbouring bins, which the Hann
+    # window mixes: a miss, not a figure, in either order; 200 ns gives them a bin between
+    t, y = cubic_record(0.01, 500e6, 510e6, 3.0, -1.0)
+    with pytest.raises(MeasurementError, match="neighbours"):
+        tone_amplitudes(t, y, [490e6, 500e6, 510e6, 520e6], 100e-9)
+    with pytest.raises(MeasurementError, match="neighbours"):
+        tone_amplitudes(t, y, [510e6, 500e6], 100e-9)
+    assert tone_amplitudes(t, y, [510e6, 500e6], WINDOW) == pytest.approx([0.03, 0.03], rel=1e-2)

@@ -20,7 +20,7 @@ OUT = ROOT / "build/im3"
 F1, F2 = 500e6, 510e6
 WINDOW = 200e-9
 POINTS = 8192
-NGSPICE_JOBS = 3
+NGSPICE_JOBS = 2
 
 FB = "v(xa.xdut.xopen.fb)"
 X = "v(xa.xdut.xopen.xcore.x)"
@@ -252,7 +252,9 @@ def compensator(name, group, level, terms):
 
 # Write and run the scratch decks
 
-CONTROL = """.control
+# the bench's deck with this control block; reltol held at 1e-4, as when doc/core_im3.md was run
+CONTROL = """.options reltol=1e-4
+.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
