@@ -39,14 +39,21 @@ signoff: layout
 pending:
 	@cat signoff/pending
 
+# each bench into its own folder, its output and signoff's exit status to build/run/BENCH.log;
+# every bench runs, then the table (tools/results_table.py) fails the target when one gave no
+# result (SIGNOFF ERROR, no figures, a row not measured). A row that misses ran: `signoff sim`
+# exits 1 for it too, so the status alone does not tell the two apart.
+RUN_DIR := build/run
 run: layout
-	@rm -f build/run_*.log
-	@mkdir -p build
+	@rm -rf $(RUN_DIR)
+	@mkdir -p $(RUN_DIR)
 	@for b in $(BENCHES); do \
 	  echo "== $$b at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 | tee build/run_$$b.log; \
+	  { signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 --out $(RUN_DIR)/$$b 2>&1; \
+	    echo "signoff sim exit $$?"; } | tee $(RUN_DIR)/$$b.log; \
 	done
-	@$(PYTHON) tools/results_table.py build/run_*.log
+	@echo "== table"
+	@$(PYTHON) tools/results_table.py $(foreach b,$(BENCHES),$(RUN_DIR)/$(b).log)
 
 # the DC point of every named node at the five corners (headroom bench)
 dc: layout
