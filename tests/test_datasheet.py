@@ -13,7 +13,9 @@ import time
 import pytest
 
 from tools import datasheet as ds
+from tools import run_record as rr
 from tools.datasheet import DatasheetError
+from tools.run_record import RunError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "datasheet")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -29,7 +31,7 @@ def vals(row, pairs):
     """values as read_values gives them, from (where, value) pairs."""
     out = []
     for where, value in pairs:
-        corner, code, sample = ds.parse_where(where, CORNERS)
+        corner, code, sample = rr.parse_where(where, CORNERS)
         out.append({"row": row, "corner": corner, "code": code, "sample": sample,
                     "where": where, "value": value, "unit": "dB"})
     return out
@@ -79,7 +81,7 @@ def test_best_figure_sentence():
 # ---- values.csv ---------------------------------------------------------------
 
 def test_values_read_with_codes_and_samples():
-    v = ds.read_values(case("values_ok.csv"), CORNERS)
+    v = rr.read_values(case("values_ok.csv"), CORNERS)
     assert len(v) == 9
     assert (v[0]["row"], v[0]["corner"], v[0]["value"]) == ("gain", "tt", 27.5)
     assert (v[6]["corner"], v[6]["code"], v[6]["value"]) == ("tt", 1, 65.2)
@@ -90,14 +92,14 @@ def test_values_read_with_codes_and_samples():
                                   "values_unknown_corner.csv", "values_no_header.csv",
                                   "values_empty.csv", "values_missing.csv"])
 def test_garbled_or_missing_values_fail(name):
-    with pytest.raises(DatasheetError):
-        ds.read_values(case(name), CORNERS)
+    with pytest.raises(RunError):
+        rr.read_values(case(name), CORNERS)
 
 
 @pytest.mark.parametrize("where", ["tt rfsel=", "tt sample", "tt  rfsel=1", "", "rfsel=1"])
 def test_unparsed_place_fails(where):
-    with pytest.raises(DatasheetError):
-        ds.parse_where(where, CORNERS)
+    with pytest.raises(RunError):
+        rr.parse_where(where, CORNERS)
 
 
 # ---- typ, min, max ------------------------------------------------------------
@@ -244,35 +246,35 @@ def model_run(tmp_path, corners, drop=None):
 
 
 def test_model_read_at_every_corner(tmp_path):
-    m = ds.read_model(model_run(tmp_path, CORNERS), CORNERS)
+    m = rr.read_model(model_run(tmp_path, CORNERS), CORNERS)
     assert m["ss_hot"]["figures"]["nf_500_error_db"] == 0.03661
     assert m["tt"]["figures"]["nf_500_db"] == 2.936
     assert m["tt"]["params"]["gm_n"] == pytest.approx(0.0554, rel=1e-3)
 
 
 def test_no_model_bench_is_none(tmp_path):
-    assert ds.read_model(str(tmp_path), CORNERS) is None
+    assert rr.read_model(str(tmp_path), CORNERS) is None
 
 
 def test_model_missing_corner_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="ff_hot"):
-        ds.read_model(model_run(tmp_path, CORNERS[:4]), CORNERS)
+    with pytest.raises(RunError, match="ff_hot"):
+        rr.read_model(model_run(tmp_path, CORNERS[:4]), CORNERS)
 
 
 def test_model_missing_figure_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="go_share_pct"):
-        ds.read_model(model_run(tmp_path, CORNERS, drop="go_share_pct"), CORNERS)
+    with pytest.raises(RunError, match="go_share_pct"):
+        rr.read_model(model_run(tmp_path, CORNERS, drop="go_share_pct"), CORNERS)
 
 
 def test_model_garbled_params_fail(tmp_path):
     run = model_run(tmp_path, CORNERS)
     (tmp_path / "spec" / "model" / "ss_cold" / "params.json").write_text('{"gm_n": ')
-    with pytest.raises(DatasheetError):
-        ds.read_model(run, CORNERS)
+    with pytest.raises(RunError):
+        rr.read_model(run, CORNERS)
 
 
 def test_model_per_code_table_orders_the_codes(tmp_path):
-    m = ds.read_model(model_run(tmp_path, CORNERS), CORNERS)
+    m = rr.read_model(model_run(tmp_path, CORNERS), CORNERS)
     lines = ds.code_model_table(m, CORNERS).splitlines()[2:]
     r_f = [float(ln.split("|")[2]) for ln in lines]
     nf = [float(ln.split("|")[3]) for ln in lines]
@@ -495,7 +497,7 @@ def test_whole_page_fails_without_its_inputs(tmp_path):
         ds.build(run, codes_dir=codes, core_run=str(tmp_path / "no_core_run"))
     run, codes = fake_run(tmp_path / "c")
     os.remove(os.path.join(run, "report.json"))
-    with pytest.raises(DatasheetError):
+    with pytest.raises(RunError, match="report.json"):
         ds.build(run, codes_dir=codes, core_run=str(tmp_path / "no_core_run"))
 
 

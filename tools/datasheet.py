@@ -2,7 +2,7 @@
 
 The hand-written parts (what the IP is, its pins, how to read the figures)
 are tools/datasheet_template.md; every figure comes from the run of
-`signoff run signoff/elm.toml` in build/signoff/elm/:
+`signoff run signoff/elm.toml` in build/signoff/elm/, read through tools/run_record.py:
 
   spec/values.csv       every row's figure at every corner, R_F code and sample
   report.json           signoff's verdict on each row, its notes and the hashes
@@ -27,11 +27,9 @@ the generator with an error; a blank cell is never shown as met.
 
     python3 tools/datasheet.py          (or `make datasheet` after a whole run)
 """
-import csv
 import datetime
 import fnmatch
 import hashlib
-import json
 import math
 import os
 import re
@@ -44,16 +42,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from elm import MeasurementError, model  # noqa: E402
 from elm.rf_codes import SOURCE as RF_CODES, read_rf_codes  # noqa: E402
-from tools.results import CORNERS, LOCK, bound, limits, run_view, verdicts, worst  # noqa: E402
+from tools.run_record import (COMMAND, CORNERS, LOCK, RUN, RunError, bound, limits,  # noqa: E402
+                              read_model, read_report, read_values, run_stamp, run_view, verdicts,
+                              worst)
 
-RUN = os.path.join(ROOT, "build", "signoff", "elm")
 CORE_RUN = os.path.join(ROOT, "build", "signoff", "elm_core")
 TEMPLATE = os.path.join(ROOT, "tools", "datasheet_template.md")
 OUT = os.path.join(ROOT, "doc", "datasheet.md")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 CODES_DIR = os.path.join(ROOT, "build", "codes")
 CONFIG_NAME = "elm"
-COMMAND = "signoff run signoff/elm.toml"
 
 # The model bench's own figures (elm/modelbench.py prints them as "name = value").
 MODEL_FIGURES = [("nf_500_db", "NF at 500 MHz, model", "dB"),
@@ -77,7 +75,7 @@ PLOTS = [("doc/curves.png", "Gain, S11 and NF against frequency at the five corn
           "layout/core.tcl as drawn by `make layout`, pictured by tools/core_layout_png.py")]
 
 
-class DatasheetError(Exception):
+class DatasheetError(RunError):
     """Raised when an input is missing or garbled, or a figure that should be there is not."""
 
 
@@ -131,48 +129,7 @@ def best_figure(reason):
     return m.group(1) if m else None
 
 
-# ---- the run's values -----------------------------------------------------
-
-WHERE = re.compile(r"^(?P<corner>\w+)(?: rfsel=(?P<code>\d+)| sample (?P<sample>\d+))?$")
-
-
-def parse_where(where, corners=CORNERS):
-    """'tt' -> ('tt', None, None); 'ss_cold rfsel=3' -> ('ss_cold', 3, None);
-    'tt sample 28' -> ('tt', None, 28). Anything else fails."""
-    m = WHERE.match(where.strip())
-    if not m or m.group("corner") not in corners:
-        raise DatasheetError(f"values: unknown place {where!r}")
-    code = m.group("code")
-    sample = m.group("sample")
-    return m.group("corner"), int(code) if code else None, int(sample) if sample else None
-
-
-def read_values(path, corners=CORNERS):
-    """values.csv as a list of {row, corner, code, sample, value, unit}; every line must parse."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"no values file {path}: run `{COMMAND}` first")
-    with open(path, newline="") as f:
-        reader = csv.DictReader(f)
-        need = {"row", "where", "value", "unit"}
-        if reader.fieldnames is None or not need <= set(reader.fieldnames):
-            raise DatasheetError(f"{path}: header {reader.fieldnames} lacks {sorted(need)}")
-        out = []
-        for number, rec in enumerate(reader, 2):
-            if None in rec or any(rec[k] is None for k in need):
-                raise DatasheetError(f"{path} line {number}: wrong number of fields")
-            try:
-                value = float(rec["value"])
-            except ValueError:
-                raise DatasheetError(f"{path} line {number}: value {rec['value']!r} is not a number")
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path} line {number}: value {rec['value']!r} is not finite")
-            corner, code, sample = parse_where(rec["where"], corners)
-            out.append({"row": rec["row"], "corner": corner, "code": code, "sample": sample,
-                        "where": rec["where"].strip(), "value": value, "unit": rec["unit"]})
-    if not out:
-        raise DatasheetError(f"{path} holds no values")
-    return out
-
+# ---- each row's figure -----------------------------------------------------
 
 def expected_places(spec, corners=CORNERS):
     """The corners a row runs at, and at each how many values: its codes, or its samples."""
@@ -224,42 +181,6 @@ def summarise(spec, values, corners=CORNERS):
         out["typ"] = tv[0] if t is None else t
     else:
         out["typ"] = None
-    return out
-
-
-# ---- the model bench --------------------------------------------------------
-
-def read_model(run, corners=CORNERS):
-    """The model bench's figures and parameters at each corner, or None if the run has no
-    model bench. A corner missing, a figure missing or a line that does not parse fails."""
-    base = os.path.join(run, "spec", "model")
-    if not os.path.isdir(base):
-        return None
-    out = {}
-    for c in corners:
-        log = os.path.join(base, c, "command.log")
-        par = os.path.join(base, c, "params.json")
-        for p in (log, par):
-            if not os.path.isfile(p):
-                raise DatasheetError(f"model bench: no {os.path.relpath(p, ROOT)}")
-        figs = {}
-        for line in open(log):
-            m = re.match(r"^(\w+) = (\S+)\s*$", line)
-            if m:
-                try:
-                    figs[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    raise DatasheetError(f"{log}: {line.strip()!r} does not parse")
-            elif "miss:" in line:
-                raise DatasheetError(f"{log}: {line.strip()}")
-        missing = [k for k, _, _ in MODEL_FIGURES if k not in figs]
-        if missing:
-            raise DatasheetError(f"{log}: no {', '.join(missing)}")
-        try:
-            params = model.read_params(par)
-        except model.ModelError as err:
-            raise DatasheetError(str(err))
-        out[c] = {"figures": figs, "params": params}
     return out
 
 
@@ -356,17 +277,6 @@ def run_commit(report, started):
         if all(have.get(p) == inputs[p] for p in paths):
             return commit, paths
     return None, paths
-
-
-def run_stamp(run):
-    """The run's start (the marker file signoff writes first) and end (report.json), UTC."""
-    report = os.path.join(run, "report.json")
-    if not os.path.isfile(report):
-        raise DatasheetError(f"no {report}: run `{COMMAND}` first")
-    marker = os.path.join(run, ".signoff")
-    end = os.path.getmtime(report)
-    start = os.path.getmtime(marker) if os.path.isfile(marker) else end
-    return start, end
 
 
 def utc(t, fmt="%Y-%m-%d %H:%M"):
@@ -686,10 +596,7 @@ def core_section(run_report, core_run=CORE_RUN):
     the GDS the whole run simulated), else the README."""
     report = os.path.join(core_run, "report.json")
     if os.path.isfile(report):
-        try:
-            r = json.load(open(report))
-        except json.JSONDecodeError as err:
-            raise DatasheetError(f"{report}: {err}")
+        r = read_report(core_run)
         area = r.get("figures", {}).get("elm_core.area_um2")
         if area is None:
             raise DatasheetError(f"{report}: no elm_core.area_um2")
@@ -748,12 +655,8 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES
     if not os.path.isfile(template_path):
         raise DatasheetError(f"no template {template_path}")
     template = open(template_path).read()
-    report_path = os.path.join(run, "report.json")
     start, end = run_stamp(run)
-    try:
-        report = json.load(open(report_path))
-    except json.JSONDecodeError as err:
-        raise DatasheetError(f"{report_path}: {err}")
+    report = read_report(run)
     values = read_values(os.path.join(run, "spec", "values.csv"))
     specs = limits()
     if not os.path.isfile(pending_path):
@@ -829,7 +732,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         text, missing = build(args.run, codes_dir=args.codes)
-    except (DatasheetError, subprocess.CalledProcessError, FileNotFoundError) as err:
+    except (RunError, subprocess.CalledProcessError, FileNotFoundError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
     with open(args.out, "w") as f:

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from elm.iip3 import available_power_dbm  # noqa: E402
+from tools.core_cells import GROUPS, fingers  # noqa: E402
 
 # signoff sim CONFIG iip3 --corner C --samples 0 --out build/im3/signoff.C
 SOURCE = "build/im3/signoff.{corner}/spec/iip3/{corner}"
@@ -26,17 +27,6 @@ FB = "v(xa.xdut.xopen.fb)"
 X = "v(xa.xdut.xopen.xcore.x)"
 CORE = "xa.xdut.xopen.xcore."
 OPEN = "xa.xdut.xopen."
-
-# Device groups of the extracted core: kit cell, gate net, channel nets (drain, source)
-# and body net. Every finger whose gate and channel match belongs to the group.
-GROUPS = {
-    "Mn": ("sky130_fd_pr__nfet_01v8_lvt", "xtc_gn", ("x", "vss"), "vss"),
-    "Mp": ("sky130_fd_pr__pfet_01v8_lvt", "xtc_gp", ("xtc_hs", "x"), "xtc_hs"),
-    "Mh": ("sky130_fd_pr__pfet_01v8_lvt", "vbp", ("vdd", "xtc_hs"), "vdd"),
-    "Msf": ("sky130_fd_pr__nfet_01v8_lvt", "xbuf_gsf", ("vdd", "fb"), "vss"),
-    "Msk": ("sky130_fd_pr__nfet_01v8_lvt", "vbn", ("fb", "vss"), "vss"),
-    "S0": ("sky130_fd_pr__nfet_01v8", "xbuf_g0", ("xbuf_n1", "fbk"), "vss"),
-}
 
 # Terminal voltages a group's current depends on, as (name, plus net, minus net,
 # half-range of the fit in V). The current is the one that flows from the first
@@ -143,16 +133,8 @@ def initial_solution(run_log):
 
 def core_fingers(cells, group):
     """Lines of elm_core's extracted netlist that are fingers of the group."""
-    cell, gate, channel, _ = GROUPS[group]
-    body = cells.split(".subckt elm_core", 1)[1].split(".ends elm_core", 1)[0]
-    found = []
-    for ln in body.splitlines():
-        parts = ln.split()
-        if len(parts) > 5 and parts[0].upper().startswith("X") and parts[5] == cell:
-            d, g, s, b = parts[1:5]
-            if g == gate and {d, s} == set(channel):
-                found.append(ln)
-    return found
+    lines = cells.splitlines()
+    return [lines[i] for i in fingers(lines, group)]
 
 
 def finger_size(line):

@@ -1,4 +1,5 @@
-"""Scratch decks for the joint study's sensitivities (doc/joint_study.md).
+"""Scratch decks for the joint study's sensitivities (doc/nf_reach.md, its sections
+"Sensitivities (transistors, extracted core)" and "The study's point on the transistors").
 
 Copies the folder of one `signoff sim` run (run.sp, cells.spice with the
 extracted core) and changes one part of the copy:
@@ -29,6 +30,9 @@ import re
 import shutil
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from tools.core_cells import block, fingers  # noqa: E402
+
 CORE = "xa.xdut.xopen.xcore."
 BALUN = "xa.xdut.xopen.xbalun."
 
@@ -40,14 +44,8 @@ def _scale_m(line, factor):
     return line.rstrip("\n") + f" m={factor:.6g}\n"
 
 
-def _block(lines, name):
-    start = next(i for i, ln in enumerate(lines) if ln.lower().startswith(f".subckt {name} "))
-    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
-    return start, end
-
-
 def change_balun(lines, k, d):
-    start, end = _block(lines, "elm_balun")
+    start, end = block(lines, "elm_balun")
     times_k = ("XMsk", "XMcg", "XMrt", "XMcs", "XCcg", "XCcs", "XCret", "XRLp", "XRLn")
     for i in range(start, end):
         word = lines[i].split()[0] if lines[i].strip() else ""
@@ -65,47 +63,21 @@ def change_balun(lines, k, d):
 
 
 def change_load(lines, r):
-    start, end = _block(lines, "elm_balun")
+    start, end = block(lines, "elm_balun")
     lines[end:end] = [f"Cxload in xload 100p\n", f"Rxload xload vss {r:g}\n"]
     return lines
 
 
-def _mos(line):
-    w = line.split()
-    return w[1:5], w[5] if len(w) > 5 else ""
-
-
-def mn_fingers(lines):
-    start, end = _block(lines, "elm_core")
-    return [i for i in range(start, end) if lines[i].startswith("X")
-            and _mos(lines[i])[1] == "sky130_fd_pr__nfet_01v8_lvt"
-            and _mos(lines[i])[0][1] == "xtc_gn" and " w=7 " in lines[i] + " "]
-
-
-def mh_fingers(lines):
-    start, end = _block(lines, "elm_core")
-    return [i for i in range(start, end) if lines[i].startswith("X")
-            and _mos(lines[i])[1] == "sky130_fd_pr__pfet_01v8_lvt"
-            and _mos(lines[i])[0][1] == "vbp" and "xtc_hs" in _mos(lines[i])[0]]
-
-
-def mp_fingers(lines):
-    start, end = _block(lines, "elm_core")
-    return [i for i in range(start, end) if lines[i].startswith("X")
-            and _mos(lines[i])[1] == "sky130_fd_pr__pfet_01v8_lvt"
-            and _mos(lines[i])[0][1] == "xtc_gp"]
-
-
 def change_pair(lines, c, n):
-    for i in mh_fingers(lines):
+    for i in fingers(lines, "Mh"):
         lines[i] = _scale_m(lines[i], c)
-    for i in mn_fingers(lines):
+    for i in fingers(lines, "Mn"):
         lines[i] = _scale_m(lines[i], n)
     return lines
 
 
 def change_rl(lines, f):
-    start, end = _block(lines, "elm_core")
+    start, end = block(lines, "elm_core")
     hits = [i for i in range(start, end) if re.match(r"X\S+ x xtc_xl vss sky130_fd_pr__res_high_po_2p85 ", lines[i])]
     if len(hits) != 1:
         raise SystemExit(f"joint_decks: R_L not found once in elm_core ({len(hits)})")
@@ -116,7 +88,7 @@ def change_rl(lines, f):
 
 
 def change_rf(lines, f):
-    start, end = _block(lines, "elm_core")
+    start, end = block(lines, "elm_core")
     hits = [i for i in range(start, end)
             if re.match(r"X\S+ xbuf_nf \S+ vss sky130_fd_pr__res_high_po_2p85 ", lines[i])]
     if len(hits) != 4:
@@ -128,7 +100,7 @@ def change_rf(lines, f):
 
 
 def change_cin(lines, c):
-    start, end = _block(lines, "elm_core")
+    start, end = block(lines, "elm_core")
     lines[end:end] = [f"Cxwire in vss {c:g}\n"]
     return lines
 
@@ -138,9 +110,7 @@ def _sum(names, probe):
 
 
 def op_control(cells):
-    mn = [cells[i].split()[0] for i in mn_fingers(cells)]
-    mp = [cells[i].split()[0] for i in mp_fingers(cells)]
-    mh = [cells[i].split()[0] for i in mh_fingers(cells)]
+    mn, mp, mh = ([cells[i].split()[0] for i in fingers(cells, g)] for g in ("Mn", "Mp", "Mh"))
     nmod, pmod = "msky130_fd_pr__nfet_01v8_lvt", "msky130_fd_pr__pfet_01v8_lvt"
     lets = [
         "let vdd_ip = v(xa.vdd) - v(xa.vss)",
@@ -176,13 +146,12 @@ def op_control(cells):
 
 def read_split(folder):
     """The iip3 split at the lower level, each node's worst IM3 slope beside it."""
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     from elm.data import read_wrdata
     from elm.iip3 import iip3_sides, stage_iip3_sides_dbm
     from elm.post import iip3_levels
 
     runs = [read_wrdata(os.path.join(folder, f"iip3_{i}.dat")) for i in (1, 2)]
-    levels = iip3_levels(runs, 500e6, 510e6, 200e-9)
+    levels = iip3_levels(runs)
     sides, slopes = {}, {}
     for node, pair in levels.items():
         (p1, a1), (p2, a2) = sorted(pair, key=lambda x: x[0])

@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from elm import model  # noqa: E402
-from tools.results import CORNERS  # noqa: E402
+from tools.run_record import CORNERS  # noqa: E402
 
 CODE_NAMES = {"0": "00", "1": "01 (default)", "2": "10", "3": "11"}
 

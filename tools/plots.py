@@ -19,7 +19,7 @@ sys.path.insert(0, ROOT)
 from elm.data import read_wrdata  # noqa: E402
 from elm.noise import nf_db  # noqa: E402
 from elm.rf import db20, gain, s11  # noqa: E402
-from tools.results import CORNERS  # noqa: E402
+from tools.run_record import CORNERS  # noqa: E402
 
 
 def main(run=os.path.join(ROOT, "build", "signoff", "elm", "spec"),

@@ -1,22 +1,21 @@
 """Write the README's generated tables from the last whole sign-off run.
 
-Reads build/signoff/elm/spec/values.csv (every row's figure at every corner,
-code and sample), build/signoff/elm/report.json (the goals' figures and the
-verdict) and the headroom bench's logs (the DC point at each corner), and
-replaces the text between the README's 'results' and 'dc' markers. Run after
+Reads the run through tools/run_record.py (every row's figure at every corner,
+code and sample, the goals' figures and the verdict, the model bench) and the
+headroom bench's logs (the DC point at each corner), and replaces the text
+between the README's 'results', 'dc' and 'model' markers. Run after
 `signoff run signoff/elm.toml`:  python3 tools/results.py
 """
-import csv
 import datetime
-import json
 import os
 import re
 import sys
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RUN = os.path.join(ROOT, "build", "signoff", "elm")
-LOCK = os.path.join(ROOT, "signoff", "elm.limits.toml")
+sys.path.insert(0, ROOT)
+from tools.run_record import (CORNERS, RUN, RunError, bench_lines, bound, limits,  # noqa: E402
+                              read_model, read_report, read_values, run_view, verdicts, worst)
+
 DC_NODES = [("v_rfin", "rfin (in, fbk)"), ("v_x", "x"), ("v_gn", "gn (Mn gate)"),
             ("v_gp", "gp (Mp gate)"), ("v_ptap", "ptap (Mp's gate tap)"), ("v_pr", "pr (Mpr source, under the tap's drop)"),
             ("v_hs", "hs (Mh drain)"), ("v_gsf", "gsf (follower gate)"),
@@ -25,93 +24,6 @@ DC_NODES = [("v_rfin", "rfin (in, fbk)"), ("v_x", "x"), ("v_gn", "gn (Mn gate)")
             ("head_margin_mv", "head margin, Mh V_SD - V_DSAT (mV)"),
             ("mp_margin_mv", "Mp margin, V_SD - V_DSAT (mV)"),
             ("stack_spare_mv", "stack spare, vdd - (x + V_DSAT(Mp) + 0.1 + V_DSAT(Mh) + 0.05 V) (mV)")]
-
-
-def corners():
-    """The corner names, in the locked limits file's order."""
-    with open(LOCK, "rb") as f:
-        return [c["name"] for c in tomllib.load(f)["corner"]]
-
-
-CORNERS = corners()
-
-
-def limits():
-    """The locked rows, then the project's own rows of signoff/elm.toml."""
-    specs = {}
-    for path in (LOCK, os.path.join(ROOT, "signoff", "elm.toml")):
-        with open(path, "rb") as f:
-            specs.update({s["name"]: s for s in tomllib.load(f).get("spec", [])})
-    return specs
-
-
-def bound(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
-    return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
-
-
-def worst(spec, values):
-    """The value to show for several (codes, samples): the one nearest its bound."""
-    if "min" in spec and "max" not in spec:
-        return min(values)
-    if "max" in spec and "min" not in spec:
-        return max(values)
-    return None
-
-
-def run_view(report):
-    """What the whole-amplifier benches simulated: the blocks that have a layout in
-    signoff/elm.blocks.toml extracted, the others as schematics (signoff's own note
-    names those). values.csv labels every row 'schematic' even with a drawn block
-    in the deck (doc/failures.md), so the view is taken from here."""
-    with open(os.path.join(ROOT, "signoff", "elm.blocks.toml"), "rb") as f:
-        drawn = [c["name"] for c in tomllib.load(f).get("cell", []) if c.get("layout")]
-    notes = report.get("checks", {}).get("spec", {}).get("notes", [])
-    schematic = [n.split(":", 1)[0] for n in notes if "with no layout extracted" in n]
-    if not drawn:
-        return "schematic"
-    return f"{', '.join(drawn)} extracted" + (f"; {schematic[0]} schematic" if schematic else "")
-
-
-def verdicts(report):
-    """signoff's own word on each row: the spec items, and the stretch rows' notes."""
-    spec = report.get("checks", {}).get("spec", {})
-    out = {}
-    for item in spec.get("items", []):
-        word = {"pass": "met", "fail": "missed", "error": "no figure"}.get(item["status"],
-                                                                           item["status"])
-        if "pending" in item:
-            word += " (signoff/pending)"
-        out[item["name"]] = (word, item.get("text", ""))
-    for note in spec.get("notes", []):
-        m = re.match(r"stretch row (\S+), (\w+)[^:]*: (.*)$", note)
-        if m:
-            out[m.group(1)] = (f"stretch, {m.group(2)}", m.group(3))
-    return out
-
-
-def from_logs(spec):
-    """A row with no value in values.csv: its bench's own lines at each corner."""
-    bench, name = spec["figure"].split(".", 1)
-    cells = {}
-    for c in CORNERS:
-        folder = os.path.join(RUN, "spec", bench, c)
-        for log in ("post.log", "run.log"):
-            path = os.path.join(folder, log)
-            if not os.path.isfile(path):
-                continue
-            for line in open(path):
-                line = line.strip()
-                m = re.match(rf"^{re.escape(name)} = (\S+)$", line)
-                if m:
-                    cells[c] = f"{float(m.group(1)):.4g}"
-                elif "miss:" in line:
-                    cells[c] = "miss: " + line.split("miss:", 1)[1].strip()
-    return cells
 
 
 def results_table(rows, specs, report):
@@ -127,14 +39,14 @@ def results_table(rows, specs, report):
         word = said.get(name, ("not judged", ""))[0]
         row_view = model_view(view) if spec["figure"].startswith("model.") else view
         if not got:
-            cells = from_logs(spec) if "." in spec["figure"] else {}
+            cells = bench_lines(spec["figure"]) if "." in spec["figure"] else {}
             view_here = row_view if cells else ""
             out.append(f"| {name} | {bound(spec)} | " + " | ".join(cells.get(c, "") for c in CORNERS)
                        + f" | {word} | {view_here} |")
             continue
         cells = []
         for c in CORNERS:
-            vals = [float(r["value"]) for r in got if r["where"].split()[0] == c]
+            vals = [r["value"] for r in got if r["corner"] == c]
             if not vals:
                 cells.append("")
                 continue
@@ -142,7 +54,7 @@ def results_table(rows, specs, report):
             w = vals[0] if w is None else w
             note = ""
             if len(vals) > 1:
-                note = f" ({len(vals)} {'samples' if 'sample' in got[0]['where'] else 'codes'})"
+                note = f" ({len(vals)} {'samples' if got[0]['sample'] is not None else 'codes'})"
             cells.append(f"{w:.4g}{note}")
         out.append(f"| {name} | {bound(spec)} | " + " | ".join(cells)
                    + f" | {word} | {row_view} |")
@@ -179,14 +91,11 @@ MODEL_PARAMS = [("gm_n", 1e3, "gm_n (mS)"), ("gm_p", 1e3, "gm_p (mS)"), ("g_o", 
 
 
 def model_table(run=RUN):
-    """The `model` bench's figures (command.log) and parameters (params.json) at each corner,
-    read by the datasheet's reader (tools/datasheet.py), which fails on anything missing."""
-    if ROOT not in sys.path:
-        sys.path.insert(0, ROOT)
-    from tools.datasheet import DatasheetError, read_model
+    """The `model` bench's figures (command.log) and parameters (params.json) at each corner;
+    anything missing fails."""
     try:
         got = read_model(run)
-    except DatasheetError as err:
+    except RunError as err:
         raise SystemExit(f"model bench: {err}")
     if got is None:
         raise SystemExit("the whole run has no model bench")
@@ -234,10 +143,11 @@ def replace(text, marker, body):
 
 def main():
     values = os.path.join(RUN, "spec", "values.csv")
-    if not os.path.isfile(values):
-        raise SystemExit("no build/signoff/elm/spec/values.csv: run `signoff run signoff/elm.toml`")
-    rows = list(csv.DictReader(open(values)))
-    report = json.load(open(os.path.join(RUN, "report.json")))
+    try:
+        rows = read_values(values)
+        report = read_report(RUN)
+    except RunError as err:
+        raise SystemExit(f"results: {err}")
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(values)).strftime("%Y-%m-%d")
     head = (f"Generated by tools/results.py from the run `signoff run signoff/elm.toml` of "
             f"{stamp} (verdict {report.get('verdict')}); the view column says whether each row ran on "
