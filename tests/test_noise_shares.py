@@ -25,19 +25,22 @@ def listing(name):
     return read_noise_listing(os.path.join(CASES, name))
 
 
-def test_known_parts_at_500_mhz():
-    f1, blocks, devices = noise_shares(listing("noise_dev_ok.dat"))
-    assert f1 == pytest.approx(1.5, rel=1e-6)
-    assert devices["mn"] == pytest.approx(0.60, rel=1e-6)
-    assert devices["mp"] == pytest.approx(0.15, rel=1e-6)
-    assert devices["rf"] == pytest.approx(0.12, rel=1e-6)      # resistor and switch
-    assert devices["balun"] == pytest.approx(0.30, rel=1e-6)
-    assert devices["rest"] == pytest.approx(0.33, rel=1e-6)
-    assert blocks["core"] == pytest.approx(0.945, rel=1e-6)
-    assert blocks["balun"] == pytest.approx(0.30, rel=1e-6)
-    assert blocks["bias"] == pytest.approx(0.075, rel=1e-6)
-    assert blocks["top"] == pytest.approx(0.03, rel=1e-6)
-    assert blocks["bench"] == pytest.approx(0.15, rel=1e-6)
+# F - 1, its parts by device (rf: resistor and switch) and by block, at 500 MHz and 1 GHz
+KNOWN = {
+    500e6: (1.5, {"mn": 0.60, "mp": 0.15, "rf": 0.12, "balun": 0.30, "rest": 0.33},
+            {"core": 0.945, "balun": 0.30, "bias": 0.075, "top": 0.03, "bench": 0.15}),
+    1e9: (2.0, {"mn": 0.50, "mp": 0.10, "rf": 0.16, "balun": 0.60, "rest": 0.64},
+          {"core": 0.90, "balun": 0.60, "bias": 0.20, "top": 0.04, "bench": 0.26}),
+}
+
+
+@pytest.mark.parametrize("f0", sorted(KNOWN))
+def test_known_parts(f0):
+    f1, blocks, devices = noise_shares(listing("noise_dev_ok.dat"), f0=f0)
+    want_f1, want_devices, want_blocks = KNOWN[f0]
+    assert f1 == pytest.approx(want_f1, rel=1e-6)
+    assert devices == pytest.approx(want_devices, rel=1e-6)
+    assert blocks == pytest.approx(want_blocks, rel=1e-6)
     assert sum(blocks.values()) == pytest.approx(f1, rel=1e-6)
 
 
@@ -49,21 +52,6 @@ def test_other_rows_are_not_500_mhz():
     assert devices["mp"] == pytest.approx(1.20, rel=1e-6)
     # half-way between 500 and 600 MHz the powers interpolate: F - 1 = 1.0
     assert noise_shares(listing("noise_dev_ok.dat"), f0=550e6)[0] == pytest.approx(1.0, rel=1e-6)
-
-
-def test_known_parts_at_1_ghz():
-    f1, blocks, devices = noise_shares(listing("noise_dev_ok.dat"), f0=1e9)
-    assert f1 == pytest.approx(2.0, rel=1e-6)
-    assert devices["mn"] == pytest.approx(0.50, rel=1e-6)
-    assert devices["mp"] == pytest.approx(0.10, rel=1e-6)
-    assert devices["rf"] == pytest.approx(0.16, rel=1e-6)
-    assert devices["balun"] == pytest.approx(0.60, rel=1e-6)
-    assert devices["rest"] == pytest.approx(0.64, rel=1e-6)
-    assert blocks["core"] == pytest.approx(0.90, rel=1e-6)
-    assert blocks["bias"] == pytest.approx(0.20, rel=1e-6)
-    assert blocks["top"] == pytest.approx(0.04, rel=1e-6)
-    assert blocks["bench"] == pytest.approx(0.26, rel=1e-6)
-    assert sum(blocks.values()) == pytest.approx(f1, rel=1e-6)
 
 
 def test_figures_at_500_mhz_and_1_ghz_are_not_swapped():
