@@ -469,6 +469,36 @@ not kept in the project.
   slip (XS1's gate on vss); on a copy of the project, stability at ss_cold, rfsel 2 read
   rf_code_map 179.7 % (signoff sim, schematic): caught.
 
+- **The iip3 bench took 6 min 47 s at ss_cold.** Both transients stepped at 10 ps with reltol
+  1e-4 for 300 ns, far finer than the FFT needs: it resamples the last 200 ns onto 8192 points
+  and accepts simulator steps up to 98 ps. Fix: 40 ps and ngspice's default reltol, with the
+  record kept at 300 ns. `signoff sim signoff/elm.toml iip3 --corner C --samples 0`, extracted
+  core, two runs at a time on this machine beside other users' runs; the old figures on commit
+  241ce75 (ss_cold's from a run on that commit before this change), the new on commit 9575930:
+
+  | corner | transient | time (s) | iip3 (dBm) | core | CG side | CS side |
+  |---|---|---|---|---|---|---|
+  | ss_cold | 10 ps, reltol 1e-4 | 407 | -11.067 | -9.530 | -4.754 | -6.646 |
+  | ss_cold | 40 ps | 123 | -11.078 | -9.543 | -4.761 | -6.653 |
+  | ss_hot | 10 ps, reltol 1e-4 | 420 | -10.910 | -10.053 | -3.436 | -3.519 |
+  | ss_hot | 40 ps | 109 | -10.919 | -10.063 | -3.444 | -3.522 |
+  | ff_hot | 10 ps, reltol 1e-4 | 410 | -9.882 | -8.033 | -5.139 | -5.622 |
+  | ff_hot | 40 ps | 119 | -9.895 | -8.047 | -5.162 | -5.625 |
+
+  Every figure moved by 0.023 dB or less and every IM3 slope stayed within 3 +- 0.3. A shorter
+  record did not hold. A 100 ns window puts 490, 500, 510 and 520 MHz on neighbouring bins,
+  which the Hann window mixes (elm/iip3.py now refuses that). With a raised cosine of four to
+  seven periods in 100 ns instead, whose leakage falls four or more bins away, and with a 200 ns
+  Hann window ending at 220 or 250 ns, the CG side moved by 0.10 to 0.37 dB at ss_cold (scratch
+  copies of the deck under plain ngspice, 40 ps): fb's DC is still settling there, and the split
+  figures follow the window's place in the record. An 80 ps step moved the core's figure by
+  0.08 dB at ss_cold (same scratch copies), too near the 0.1 dB allowed.
+- **The rf1_switch_gate_to_vss patch was re-made for design/buffer.spice's shifted lines** when
+  the code map moved to design/rf_codes.toml (same slip, XS1's gate on vss, and its header).
+  On a copy of the project with the patch applied and the layout built again, stability at
+  ss_cold, rfsel 2 read rf_code_map 180.56 % (signoff sim, extracted core, commit 5a4cc2d):
+  caught.
+
 ## Layout (layout/core.tcl)
 
 - **Every via of the first drawing was open.** `signoff extract`: 393 nets

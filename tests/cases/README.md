@@ -3,7 +3,10 @@
 Small ngspice `wrdata` files (wr_singlescale, wr_vecnames) for the
 measurement code's tests: one well-formed file and three broken ones
 (an unparsed number, a short row, a value that is not finite), each of
-which must fail. Written by hand for these tests.
+which must fail. Written by hand for these tests. ac_fall.dat is the `ac`
+bench's layout with the core's input, x and fb: gain 20x at 0.2 GHz and 10x
+at 1 GHz (a fall of 6.02 dB), x over the core's input 16x and 12x, fb over
+x 0.75 and 0.70 (values computed from those stated gains and phases).
 
 Noise listings (`wrdata FILE all` of the noise1 plot, the layout the
 `noise` bench writes to noise_dev.dat), made for tests/test_noise_shares.py
@@ -11,7 +14,9 @@ with F - 1 = 1.5 at 500 MHz and stated shares (see that file):
 noise_dev_ok.dat (schematic names), noise_dev_extracted.dat (the core's
 devices renumbered, its instance path kept), noise_dev_source_missing.dat
 (one source left out, so the rest add to 90 % of the output power) and
-noise_dev_garbled.dat (an unparsed number); the last two must fail.
+noise_dev_garbled.dat (an unparsed number); the last two must fail. Each
+listing has a row at 1 GHz with F - 1 = 2.0 and the shares stated in
+tests/test_noise_shares.py (values computed from those shares).
 noise_dev_generator_nan.dat has one switch generator written as -nan (as
 ngspice 45 writes a switch's channel noise at V_DS = 0): it must pass with a
 note; noise_dev_total_nan.dat has that device's total as -nan: it must fail.
@@ -40,3 +45,19 @@ Wiring capacitance reader (tests/test_wiring.py): wiring_ok.spice, a
 subcircuit whose capacitors name one net pair in both orders, and
 wiring_garbled.spice, with an unparsed value, which must fail
 (wiring_missing.spice is deliberately absent). Written by hand.
+
+R_F code map reader (tests/test_rf_codes.py): copies of design/rf_codes.toml
+with code 10 left out, code 10's ratio garbled (not TOML), code 11's ratio
+written as text, and code 01 given twice; each must fail
+(rf_codes_none.toml is deliberately absent).
+
+`make run`'s table (tests/test_results_table.py): run_logs/CASE/BENCH.log
+are the output of real `signoff sim` runs, each closed by the exit line that
+the Makefile adds: ran/ac.log (ss_hot, every row met), row_missed/noise.log
+(ss_hot, the row nf missed), deck_broken/ac.log (tt, in a scratch copy of
+the project with the deck's amplifier instance renamed, so ngspice refused
+it) and folder_busy/ac.log (tt, a second run on the folder of a first).
+
+Device groups of the extracted core (tests/test_core_cells.py):
+core_fingers.spice, a hand-written extracted netlist with two Mn fingers,
+the clamp on Mn's gate, one Mp finger, two Mh fingers and decoys.
