@@ -92,13 +92,31 @@ committed).
     make run        # the main benches at tt through `signoff sim`, and a table of their rows
     make crossings  # once, outside CI: the crossings (doc/crossings.md)
     make results    # after a whole run: the README's tables and plots
-    make datasheet  # after a whole run: doc/datasheet.md (runs `make codes`, ~7 min)
+    make datasheet  # after a whole run: doc/datasheet.md (runs `make codes`)
     make reach      # the joint study doc/nf_reach.md (runs the model bench at three corners)
     make im3split   # the core's IM3 at fb split by mechanism at ss_cold and ss_hot (doc/core_im3.md)
 
-`make run CORNER=ss_cold` runs the same at another corner. After a whole
-run, `make results` rewrites the tables and the plot above (`make dc` runs
-the headroom bench at each corner for the DC table).
+`make run CORNER=ss_cold` runs the same at another corner. Each bench runs
+into its own folder (build/run/BENCH), and its output goes to
+build/run/BENCH.log. The table at the end shows every row as `signoff sim`
+printed it, and one "no result" line for each bench that could not run
+(SIGNOFF ERROR, no figure, a row not measured). A row that misses is shown
+and does not fail the target, but a bench with no result does, after the
+others have run. After a whole run, `make results` rewrites the tables and
+the plot above (`make dc` runs the headroom bench at each corner for the DC
+table).
+
+How long the targets take on this machine (8 cores, shared with other
+runs), from runs on commit 8329540 of 2026-12-23:
+
+| target | time | run |
+|---|---|---|
+| `make layout` | 4 s | measured (Magic, headless) |
+| `make pytest` | 4 s | measured (240 tests) |
+| `make run` | 344 s | measured at tt: ac about 19 s, noise 16, iip3 133, headroom 12, startup 30, tran 74, stability 42 (its four codes at once), bias_loop 18 |
+| `make test` | not measured here | 763 s by `.ci/run` on commit 87c672b, before the iip3 bench's cut |
+| `make datasheet` | not measured here | `make codes` runs the ac and noise benches at four codes and five corners |
+| `make crossings`, `make results`, `make dc`, `make reach`, `make im3split` | not measured here | |
 
 ## How the bias holds the match
 
@@ -246,7 +264,8 @@ bench at ss_cold, ss_hot and ff_hot and from tools/nf_reach_data.toml).
 | path | what |
 |---|---|
 | design/transconductor.spice | elm_tc: Mn + Mp complementary common source, head Mh, C_S, R_L |
-| design/buffer.spice | elm_buffer: source follower, its sink, the R_F array and switches (code ratios stated there) |
+| design/buffer.spice | elm_buffer: source follower, its sink, the R_F array and switches |
+| design/rf_codes.toml | the R_F codes: pins, branches on, nominal R_F, resistor ratio and the stated impedance ratio that the row rf_code_map holds each code to (read by elm/rf_codes.py for the stability bench and the datasheet) |
 | design/core.spice | elm_core: elm_tc + elm_buffer + R_B (the drawn part) |
 | layout/core.tcl | the drawn core: one Magic script with the kit's device generators (`make layout`) |
 | design/bias.spice | elm_bias: constant-gm beta multiplier, drain-equalising loop, start-up |
@@ -254,10 +273,10 @@ bench at ss_cold, ss_hot and ff_hot and from tools/nf_reach_data.toml).
 | design/lna.spice | elm_lna_open (both loops brought out) and elm_lna (the IP's pins) |
 | benches/*.sp | ac, noise, iip3, headroom, startup, tran, stability, bias_loop; core (the drawn core's own row) |
 | benches/lib/ | bench package: 50 ohm port with bond wire and pad, supply bond wires, stand-in mixer, wrappers |
-| elm/ | measurement code: S11 and gain, NF, IIP3 from the FFT, loop gain and phase margin, settling; model.py (the loop's equations) and modelbench.py (the `model` bench) |
+| elm/ | measurement code: S11 and gain, NF, IIP3 from the FFT, loop gain and phase margin, settling, the R_F code map's reader (rf_codes.py); model.py (the loop's equations) and modelbench.py (the `model` bench) |
 | tests/ | pytest cases of known answer for elm/; tests/cases/ holds their hand-written inputs |
 | signoff/ | elm.toml (the amplifier's configuration), elm.blocks.toml (its blocks and benches), elm_core.toml (the drawn core, kind analog), the two limits files (copies of the lock), crossings.toml (`make crossings`), pending (open items) |
-| tools/ | the README's tables and plots (results.py, plots.py, model_curves.py), the datasheet (datasheet.py, datasheet_template.md), the joint study (nf_reach.py, its transistor figures nf_reach_data.toml, and joint_decks.py, which writes the scratch decks they came from), the crossings' record (crossings.py), the layout's picture (core_layout_png.py), the core's IM3 split by mechanism (im3_split.py, `make im3split`) |
+| tools/ | the reader of a whole run (run_record.py) used by the README's tables and plots (results.py, plots.py, model_curves.py) and the datasheet (datasheet.py, datasheet_template.md); `make run`'s table (results_table.py); the joint study (nf_reach.py, its transistor figures nf_reach_data.toml, and joint_decks.py, which writes the scratch decks they came from); the crossings' record (crossings.py); the layout's picture (core_layout_png.py); the core's IM3 split by mechanism (im3_split.py, `make im3split`); the extracted core's device groups (core_cells.py), used by joint_decks.py and im3_split.py |
 | [doc/datasheet.md](doc/datasheet.md) | the datasheet: pins, R_F codes, operating conditions, every row as typ/min/max marked model or extracted, the model's figures, plots; written by `make datasheet` (tools/datasheet.py, tools/datasheet_template.md) from the last whole run |
 | doc/ | failures.md (design failures, causes, fixes), design_review.rst (review findings, their tests and latest results), crossings.md, nf_reach.md, core_im3.md, curves.png, model_noise.png, core_layout.png |
 
