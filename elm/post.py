@@ -19,11 +19,13 @@ from .iip3 import (available_power_dbm, iip3_two_levels, iip3_two_levels_sides, 
                    stage_iip3_sides_dbm, tone_amplitudes)
 from .noise import nf_db, noise_shares, read_noise_listing, unlisted_generators
 from .rf import db20, gain, s11
+from .rf_codes import SOURCE as RF_CODES, read_rf_codes
 from .settle import settle_time, startup_figure
 from .stability import phase_margin, tian_loop_gain
 
 BAND = (200e6, 1e9)          # the specification's band
 S11_BAND = (200e6, 800e6)    # S11 row's band
+F_200M = 200e6
 F_500 = 500e6
 F_1G = 1e9
 
@@ -38,50 +40,48 @@ I_BUDGET_A = 13.5e-3
 I_DEAD_A = 0.1 * I_BUDGET_A
 
 # R_F codes (rfsel = 2*rf1 + rf0): the ratio of each code's R_F to code 01 is
-# stated by the design, on the line '* rf_ratio: 00=... 01=... 10=... 11=...'
-# beside the array in design/buffer.spice. The stability bench reads the
-# impedance into the open fbk node and prints how far each code is from it
-# (the project's row rf_code_map holds it within 10 %).
-RF_RATIO_SOURCE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                               "design", "buffer.spice")
-
-
-def stated_rf_ratios(path=RF_RATIO_SOURCE):
-    """{rfsel: ratio} from the design's rf_ratio line; all four codes or an error."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing {path}: no stated R_F ratios")
-    lines = [ln for ln in open(path) if ln.lstrip("*").strip().startswith("rf_ratio:")]
-    if len(lines) != 1:
-        raise MeasurementError(f"{path}: expected one 'rf_ratio:' line, found {len(lines)}")
-    ratios = {}
-    for item in lines[0].split("rf_ratio:", 1)[1].split():
-        try:
-            code, value = item.split("=")
-            ratios[int(code, 2)] = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}: unparsed rf_ratio item {item!r}") from None
-    if sorted(ratios) != [0, 1, 2, 3] or ratios[1] != 1.0:
-        raise MeasurementError(f"{path}: rf_ratio must give codes 00-11 with 01 = 1")
-    return ratios
+# stated in design/rf_codes.toml. The stability bench reads the impedance into
+# the open fbk node and prints how far each code is from it (the project's row
+# rf_code_map holds it within 10 %).
+def stated_rf_ratios(path=RF_CODES):
+    """{rfsel: ratio} from the design's code map; all four codes or an error."""
+    return {code: float(entry["ratio"]) for code, entry in read_rf_codes(path).items()}
 
 
 def fmt(name, value):
     return f"{name} = {value:.4f}"
 
 
+# The ac bench's inner nets: the core's input (the pin's net past the bond wire), x (the
+# pair's drains, inside elm_core; the extracted core keeps the name) and fb.
+RFIN_NET = "v(xa.rfin)"
+X_NET = "v(xa.xdut.xopen.xcore.x)"
+FB_NET = "v(xa.xdut.xopen.fb)"
+
+
 def ac_figures(d):
+    """The rows' figures, the gain's fall across the band (pin to differential output, gain
+    at 0.2 GHz less gain at 1 GHz, dB: positive when the gain falls), and the core's stages
+    at both band edges: x over its input (the pair and R_L) and fb over x (the follower)."""
     f = column(d, "frequency")
     s = s11(column(d, "v(pin)"), column(d, "v(src)"))
     g = gain(column(d, "v(outp)") - column(d, "v(outn)"), column(d, "v(pin)"))
     band = in_band(f, *BAND)
     s11_band = in_band(f, *S11_BAND)
-    return {
+    fig = {
         "gain_min_db": float(db20(g[band]).min()),
         "gain_500_db": float(db20(at_frequency(f, g, F_500))),
         "s11_max_db": float(db20(s[s11_band]).max()),
         "s11_1g_db": float(db20(at_frequency(f, s, F_1G))),
         "s11_band_max_db": float(db20(s[band]).max()),
+        "gain_fall_db": float(db20(at_frequency(f, g, F_200M)) - db20(at_frequency(f, g, F_1G))),
     }
+    x_over_rfin = gain(column(d, X_NET), column(d, RFIN_NET))
+    fb_over_x = gain(column(d, FB_NET), column(d, X_NET))
+    for label, f0 in (("200m", F_200M), ("1g", F_1G)):
+        fig[f"x_over_rfin_{label}_db"] = float(db20(at_frequency(f, x_over_rfin, f0)))
+        fig[f"fb_over_x_{label}_db"] = float(db20(at_frequency(f, fb_over_x, f0)))
+    return fig
 
 
 def noise_figures(d):
@@ -92,33 +92,41 @@ def noise_figures(d):
 
 
 def noise_share_figures(listing):
-    """Parts of F - 1 at 500 MHz (elm/noise.py): by block always, by device on a schematic.
+    """Parts of F - 1 at 500 MHz and at 1 GHz (elm/noise.py): by block always, by device on
+    a schematic. At 500 MHz they are f1_500, f1_blk_BLOCK and f1_DEVICE; at 1 GHz f1_1g,
+    f1_1g_blk_BLOCK and f1_1g_DEVICE.
 
     Returns (figures, notes): lines without '=' saying what the listing leaves
     out: the per-device parts when the core's devices are not listed by their
     schematic names (an extracted core), and any generator ngspice wrote as nan.
     """
-    f_minus_1, blocks, devices = noise_shares(listing, F_500)
-    fig = {"f1_500": f_minus_1}
-    fig.update({f"f1_blk_{k}": v for k, v in blocks.items()})
+    fig = {}
+    devices = None
+    for prefix, total, f0 in (("f1_", "f1_500", F_500), ("f1_1g_", "f1_1g", F_1G)):
+        f_minus_1, blocks, devices = noise_shares(listing, f0)
+        fig[total] = f_minus_1
+        fig.update({f"{prefix}blk_{k}": v for k, v in blocks.items()})
+        if devices is not None:
+            fig.update({f"{prefix}{k}": v for k, v in devices.items()})
     notes = [f"noise: ngspice gave nan for the generator {n}; its device's total "
              "(and the noise figure) leave it out" for n in unlisted_generators(listing)]
     if devices is None:
         notes.append("noise: per-device parts of F-1 (Mn, Mp, R_F) not found in the listing: "
                      "the core's devices are not under their schematic names; block parts only")
-    else:
-        fig.update({f"f1_{k}": v for k, v in devices.items()})
     return fig, notes
 
 
 # The iip3 bench's nodes: the differential output (the row), the core's output fb
 # (a net on elm_lna_open's level, kept by name after extraction) and each balun
 # side's output (outp: the common-gate side, outn: the common-source side).
-FB_NET = "v(xa.xdut.xopen.fb)"
 IIP3_NODES = {"out": None, "fb": FB_NET, "outp": "v(outp)", "outn": "v(outn)"}
+# the bench's tones, and the FFT's window: the last 200 ns of each transient, whole periods
+# of every tone and product, two 5 MHz bins between neighbours
+IIP3_F1, IIP3_F2 = 500e6, 510e6
+IIP3_WINDOW_S = 200e-9
 
 
-def iip3_levels(runs, f1, f2, window_s):
+def iip3_levels(runs, f1=IIP3_F1, f2=IIP3_F2, window_s=IIP3_WINDOW_S):
     """{node: [(p_in_dbm, amps), ...]} over the runs, one entry per level."""
     im_lo, im_hi = im3_frequencies(f1, f2)
     by_node = {node: [] for node in IIP3_NODES}
@@ -135,7 +143,7 @@ def iip3_levels(runs, f1, f2, window_s):
     return by_node
 
 
-def iip3_figures(runs, f1=500e6, f2=510e6, window_s=200e-9):
+def iip3_figures(runs, f1=IIP3_F1, f2=IIP3_F2, window_s=IIP3_WINDOW_S):
     """runs: two data sets with time, v(src), v(outp), v(outn) and fb.
 
     iip3_dbm (the row) is the differential output's figure; a miss there is a
