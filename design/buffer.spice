@@ -27,8 +27,14 @@ XMrn sref sref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd
 * 45 fingers at ~I_u each: the follower's own V_GS curvature sets the core's IM3 at the cold
 * corners, and more gm cuts it; short L for gm per gate capacitance, since its Cgd loads x
 XMsf vdd gsf fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=45 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 45 NU on vbn, the follower's current
-XMsk fb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=45 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* 45 NU on the filtered vbn, the follower's current
+XMsk fb vbs vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=45 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* sink gate filter
+* ~10 kohm into ~11 pF of its own (corner ~1.5 MHz) keeps the bias's noise off fb. The sink's
+* gates alone would not do: their Cgd would put part of fb back onto them.
+XRfs vbn vbs vss sky130_fd_pr__res_xhigh_po_0p69 l=3.1
+XCfs vss vbs vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * R_F array
 * The array is DC-isolated from fb by C_F and held at 0 V, so every switch sees V_GS = vdd.

@@ -20,6 +20,7 @@ set MPR {3.17 0.35 1}  ;# Mp's gate tap: diode at Mp's density
 set MPK {7 0.35 1}     ;#   its sink (NU on vbn)
 set MSF {5 0.15 45}    ;# follower
 set MSK {7 0.35 45}    ;# its sink (45 x NU)
+set MCF {20 4 5 4}     ;#   its gate filter's cap: w, l, fingers a row, rows (20 fingers)
 set MQ1 {7 0.35 1}     ;# replica tap: NU on vbn
 set MQ2 {20 0.35 1}    ;#   PU diode
 set MRP {20 0.35 1}    ;#   PU mirror
@@ -36,10 +37,11 @@ set SEG_L 50
 set RGN_L 800 ; set RHOLD_L 400
 set RGP_L 10 ; set RG0_L 20 ; set RG1_L 20
 set RGS_L 2.1 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of that width)
+set RFS_L 3.1 ; set RFS_W 0.69   ;# sink's gate filter resistor
 # Channel tracks (metal2), bottom to top, with widths (um).
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
-  nf 0.6  vbn 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 2.0  x 1.0  vss 0.6
+  nf 0.6  vbn 0.6  vbs 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 2.0  x 1.0  vss 0.6
   ptap 0.6  pr 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  in 0.6  gp 0.6  gn 0.6
 }
 set TRACK_GAP 0.6
@@ -179,7 +181,7 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38} {sdgap 1.0}} {
         via m2 [expr {$rx-$wsd/2.0}] [expr {$yc-0.25}] [expr {$rx+$wsd/2.0}] [expr {$yc+0.25}]
         riser $net $rx $yc A $wsd
     }
-    set ::MOSINFO($inst) [list $x0 $oy $gl $gy2 $rs $ya1 $ya2 $yac $wsd]
+    set ::MOSINFO($inst) [list $x0 $oy $gl $gy2 $rs $ya1 $ya2 $yac $wsd $rd $bx1 $by1 $bx2 $by2]
     # body: the ring's top side
     set yr [expr {$oy + $hw + ($pmos ? 0.83 : 0.785)}]
     set bxr $ox
@@ -321,7 +323,7 @@ foreach {inst gen size d gg s b wsd wg sdgap after} [list \
     xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd 0.4 0.38 1.0 1.5 \
     xmrs nfet_01v8_lvt $MRS stap stap sref vss 0.4 0.38 1.0 1.5 \
     xmrn nfet_01v8_lvt $MRN sref sref vss  vss 0.4 0.38 1.0 1.5 \
-    xmsk nfet_01v8_lvt $MSK fb   vbn  vss  vss 1.0 0.38 1.0 1.5 \
+    xmsk nfet_01v8_lvt $MSK fb   vbs  vss  vss 1.0 0.38 1.0 1.5 \
     xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 0.38 1.0 1.5 \
     xmcl nfet_01v8_lvt $MCL x    x    gn   vss 0.4 0.38 3.0 1.5 \
     xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 0.6 1.0 3.0 \
@@ -342,10 +344,11 @@ if {$cya1 < $noy - $ngy2 || $cya2 > $noy + $ngy2} {
 r m2 [expr {$crs - $cw/2.0}] $cya1 [expr {$ngl + 0.19}] $cya2
 
 # A device drawn as rows of fingers under one another, each row its own generator
-# cell from x; size is {w l fingers-a-row rows}. Returns the x after the rows.
-proc rows {inst gen size x d gn s b wsd wg gap} {
+# cell from x, the first row's top at y (row A's top unless given); size is {w l
+# fingers-a-row rows}. Returns the x after the rows.
+proc rows {inst gen size x d gn s b wsd wg gap {y ""}} {
     lassign $size w l nf nrows
-    set y $::YA
+    if {$y eq ""} { set y $::YA }
     for {set i 0} {$i < $nrows} {incr i} {
         lassign [mos $inst$i sky130_fd_pr__$gen [list $w $l $nf] [expr {$x + 0.5}] $y $d $gn $s $b $wsd $wg] cx ybot
         set y [expr {$ybot - $gap}]
@@ -359,6 +362,12 @@ set cx [expr {[rows xmh pfet_01v8_lvt $MH $cx hs vbp vdd vdd 1.0 0.38 2.0] + 1.5
 
 # C_S in rows (gate hs; drain, source and body vss)
 set cx [rows xcs nfet_01v8 $CS $cx vss hs vss vss 1.0 2.0 1.0]
+
+# the sink's gate filter cap in rows under the sink (gate vbs; drain, source and body
+# vss), 2 um right of its left edge, so that its risers run up through the sink clear
+# of the sink's own gate, body, drain and source risers
+lassign $MOSINFO(xmsk) -> -> -> -> -> -> -> -> -> -> kx1 ky1 kx2
+rows xcfs nfet_01v8 $MCF [expr {$kx1 + 2.0 - 0.5 + 0.265}] vss vbs vss vss 0.4 0.38 1.0 [expr {$ky1 - 1.5}]
 
 # row B, left to right: resistor array over the switches, follower coupler and its
 # gate resistor, Mp's tap drop, Mn's self-bias (x end first, gn end over Mn), then
@@ -375,6 +384,7 @@ proc segs {len} { global SEG_L ; return [expr {max(1, int(ceil($len / double($SE
 set bx [mim xcsf $CSF_M $CSF_W [expr {$bx + 1.0}] $YB x gsf]
 proc xhigh {w} { return sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $w]] }
 set bx [res xrgs [xhigh $RGS_W] $RGS_W [expr {$RGS_L/[segs $RGS_L]}] [segs $RGS_L] $bx $YB chain {stap gsf}]
+set bx [res xrfs [xhigh $RFS_W] $RFS_W [expr {$RFS_L/[segs $RFS_L]}] [segs $RFS_L] $bx $YB chain {vbn vbs}]
 set bx [res xrd sky130_fd_pr__res_high_po_2p85 2.85 $RU_L 2 $bx $YB chain {vdd pr}]
 set bx [res xrgn sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGN_L/[segs $RGN_L]}] [segs $RGN_L] $bx $YB chain {x gn}]
 set bx [mim xccp $CCP_M $MIM_W [expr {$bx + 1.0}] $YB in gp -]
