@@ -351,6 +351,62 @@ not kept in the project.
   input whose noise is not tied to the resistance it puts on fb, or Mp's output conductance
   (a longer Mp at a stated cost in the input's capacitance).
 
+- **The follower's gain and the bias's noise at the top of the band** (design review R24-R26,
+  R31, R33, R34). The whole run of 2026-12-23 (commit e81c623) read NF 4.36 dB at ss_hot, and
+  at 1 GHz there F - 1 = 1.729: Mn 0.944, Mp 0.152, R_F 0.095, the follower and its sink 0.063,
+  the balun 0.375, the bias 0.065 (M1A-D 0.049, P1A-D 0.015). fb over x read -2.72 dB at
+  0.2 GHz and -3.15 dB at 1 GHz. Runs below are `signoff sim` at one corner (extracted core,
+  2026-12-23, the working tree of this change, each in its own `--out` folder), or, where
+  marked scratch, copies of the deck such a run wrote with the extracted cells edited as
+  stated. A scratch copy of the `ac` deck also saved x and fb for fb over x.
+  - Which entry carries the bias's part (scratch copies of the `noise` deck at ss_hot, one
+    group of gates at a time fed from a copy of vbn through a noiseless 1 Mohm into 1 uF):
+    the sink's 45 gates took the bias's part at 1 GHz from 0.065 to 0.0006 and F - 1 from
+    1.729 to 1.644; the replica's NU (Mq1) left it at 0.065 and the tap's NU (Mpk) at 0.067;
+    every vbn gate of the core together gave 1.644, the same as the sink alone.
+  - Sink gate filter, kept. The sink's gates on their own node vbs, fed from vbn through a
+    res_xhigh_po (w 0.69, l 3.1: 11.2 kohm at ss_cold, 8.3 kohm at ff_hot) into 20 nfet_01v8
+    fingers of w 20, l 4 (about 11 pF at 0.7 V; corner 1.3-1.7 MHz). NF at ss_hot 4.23 dB
+    (was 4.36). F - 1 at 1 GHz 1.648: Mn 0.944, Mp 0.152, R_F 0.095, the follower and its
+    sink 0.063, the balun 0.358, the bias 0.0006. fb over x at ss_hot -2.69 dB at 0.2 GHz and
+    -2.78 dB at 1 GHz (scratch `ac` copy): the sink's Cgd no longer feeds fb onto vbn. IIP3,
+    whole / core at fb / CG side / CS side: ss_cold -9.07 / -6.14 / -6.04 / -6.29 dBm (was
+    -11.07 / -9.53 / -4.75 / -6.65), ss_hot -10.17 / -9.06 / -4.00 / -3.70 (was -10.91 / -10.05
+    / -3.44 / -3.52), ff_hot -9.44 / -7.39 / -4.96 / -5.47 (was -9.88 whole); every IM3 slope
+    within 3 +- 0.3. The 11 pF on vbn of IIP3 (core) attempt 3 lost 3 dB; this filter holds
+    only the sink's gates and gains 3.4 dB of the core's figure at ss_cold. The mechanism was
+    not split. S11 over 0.2-0.8 GHz -19.65 tt, -18.46 ss_cold, -16.57 ss_hot, -14.59 ff_cold,
+    -14.56 dB ff_hot; the least gain 23.56 dB (ss_cold). Loop margin 54.67 deg at ss_cold, code
+    11 (`stability`, `--at rfsel=3`; 54.67 before). Start-up at ss_cold 1.61 us (was 1.41 us,
+    under the 3 us aim); bias loop 83.3 deg at ss_cold (was 89.7). Not run on it: `noise` away
+    from ss_hot, `iip3` at tt and ff_cold, `stability` at other codes and corners, `startup` and
+    `bias_loop` away from ss_cold, `tran`, `headroom`, the `model` bench, the crossings and the
+    whole sign-off.
+  - Msf's body on its own source, not kept. Msf in an isolated p-well over a deep n-well on
+    vdd, with its body on fb, and its replica finger Mrs in a p-well of its own with its body on
+    sref, over the same deep n-well (drawn, Layout step 6). Magic extracts about 30 fF of the
+    well's junction on fb (fb to vdd 42.7 fF before, 72.2 fF with the well; `signoff extract`),
+    against 86 fF at ss_cold and 59 fF at ff_hot by the kit's pw2dn model for the 205 um2,
+    67 um p-well, so the missing part went into design/lna.spice as that diode (area 110 um2,
+    perimeter 67 um) for these runs. With the filter: fb over x at ss_hot -2.02 dB at 0.2 GHz
+    and -2.15 dB at 1 GHz; NF at ss_hot 4.14 dB; F - 1 at 1 GHz 1.596 (the balun 0.299, the
+    follower and its sink 0.069, the bias 0.0007). S11 -18.87 tt, -22.57 ss_cold, -18.97
+    ss_hot, -13.47 ff_cold, -14.42 dB ff_hot. The loop gain rose, so R_in fell: Re Z at the pin
+    at 200 MHz went from 43.3 to 40.7 ohm at tt, 48.2 to 44.8 ss_cold, 53.0 to 49.4 ss_hot, 35.2
+    to 33.4 ff_cold and 43.5 to 41.4 ohm ff_hot against the filter alone, so R_F about 7 %
+    higher would hold the same match; R_F's code map was not changed. IIP3 failed: at ss_cold
+    the output's IM3 grew 2.64 and 2.73 dB/dB between the two levels, outside 3 +- 0.3, so the
+    row has no value (-11.08 dBm at -40 dBm alone), and fb's grew 2.07 dB/dB (-10.06 dBm at
+    -40 dBm). At ss_hot the row read -11.14 dBm (met, slopes 2.76 and 2.72) with fb's slopes
+    2.56 and 2.48 (-10.55 dBm at -40 dBm). The body effect had cancelled part of Msf's V_GS
+    curvature at ss_cold (doc/core_im3.md, row 3d); without it the core's product is no longer
+    third order over the bench's levels. Scratch copies of the extracted deck (the body moved,
+    the whole junction as one diode of 200 um2) read the same trend: alone, the core at fb
+    -11.78 dBm at ss_cold (slopes 2.50, 2.59) and NF 4.29 dB at ss_hot; with the filter -10.16
+    dBm whole at ss_cold and -10.14 at ss_hot. Not run on it: `iip3` at ff_hot, `stability`,
+    `startup`. The 0.09 dB of NF it adds at ss_hot does not pay for a row that cannot be
+    measured at ss_cold.
+
 ## Balun (design/balun.spice)
 
 - **The CG gate bias was too high.** Two stacked diode NUs put it near 1.5 V
@@ -679,6 +735,22 @@ not kept in the project.
   w 20 um under one another, as C_S is drawn; LVS and DRC then pass. Mp's new tap (the diode Mpr
   and its sink Mpk) stands in row A between Mp and Mh, its two-RU drop in row B where the old
   divider stood, with one more channel track (pr).
+
+- **Layout step 6: the sink's gate filter, and the follower's deep n-well (not kept).** The
+  filter's MOS cap is drawn as four rows of five w 20 fingers under the sink, its left edge
+  2 um right of the sink's, so that its gate, body and source risers rise through the sink
+  clear of the sink's own; its resistor stands in row B after the follower's gate resistor,
+  and vbs has a track beside vbn. The cell grew from 509.8 x 235.4 to 513.7 x 243.6 um
+  (area 120,013 to 125,100 um2, `signoff run signoff/elm_core.toml --only drc,lvs`); Magic and
+  KLayout report no DRC violation and LVS matches. The deep n-well of the attempt that was not
+  kept (Core section) was drawn with the kit's generator (sky130::deep_nwell_draw: the well,
+  its n-well ring and the ring's n-tap) around Mrs, moved beside Msf, and Msf, 1.5 um beyond
+  their guard rings, with an n-well strip between the two p-wells and the ring's n-tap joined
+  by a via stack to Msf's drain riser (vdd) where it crosses the ring's top side. It passed DRC
+  and LVS on the first drawing and left the cell's outline unchanged. On reading the GDS back,
+  Magic makes p-well only under diffusion and tap, and extracts the p-well to deep n-well
+  junction as an area capacitance of 0.12 fF/um2 with no sidewall (about 30 fF on fb here),
+  so the rest needs an estimate beside the drawn core.
 
 ## Known limits of the tools met here
 
