@@ -378,10 +378,13 @@ not kept in the project.
     not split. S11 over 0.2-0.8 GHz -19.65 tt, -18.46 ss_cold, -16.57 ss_hot, -14.59 ff_cold,
     -14.56 dB ff_hot; the least gain 23.56 dB (ss_cold). Loop margin 54.67 deg at ss_cold, code
     11 (`stability`, `--at rfsel=3`; 54.67 before). Start-up at ss_cold 1.61 us (was 1.41 us,
-    under the 3 us aim); bias loop 83.3 deg at ss_cold (was 89.7). Not run on it: `noise` away
-    from ss_hot, `iip3` at tt and ff_cold, `stability` at other codes and corners, `startup` and
-    `bias_loop` away from ss_cold, `tran`, `headroom`, the `model` bench, the crossings and the
-    whole sign-off.
+    under the 3 us aim); bias loop 83.3 deg at ss_cold (was 89.7). `signoff run signoff/elm.toml
+    --only faults` on the same tree caught all three planted faults, and its clean copy's rows
+    read nf 3.37 tt, 3.14 ss_cold, 4.23 ss_hot, 2.52 ff_cold, 3.59 dB ff_hot; iip3 -7.59, -9.07,
+    -10.17, -7.57, -9.44 dBm; startup 1.39, 1.61, 1.86, 1.22, 1.55 us; power 23.33 mW at tt;
+    every other locked row met (extracted core). `signoff run signoff/elm_core.toml` passed
+    (core_s11 -14.56 dB worst, at ff_hot; the layout fault caught at -3.26 dB). Not run: the
+    crossings and the whole `signoff run signoff/elm.toml`.
   - Msf's body on its own source, not kept. Msf in an isolated p-well over a deep n-well on
     vdd, with its body on fb, and its replica finger Mrs in a p-well of its own with its body on
     sref, over the same deep n-well (drawn, Layout step 6). Magic extracts about 30 fF of the
