@@ -181,7 +181,7 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38} {sdgap 1.0}} {
         via m2 [expr {$rx-$wsd/2.0}] [expr {$yc-0.25}] [expr {$rx+$wsd/2.0}] [expr {$yc+0.25}]
         riser $net $rx $yc A $wsd
     }
-    set ::MOSINFO($inst) [list $x0 $oy $gl $gy2 $rs $ya1 $ya2 $yac $wsd $rd $bx1 $by1 $bx2 $by2]
+    set ::MOSINFO($inst) [list $x0 $oy $gl $gy2 $rs $ya1 $ya2 $yac $wsd $bx1 $by1]
     # body: the ring's top side
     set yr [expr {$oy + $hw + ($pmos ? 0.83 : 0.785)}]
     set bxr $ox
@@ -363,11 +363,12 @@ set cx [expr {[rows xmh pfet_01v8_lvt $MH $cx hs vbp vdd vdd 1.0 0.38 2.0] + 1.5
 # C_S in rows (gate hs; drain, source and body vss)
 set cx [rows xcs nfet_01v8 $CS $cx vss hs vss vss 1.0 2.0 1.0]
 
-# the sink's gate filter cap in rows under the sink (gate vbs; drain, source and body
-# vss), 2 um right of its left edge, so that its risers run up through the sink clear
-# of the sink's own gate, body, drain and source risers
-lassign $MOSINFO(xmsk) -> -> -> -> -> -> -> -> -> -> kx1 ky1 kx2
-rows xcfs nfet_01v8 $MCF [expr {$kx1 + 2.0 - 0.5 + 0.265}] vss vbs vss vss 0.4 0.38 1.0 [expr {$ky1 - 1.5}]
+# Draw the sink's gate filter cap in rows under the sink (gate vbs; drain, source and
+# body vss), its cell 2 um right of the sink's, so that its risers run up through the
+# sink clear of the sink's own. A cell's box reaches 0.265 um left of the x it is
+# placed at, and rows places at x + 0.5.
+lassign $MOSINFO(xmsk) -> -> -> -> -> -> -> -> -> kx1 ky1
+rows xcfs nfet_01v8 $MCF [expr {$kx1 + 2.0 + 0.265 - 0.5}] vss vbs vss vss 0.4 0.38 1.0 [expr {$ky1 - 1.5}]
 
 # row B, left to right: resistor array over the switches, follower coupler and its
 # gate resistor, Mp's tap drop, Mn's self-bias (x end first, gn end over Mn), then
