@@ -18,15 +18,17 @@ XMq1 pg vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14
 XMq2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * PU mirror
 XMrp stap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* one follower finger at the follower's density
-XMrs stap stap sref vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* one follower finger at the follower's density, its body on its source as Msf's is
+XMrs stap stap sref sref sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * diode NU
 XMrn sref sref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * follower and sink
 * 45 fingers at ~I_u each: the follower's own V_GS curvature sets the core's IM3 at the cold
 * corners, and more gm cuts it; short L for gm per gate capacitance, since its Cgd loads x
-XMsf vdd gsf fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Its body is on fb, in an isolated p-well over deep n-well on vdd: with no body effect the
+* follower passes more of x, so the noise after fb counts for less at the input.
+XMsf vdd gsf fb fb sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=45 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 45 NU on the filtered vbn, the follower's current
 XMsk fb vbs vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=45 ad=2.03 as=2.03 pd=14.58 ps=14.58
 

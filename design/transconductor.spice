@@ -2,22 +2,22 @@
 .subckt elm_tc in x vbp vbn vdd vss
 
 * head
-* 63 PH on vbp, one per NU of Mn, so Mn runs at the bias unit's density and gm_n is a multiple
+* 76 PH on vbp, one per NU of Mn, so Mn runs at the bias unit's density and gm_n is a multiple
 * of the bias's gm. PH is four PU fingers, a quarter of PU's density, so V_DSAT leaves the stack room.
-XMh hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=252 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMh hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=304 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pair
-* Mp, 10 fingers of 20 um, kept small because its Cgg per mS is about 1.5x Mn's
+* Mp, 12 fingers of 20 um, kept small because its Cgg per mS is about 1.5x Mn's
 * Its body is on its own source, in its own n-well, so hs keeps room for the head.
-XMp x gp hs hs sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Mn, 63 NU; more units cost S11 at ff_cold through the input's capacitance
-XMn x gn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=63 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMp x gp hs hs sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Mn, 76 NU; more units cost S11 at the fast corners through the input's capacitance
+XMn x gn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=76 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * input couplers
 * about 25x Mn's Cgg, under 5 % divider loss
-XCcn in gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XCcn in gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13
 * about 20x Mp's Cgg
-XCcp in gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+XCcp in gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 
 * Mn self-bias
 * ~5.9 Mohm gate to drain, divided by the x/in gain at gn, so its corner with Ccn sits far

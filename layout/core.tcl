@@ -12,9 +12,9 @@ set RU_L    8.5     ;# resistor unit RU: res_high_po_2p85, l 8.5 um
 # 15); R_L is one unit (design/transconductor.spice), on that slot; more R_L units go
 # as L pairs around the middle.
 set RU_ORDER {D B F0 B F2 B B L B B F2 B F1 B D}
-set MH  {20 0.35 63 4} ;# head Mh: w, l, fingers a row, rows (63 x PH, four fingers each)
-set MP  {20 0.35 10}   ;# Mp
-set MN  {7 0.35 63}    ;# Mn (63 x NU)
+set MH  {20 0.35 76 4} ;# head Mh: w, l, fingers a row, rows (76 x PH, four fingers each)
+set MP  {20 0.35 12}   ;# Mp
+set MN  {7 0.35 76}    ;# Mn (76 x NU)
 set MCL {2 0.15 1}     ;# start-up clamp (nfet_01v8_lvt)
 set MPR {3.17 0.35 1}  ;# Mp's gate tap: diode at Mp's density
 set MPK {7 0.35 1}     ;#   its sink (NU on vbn)
@@ -30,7 +30,7 @@ set S0  {10 0.15 2}    ;# switch of branch 0 (w 20 in all)
 set S1  {10 0.15 4}    ;# switch of branch 1 (w 40 in all)
 set CS  {20 4 50 4}    ;# C_S: w, l, fingers a row, rows (200 fingers)
 # MIM couplers: units (cap_mim_m3_1), unit side (um); columns hold MIM_NY units.
-set CCN_M 11 ; set CCP_M 4 ; set CL_M 6 ; set CF_M 9 ; set CSF_M 2
+set CCN_M 13 ; set CCP_M 5 ; set CL_M 6 ; set CF_M 9 ; set CSF_M 2
 set MIM_W 30 ; set CSF_W 25 ; set MIM_NY 3
 # res_xhigh_po lengths (um), drawn as equal straight segments in series (LVS merges them)
 set SEG_L 50
@@ -38,6 +38,9 @@ set RGN_L 800 ; set RHOLD_L 400
 set RGP_L 10 ; set RG0_L 20 ; set RG1_L 20
 set RGS_L 2.1 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of that width)
 set RFS_L 3.1 ; set RFS_W 0.69   ;# sink's gate filter resistor
+# deep n-well under the follower and its replica: the well's margin round the device
+# cell, the n-well ring's width and how far the ring reaches past the deep n-well (um)
+set DNW_D 3.0 ; set DNW_RING 2.0 ; set DNW_OUT 0.5
 # Channel tracks (metal2), bottom to top, with widths (um).
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
@@ -288,6 +291,36 @@ proc mim {inst m side x ybot top bot {topcol 0} {flip 0}} {
     return [expr {$oxr + $colw/2.0 + 2.5}]
 }
 
+# A deep n-well under a device cell, so its p-well is its own: the n-well ring round the
+# deep n-well's edge carries an n-tap ring in metal1, tied to vdd by a riser from the
+# middle of its left side, under the channel.
+proc dnw {inst} {
+    global DNW_D DNW_RING DNW_OUT
+    select cell $inst
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set x1 [expr {$bx1/200.0 - $DNW_D}] ; set y1 [expr {$by1/200.0 - $DNW_D}]
+    set x2 [expr {$bx2/200.0 + $DNW_D}] ; set y2 [expr {$by2/200.0 + $DNW_D}]
+    r dnwell $x1 $y1 $x2 $y2
+    set a1 [expr {$x1-$DNW_OUT}] ; set b1 [expr {$y1-$DNW_OUT}]
+    set a2 [expr {$x2+$DNW_OUT}] ; set b2 [expr {$y2+$DNW_OUT}]
+    set i1 [expr {$a1+$DNW_RING}] ; set j1 [expr {$b1+$DNW_RING}]
+    set i2 [expr {$a2-$DNW_RING}] ; set j2 [expr {$b2-$DNW_RING}]
+    set m 0.6
+    foreach {p q s t} [list $a1 $b1 $a2 $j1  $a1 $j2 $a2 $b2  $a1 $b1 $i1 $b2  $i2 $b1 $a2 $b2] {
+        r nwell $p $q $s $t
+        set p [expr {$p+$m}] ; set q [expr {$q+$m}] ; set s [expr {$s-$m}] ; set t [expr {$t-$m}]
+        foreach layer {nsubdiff locali metal1} { r $layer $p $q $s $t }
+        r nsubdiffcont [expr {$p+0.12}] [expr {$q+0.12}] [expr {$s-0.12}] [expr {$t-0.12}]
+        r viali [expr {$p+0.12}] [expr {$q+0.12}] [expr {$s-0.12}] [expr {$t-0.12}]
+    }
+    set xv [expr {$a1 + $m + 0.5}] ; set yv [expr {($b1 + $b2)/2.0}]
+    via m1 [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
+    via m2 [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
+    riser vdd $xv $yv A 0.5
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # ---------------------------------------------------------------------------
 # The drawing
 # ---------------------------------------------------------------------------
@@ -320,11 +353,11 @@ foreach {inst gen size d gg s b wsd wg sdgap after} [list \
     xs0  nfet_01v8     $S0  n1   g0   fbk  vss 0.4 0.38 1.0 1.5 \
     xmq1 nfet_01v8_lvt $MQ1 pg   vbn  vss  vss 0.4 0.38 1.0 1.5 \
     xmq2 pfet_01v8_lvt $MQ2 pg   pg   vdd  vdd 0.4 0.38 1.0 1.5 \
-    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd 0.4 0.38 1.0 1.5 \
-    xmrs nfet_01v8_lvt $MRS stap stap sref vss 0.4 0.38 1.0 1.5 \
+    xmrp pfet_01v8_lvt $MRP stap pg   vdd  vdd 0.4 0.38 1.0 9.0 \
+    xmrs nfet_01v8_lvt $MRS stap stap sref sref 0.4 0.38 1.0 6.0 \
     xmrn nfet_01v8_lvt $MRN sref sref vss  vss 0.4 0.38 1.0 1.5 \
-    xmsk nfet_01v8_lvt $MSK fb   vbs  vss  vss 1.0 0.38 1.0 1.5 \
-    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   vss 1.0 0.38 1.0 1.5 \
+    xmsk nfet_01v8_lvt $MSK fb   vbs  vss  vss 1.0 0.38 1.0 6.0 \
+    xmsf nfet_01v8_lvt $MSF vdd  gsf  fb   fb  1.0 0.38 1.0 6.0 \
     xmcl nfet_01v8_lvt $MCL x    x    gn   vss 0.4 0.38 3.0 1.5 \
     xmn  nfet_01v8_lvt $MN  x    gn   vss  vss 1.0 0.6 1.0 3.0 \
     xmp  pfet_01v8_lvt $MP  x    gp   hs   hs  1.0 0.6 1.0 1.5 \
@@ -332,6 +365,11 @@ foreach {inst gen size d gg s b wsd wg sdgap after} [list \
     xmpk nfet_01v8_lvt $MPK ptap vbn  vss  vss 0.4 0.38 1.0 1.5 ] {
     lassign [mos $inst sky130_fd_pr__$gen $size [expr {$cx + 0.5}] $YA $d $gg $s $b $wsd $wg $sdgap] cx
     set cx [expr {$cx + $after}]
+}
+# the follower and its replica each over a deep n-well of its own (bodies on fb and sref)
+foreach inst {xmrs xmsf} {
+    lassign [dnw $inst] x1 y1 x2 y2
+    puts [format "deep n-well %s: %.1f x %.1f um" $inst [expr {$x2-$x1}] [expr {$y2-$y1}]]
 }
 # The clamp's source (gn) joins Mn's left gate column in metal2 inside row A, under
 # the clamp's drain riser, instead of by a riser of its own up the channel: one
