@@ -27,7 +27,7 @@ Cw_outp outp vss 50f ; estimate: balun to pin
 Cw_outn outn vss 50f ; estimate: balun to pin
 * The follower's p-well junction to its deep n-well (on vdd) is drawn, but the extraction gives
 * only part of the kit's junction model: the rest is added here as a linear estimate.
-Cw_dnw fb vdd 54f ; estimate: the follower's well junction beyond the extracted part
+Cw_dnw fb vdd 63f ; estimate: the follower's well junction beyond the extracted part
 .ends elm_lna_open
 
 * IP pins, both loops closed

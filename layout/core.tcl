@@ -38,9 +38,7 @@ set RGN_L 800 ; set RHOLD_L 400
 set RGP_L 10 ; set RG0_L 20 ; set RG1_L 20
 set RGS_L 2.1 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of that width)
 set RFS_L 3.1 ; set RFS_W 0.69   ;# sink's gate filter resistor
-# deep n-well under the follower and its replica: the well's margin round the device
-# cell, the n-well ring's width and how far the ring reaches past the deep n-well (um)
-set DNW_D 3.0 ; set DNW_RING 2.0 ; set DNW_OUT 0.5
+set DNW_D 3.0   ;# deep n-well under the follower and its replica: its margin round the cell (um)
 # Channel tracks (metal2), bottom to top, with widths (um).
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
@@ -291,30 +289,21 @@ proc mim {inst m side x ybot top bot {topcol 0} {flip 0}} {
     return [expr {$oxr + $colw/2.0 + 2.5}]
 }
 
-# A deep n-well under a device cell, so its p-well is its own: the n-well ring round the
-# deep n-well's edge carries an n-tap ring in metal1, tied to vdd by a riser from the
-# middle of its left side, under the channel.
+# A deep n-well under a device cell, so its p-well is its own: the kit's generator draws
+# the well, its n-well ring and the ring's n-tap in local interconnect; the tap is tied
+# to vdd by a riser from the middle of the ring's left side, under the channel.
 proc dnw {inst} {
-    global DNW_D DNW_RING DNW_OUT
+    global DNW_D
     select cell $inst
     lassign [box values] bx1 by1 bx2 by2
     select clear
     set x1 [expr {$bx1/200.0 - $DNW_D}] ; set y1 [expr {$by1/200.0 - $DNW_D}]
     set x2 [expr {$bx2/200.0 + $DNW_D}] ; set y2 [expr {$by2/200.0 + $DNW_D}]
-    r dnwell $x1 $y1 $x2 $y2
-    set a1 [expr {$x1-$DNW_OUT}] ; set b1 [expr {$y1-$DNW_OUT}]
-    set a2 [expr {$x2+$DNW_OUT}] ; set b2 [expr {$y2+$DNW_OUT}]
-    set i1 [expr {$a1+$DNW_RING}] ; set j1 [expr {$b1+$DNW_RING}]
-    set i2 [expr {$a2-$DNW_RING}] ; set j2 [expr {$b2-$DNW_RING}]
-    set m 0.6
-    foreach {p q s t} [list $a1 $b1 $a2 $j1  $a1 $j2 $a2 $b2  $a1 $b1 $i1 $b2  $i2 $b1 $a2 $b2] {
-        r nwell $p $q $s $t
-        set p [expr {$p+$m}] ; set q [expr {$q+$m}] ; set s [expr {$s-$m}] ; set t [expr {$t-$m}]
-        foreach layer {nsubdiff locali metal1} { r $layer $p $q $s $t }
-        r nsubdiffcont [expr {$p+0.12}] [expr {$q+0.12}] [expr {$s-0.12}] [expr {$t-0.12}]
-        r viali [expr {$p+0.12}] [expr {$q+0.12}] [expr {$s-0.12}] [expr {$t-0.12}]
-    }
-    set xv [expr {$a1 + $m + 0.5}] ; set yv [expr {($b1 + $b2)/2.0}]
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    sky130::deep_nwell_draw
+    set xv [expr {$x1 - 0.03}] ; set yv [expr {($y1 + $y2)/2.0}]
+    r locali [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
+    r viali [expr {$xv-0.13}] [expr {$yv-0.13}] [expr {$xv+0.13}] [expr {$yv+0.13}]
     via m1 [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
     via m2 [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
     riser vdd $xv $yv A 0.5
