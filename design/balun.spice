@@ -10,7 +10,7 @@ XCcs in gcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 ; ~0.6 MHz corner with Rcs
 XMcs outn gcs scs vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=18 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 18 NU, gm equal to the CG's
 * Degeneration of 9 RU in parallel cuts the CS's own third order and its remix of fb's second order.
 XRes scs ret vss sky130_fd_pr__res_high_po w=2.85 l=8.5 m=9 ; RU/9
-XCes scs ret sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; ~0.72 pF, Res bypassed towards 1 GHz
+XCes scs ret sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; ~0.97 pF, Res bypassed towards 1 GHz
 XRLn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=8.5 m=5 ; RU/5 keeps the CS out of triode at ff_hot, gain a ratio of R units
 
 * CS signal return on chip
@@ -37,7 +37,7 @@ XCcg in cga sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 ; ~40 pF, ~21 MHz corner a
 * The CG's sink sits on the fb side of Reg, so most of its noise current goes into fb, not the CG.
 XMsk cga vbnf vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 20 NU, the CG's current
 XReg cga scg vss sky130_fd_pr__res_high_po w=2.85 l=8.5 m=6 ; RU/6 degeneration
-XCeg cga scg sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; ~0.72 pF, Reg bypassed towards 1 GHz
+XCeg cga scg sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; ~0.97 pF, Reg bypassed towards 1 GHz
 XMcg outp ncg scg vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 20 NU at the sink's density
 * RU/4 keeps the CG out of triode at ff_hot; RU/3 did not.
 XRLp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=8.5 m=4 ; RU/4
