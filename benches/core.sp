@@ -16,6 +16,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 200 10meg 3g
-wrdata ac.dat v(src) v(pin) v(outp) v(outn)
+wrdata ac.dat v(src) v(pin) v(outp) v(outn) v(xa.rfin) v(xa.xdut.xopen.xcore.x) v(xa.xdut.xopen.fb)
 .endc
 .end

@@ -89,6 +89,32 @@ def test_ac_inner_nets_missing_or_garbled_fail(tmp_path):
         ac_figures(read_wrdata(str(garbled)))
 
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def ac_decks():
+    """Every deck that a sign-off configuration posts with the ac measure."""
+    import tomllib
+    decks = []
+    for name in sorted(os.listdir(os.path.join(ROOT, "signoff"))):
+        if not name.endswith(".toml") or "limits" in name:
+            continue
+        with open(os.path.join(ROOT, "signoff", name), "rb") as fh:
+            conf = tomllib.load(fh)
+        decks += [b["deck"] for b in conf.get("bench", []) if b.get("post", "").endswith("post ac")]
+    return decks
+
+
+def test_every_ac_deck_writes_what_the_ac_measure_reads():
+    decks = ac_decks()
+    assert {"benches/ac.sp", "benches/core.sp"} <= set(decks)
+    for deck in decks:
+        lines = [ln for ln in open(os.path.join(ROOT, deck)) if ln.startswith("wrdata ac.dat")]
+        assert len(lines) == 1, deck
+        for net in ("v(src)", "v(pin)", "v(outp)", "v(outn)", RFIN_NET, X_NET, FB_NET):
+            assert net in lines[0].split(), (deck, net)
+
+
 def test_tran_gain_known():
     t = np.linspace(0, 100e-9, 40001)
     pin = 0.003 * np.sin(2 * np.pi * 500e6 * t)
