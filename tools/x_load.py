@@ -12,8 +12,10 @@ included; the parts add to x's whole admittance. Writes doc/x_load.md.
     python3 tools/x_load.py --corner ss_hot [--corner tt ...]
 """
 import argparse
+import datetime
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -219,6 +221,18 @@ def table(corner, members, wiring, result, data):
     return "\n".join(rows)
 
 
+def run_line():
+    """Which run wrote the tables: the date, the commit and whether the tree had changes."""
+    git = ["git", "-C", ROOT]
+    commit = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True, check=True).stdout.strip()
+    dirty = subprocess.run(git + ["status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True, check=True).stdout.strip()
+    state = " with uncommitted changes" if dirty else ""
+    return (f"Written by `make xload` (tools/x_load.py) on {datetime.date.today().isoformat()}, "
+            f"commit {commit}{state}; core extracted, bias and balun schematic.")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", action="append", required=True)
@@ -245,7 +259,7 @@ def main(argv=None):
     head, rest = doc.split(begin, 1)
     _, tail = rest.split(end, 1)
     with open(args.out, "w") as f:
-        f.write(head + begin + "\n" + "\n".join(sections) + end + tail)
+        f.write(head + begin + "\n" + run_line() + "\n\n" + "\n".join(sections) + end + tail)
     return 0
 
 

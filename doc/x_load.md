@@ -22,41 +22,41 @@ the load behind Csf, which reaches x through it.
 
 | node | part | elements | C at x, 500 MHz (fF) | C at x, 1 GHz (fF) | G at x, 500 MHz (mS) |
 |---|---|---|---|---|---|
-| x | Mn, drains | 63 | 89.3 | 120.9 | 1.028 |
-| x | R_L and its return | 1 | 7.9 | 3.1 | 0.896 |
-| gsf | Msf, gate | 45 | 115.9 | 120.6 | -0.035 |
-| x | Mp, drains | 10 | 29.5 | 23.9 | 1.626 |
+| x | Mn, drains | 76 | 120.2 | 135.7 | 1.290 |
+| gsf | Msf, gate | 45 | 80.9 | 87.3 | -0.052 |
+| gsf | the gate bias resistor Rgs | 1 | 1.4 | 1.1 | 0.114 |
+| x | Mp, drains | 12 | 44.2 | 26.8 | 1.964 |
+| x | R_L and its return | 1 | 8.1 | 3.0 | 0.897 |
 | x | the clamp Mcl | 1 | 1.8 | 1.8 | 0.000 |
 | x | Mn's self-bias resistor Rgn | 1 | 1.0 | 0.9 | 0.002 |
-| gsf | the gate bias resistor Rgs | 1 | 1.6 | 1.9 | 0.107 |
-| x | the follower's coupler Csf, and all behind it | 2 | 159.5 | 164.5 | 0.067 |
-| x | extracted wiring | 24 | 170.0 | 170.5 | 0.005 |
-| gsf | extracted wiring, with Csf's bottom plate | 12 | 49.0 | 49.3 | -0.002 |
+| x | the follower's coupler Csf, and all behind it | 2 | 121.4 | 127.6 | 0.056 |
+| x | extracted wiring | 25 | 193.5 | 194.2 | 0.005 |
+| gsf | extracted wiring, with Csf's bottom plate | 11 | 44.4 | 44.9 | -0.004 |
 
-Sum of x's parts: 458.9 fF at 500 MHz, 485.7 fF at 1 GHz; conductance 3.625 mS; gsf follows x by 0.937 at 500 MHz. The gsf rows are referred to gsf's own voltage and are the load behind Csf.
+Sum of x's parts: 490.2 fF at 500 MHz, 490.0 fF at 1 GHz; conductance 4.214 mS; gsf follows x by 0.952 at 500 MHz. The gsf rows are referred to gsf's own voltage and are the load behind Csf.
 
-x's pole from these parts: 1.26 GHz (conductance over capacitance at 500 MHz).
+x's pole from these parts: 1.37 GHz (conductance over capacitance at 500 MHz).
 
-x's extracted wiring by the net it reaches (fF, as drawn; gsf follows x, so its part counts for little at x): gsf 111.2, vss 97.0, hs 29.1, gn 19.9, gp 7.6, vdd 4.3, rba 1.4, xl 1.1.
+x's extracted wiring by the net it reaches (fF, as drawn; gsf follows x, so its part counts for little at x): vss 113.3, gsf 111.2, hs 34.3, gn 22.3, gp 8.8, vdd 4.5, rba 1.4, xl 1.1.
 
 ### ss_hot
 
 | node | part | elements | C at x, 500 MHz (fF) | C at x, 1 GHz (fF) | G at x, 500 MHz (mS) |
 |---|---|---|---|---|---|
-| x | Mn, drains | 63 | 115.4 | 145.7 | 0.890 |
-| x | R_L and its return | 1 | 6.3 | 3.3 | 0.769 |
-| gsf | Msf, gate | 45 | 116.5 | 121.7 | -0.038 |
-| x | Mp, drains | 10 | 35.7 | 32.0 | 1.569 |
+| x | Mn, drains | 76 | 149.8 | 167.1 | 1.113 |
+| gsf | Msf, gate | 45 | 81.2 | 90.5 | -0.063 |
+| gsf | the gate bias resistor Rgs | 1 | 1.5 | 1.2 | 0.100 |
+| x | Mp, drains | 12 | 50.8 | 37.0 | 1.894 |
+| x | R_L and its return | 1 | 6.5 | 3.2 | 0.769 |
 | x | the clamp Mcl | 1 | 1.9 | 1.9 | 0.000 |
 | x | Mn's self-bias resistor Rgn | 1 | 1.1 | 1.0 | 0.002 |
-| gsf | the gate bias resistor Rgs | 1 | 1.9 | 1.8 | 0.095 |
-| x | the follower's coupler Csf, and all behind it | 2 | 161.5 | 166.7 | 0.053 |
-| x | extracted wiring | 24 | 169.4 | 169.9 | 0.005 |
-| gsf | extracted wiring, with Csf's bottom plate | 12 | 49.5 | 49.8 | -0.002 |
+| x | the follower's coupler Csf, and all behind it | 2 | 122.6 | 131.9 | 0.031 |
+| x | extracted wiring | 25 | 193.1 | 193.9 | 0.004 |
+| gsf | extracted wiring, with Csf's bottom plate | 11 | 44.7 | 45.4 | -0.005 |
 
-Sum of x's parts: 491.4 fF at 500 MHz, 520.6 fF at 1 GHz; conductance 3.288 mS; gsf follows x by 0.943 at 500 MHz. The gsf rows are referred to gsf's own voltage and are the load behind Csf.
+Sum of x's parts: 525.8 fF at 500 MHz, 536.0 fF at 1 GHz; conductance 3.814 mS; gsf follows x by 0.957 at 500 MHz. The gsf rows are referred to gsf's own voltage and are the load behind Csf.
 
-x's pole from these parts: 1.07 GHz (conductance over capacitance at 500 MHz).
+x's pole from these parts: 1.15 GHz (conductance over capacitance at 500 MHz).
 
-x's extracted wiring by the net it reaches (fF, as drawn; gsf follows x, so its part counts for little at x): gsf 111.2, vss 97.0, hs 29.1, gn 19.9, gp 7.6, vdd 4.3, rba 1.4, xl 1.1.
+x's extracted wiring by the net it reaches (fF, as drawn; gsf follows x, so its part counts for little at x): vss 113.3, gsf 111.2, hs 34.3, gn 22.3, gp 8.8, vdd 4.5, rba 1.4, xl 1.1.
 <!-- xload:end -->
