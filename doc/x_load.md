@@ -18,6 +18,8 @@ admittance. The rows under gsf are referred to gsf's own voltage: they are
 the load behind Csf, which reaches x through it.
 
 <!-- xload:begin -->
+Written by `make xload` (tools/x_load.py) on 2026-12-23, commit e4aa6ca with uncommitted changes; core extracted, bias and balun schematic.
+
 ### tt
 
 | node | part | elements | C at x, 500 MHz (fF) | C at x, 1 GHz (fF) | G at x, 500 MHz (mS) |
