@@ -258,8 +258,9 @@ def main(argv=None):
         return 1
     head, rest = doc.split(begin, 1)
     _, tail = rest.split(end, 1)
+    line = run_line()
     with open(args.out, "w") as f:
-        f.write(head + begin + "\n" + run_line() + "\n\n" + "\n".join(sections) + end + tail)
+        f.write(head + begin + "\n" + line + "\n\n" + "\n".join(sections) + end + tail)
     return 0
 
 
