@@ -18,7 +18,7 @@ admittance. The rows under gsf are referred to gsf's own voltage: they are
 the load behind Csf, which reaches x through it.
 
 <!-- xload:begin -->
-Written by `make xload` (tools/x_load.py) on 2026-12-23, commit e4aa6ca with uncommitted changes; core extracted, bias and balun schematic.
+Written by `make xload` (tools/x_load.py) on 2026-12-23, commit abd9509; core extracted, bias and balun schematic.
 
 ### tt
 
