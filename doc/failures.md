@@ -385,7 +385,8 @@ not kept in the project.
     every other locked row met (extracted core). `signoff run signoff/elm_core.toml` passed
     (core_s11 -14.56 dB worst, at ff_hot; the layout fault caught at -3.26 dB). Not run: the
     crossings and the whole `signoff run signoff/elm.toml`.
-  - Msf's body on its own source, not kept. Msf in an isolated p-well over a deep n-well on
+  - Msf's body on its own source, not kept at first (kept in the next entry, where the cause
+    of its IIP3 miss was found in the bench). Msf in an isolated p-well over a deep n-well on
     vdd, with its body on fb, and its replica finger Mrs in a p-well of its own with its body on
     sref, over the same deep n-well (drawn, Layout step 6). Magic extracts about 30 fF of the
     well's junction on fb (fb to vdd 42.7 fF before, 72.2 fF with the well; `signoff extract`),
@@ -401,14 +402,67 @@ not kept in the project.
     the output's IM3 grew 2.64 and 2.73 dB/dB between the two levels, outside 3 +- 0.3, so the
     row has no value (-11.08 dBm at -40 dBm alone), and fb's grew 2.07 dB/dB (-10.06 dBm at
     -40 dBm). At ss_hot the row read -11.14 dBm (met, slopes 2.76 and 2.72) with fb's slopes
-    2.56 and 2.48 (-10.55 dBm at -40 dBm). The body effect had cancelled part of Msf's V_GS
-    curvature at ss_cold (doc/core_im3.md, row 3d); without it the core's product is no longer
-    third order over the bench's levels. Scratch copies of the extracted deck (the body moved,
+    2.56 and 2.48 (-10.55 dBm at -40 dBm). The cause was read then as the body term, which cancels part
+    of Msf's V_GS curvature at ss_cold (doc/core_im3.md, row 3d). That reading was wrong: the
+    next entry traces the slopes to the kit's diode element in the 40 ps transient, not to the
+    junction or the body term. Scratch copies of the extracted deck (the body moved,
     the whole junction as one diode of 200 um2) read the same trend: alone, the core at fb
     -11.78 dBm at ss_cold (slopes 2.50, 2.59) and NF 4.29 dB at ss_hot; with the filter -10.16
     dBm whole at ss_cold and -10.14 at ss_hot. Not run on it: `iip3` at ff_hot, `stability`,
-    `startup`. The 0.09 dB of NF it adds at ss_hot does not pay for a row that cannot be
-    measured at ss_cold.
+    `startup`. Decided then: the 0.09 dB of NF it adds at ss_hot did not pay for a row
+    that could not be measured at ss_cold.
+
+- **NF attempts 14-18: the filter, the body tie, the pair and the balun's bypass together**
+  (design review R24-R27, R30-R34). Each attempt below builds on the one before; runs are
+  `signoff sim` at one corner (extracted core, bias and balun schematic, 2026-12-23), each
+  in its own `--out` folder of a scratch working tree, unless marked scratch deck.
+  - NF attempt 14: the sink's gate filter (the entry above). NF 4.23 dB at ss_hot. Kept.
+  - The body tie's IIP3 miss was the bench's, not the circuit's. The junction of the body
+    tie's p-well stood in design/lna.spice as the kit's pw2dn diode. At ff_hot, scratch copies
+    of the `iip3` deck with that diode read, at the lower level and with the output's IM3
+    slope: 40 ps steps and the default reltol (the bench) -11.55 dBm, slope 2.34 (no row
+    figure); 10 ps, default reltol -9.89 and -9.75 dBm (two levels), slope 2.9; 40 ps,
+    reltol 1e-4 -9.30 and -9.77; 20 ps, 1e-4 -9.35 and -10.08 (the two levels 0.7 dB apart,
+    24 min); 10 ps, 1e-4 -9.57 and -9.75 (26 min). The same deck without the diode read
+    -9.42 / -9.38 dBm with the bench's steps and -9.41 / -9.38 with 10 ps and reltol 1e-4,
+    slopes 3.07: 0.01 dB apart. By hand, the junction's third-order current at fb's swing is
+    about three orders below fb's own IM3 (its capacitance moves by a few per cent over the
+    swing), so the junction is physically linear here; the diode's charge model is what the
+    transient steps resolve badly. Fix: the part of the junction that extraction misses is a
+    linear capacitor, Cw_dnw (63 fF, fb to vdd), beside the drawn core, as extraction itself
+    treats the rest. The estimate: the kit's pw2dn model at tt bias gives 104 fF for the drawn
+    p-well of both wells (301 um2, 77 um), and the extraction's fb to vdd grew from 42.7 to
+    84.0 fF with the wells drawn, so 104 - 41 = 63 fF is added. The bench itself was not
+    changed: its fast settings agree with the accurate ones wherever the circuit has no diode
+    element (the Benches section), and on the kept circuit with the pair at 1.2x (before the
+    balun's bypass) the `iip3` deck at ss_cold with 10 ps and reltol 1e-4 read -9.56 dBm,
+    slopes 3.19 and 3.17, against the bench's -9.57.
+  - NF attempt 15: Msf's body on fb and Mrs's on sref, each over deep n-well (drawn, Layout
+    step 7), with the filter and Cw_dnw. NF 4.15 dB at ss_hot; fb over x at ss_hot -2.03 dB
+    at 0.2 GHz and -2.16 dB at 1 GHz (was -2.69 and -2.78 with the filter alone). IIP3
+    -9.72 dBm at ss_cold, -10.36 at ss_hot, slopes within 3 +- 0.3. Kept.
+  - NF attempt 16: the pair at 1.2x (attempt 13's sizes: Mn 76 NU, Mh 76 PH, Mp 12 fingers,
+    Ccn 13, Ccp 5), with Mpr unchanged since Mp's width per unit current is the same (R32),
+    on attempt 15. NF 3.99 dB at ss_hot; IIP3 -9.57 dBm at ss_cold, -10.28 at ss_hot, -9.47 at
+    ff_hot; S11 -11.65 dB at ff_hot over 0.2-0.8 GHz. Kept: the body tie's loop gain gave back
+    the match that attempt 13 spent.
+  - NF attempt 17: R_F 0.6 RU higher, to spend the body tie's loop gain on noise rather than
+    on R_in. NF 3.91 dB at ss_hot; S11 -10.8 dB at ff_hot, over the -11 dB aim. Not kept; R_F's
+    code map is unchanged.
+  - NF attempt 18: the balun's degeneration bypassed towards 1 GHz (the Balun section): 0.72
+    pF across each of Reg and Res gave NF 3.82 dB at ss_hot, but the gain's fall from 0.2 to
+    1 GHz grew to 2.28 dB at ss_cold (aim 2 dB), where the core's own gain falls least; 0.97 pF
+    gave NF 3.76 dB at ss_hot and a fall of 1.38 dB at ss_cold. Kept at 0.97 pF.
+  The kept point (attempts 14-16 and 18; `signoff sim` at each corner, extracted core,
+  2026-12-23, the tree that became commit 40d3e40): NF 3.03 tt, 2.74 ss_cold, 3.76 ss_hot,
+  3.29 dB ff_hot; IIP3 -8.02 tt, -10.78 ss_cold, -10.75 ss_hot, -9.74 dBm ff_hot (ff_cold was
+  run for NF and IIP3 with 0.72 pF only: 2.32 dB, -7.68 dBm); S11 over 0.2-0.8
+  GHz -15.71 tt, -21.32 ss_cold, -16.12 ss_hot, -12.34 ff_cold, -12.04 dB ff_hot; the least
+  gain 27.33 dB (ff_hot); the gain's fall from 0.2 to 1 GHz 0.01 tt, 1.38 ss_cold, 0.24
+  ss_hot, -0.14 ff_cold, -0.93 dB ff_hot; loop margin at code 11 51.5 deg at ss_cold and 68.4
+  at ff_hot; power 24.93 mW at tt; start-up 1.48 us tt, 1.59 us ss_cold; head margin 175.7 mV
+  at ss_cold; bias loop 83.3 deg at ss_cold. Before the bypass, F - 1 at ss_hot, 1 GHz was
+  core 1.170, balun 0.317, bias 0.0006. The whole run of this point is in the README.
 
 ## Balun (design/balun.spice)
 
@@ -429,6 +483,22 @@ not kept in the project.
   fb in band, which costs the core's intercept (attempt 3): not kept. Open:
   the loop_pm row (signoff/pending) needs the follower's high crossing seen
   to as well as the low one.
+- **The balun's gain fell across the band where the core's noise is referred through it**
+  (design review R27, R30). At ss_hot the balun gave 6.63 dB from fb to the output at 0.2 GHz
+  and 5.56 dB at 1 GHz, and its part of F - 1 grew from 0.200 to 0.375. Its degenerations
+  (Reg RU/6 on the CG, Res RU/9 on the CS) set the sides' intercept at the band's middle, where
+  the iip3 bench's tones sit, and cost gain over the whole band. Fix: a MIM capacitor across
+  each degeneration, so each side's degeneration gives way towards 1 GHz (RU/6 and RU/9, about
+  185 and 123 ohm at tt, against 0.97 pF: zeros near 0.9 and 1.3 GHz), which lifts the gain towards 1 GHz where
+  the core's gain falls. The side's current, its load and its noise referred to fb are
+  unchanged at low frequency, so R30's current-source load was not needed. A first cut on the
+  circuit before the body tie (0.72 pF across each, scratch working tree): NF 4.18 dB at ss_hot
+  (was 4.36), the balun's part at 1 GHz 0.260 (was 0.375), the gain's fall 1.40 dB at ss_hot,
+  IIP3 -11.65 dBm at ss_cold (the aim -11.5, the locked row -12); further trials of that tree
+  on that circuit were not recorded. On the kept point (NF attempt 18, Core section) 0.72 pF
+  left a fall of 2.28 dB at ss_cold and 0.97 pF 1.38 dB; IIP3 at ss_cold -10.78 dBm with
+  0.97 pF (the core, CG and CS at fb -7.45, -6.91 and -7.45 dBm with 0.72 pF). The CG's and
+  the CS's V_DS at ff_hot and at the crossing ff_hot_1v7 are in doc/crossings.md.
 
 ## Whole amplifier (design/lna.spice)
 
@@ -552,6 +622,12 @@ not kept in the project.
   copies of the deck under plain ngspice, 40 ps): fb's DC is still settling there, and the split
   figures follow the window's place in the record. An 80 ps step moved the core's figure by
   0.08 dB at ss_cold (same scratch copies), too near the 0.1 dB allowed.
+- **The iip3 bench read a diode element badly.** With the body tie's well junction as the
+  kit's pw2dn diode on fb, the bench's 40 ps transient gave an IM3 slope of 2.34 at ff_hot
+  and figures that moved by up to 2 dB with the step and reltol (NF attempt 15's note, Core
+  section, has the runs). Without the diode the bench and 10 ps with reltol 1e-4 agree within
+  0.01 dB. Fix: the junction's missing part is a linear capacitor (Cw_dnw); the bench is kept
+  as it is, and a diode element on a signal node is not used in the product.
 - **The rf1_switch_gate_to_vss patch was re-made for design/buffer.spice's shifted lines** when
   the code map moved to design/rf_codes.toml (same slip, XS1's gate on vss, and its header).
   On a copy of the project with the patch applied and the layout built again, stability at
@@ -784,6 +860,20 @@ not kept in the project.
   Magic makes p-well only under diffusion and tap, and extracts the p-well to deep n-well
   junction as an area capacitance of 0.12 fF/um2 with no sidewall (about 30 fF on fb here),
   so the rest needs an estimate beside the drawn core.
+- **Layout step 7: the deep n-wells kept, redrawn with the kit's generator, and the pair at
+  1.2x.** With the body tie kept (NF attempt 15, Core section), the hand-drawn n-well ring of
+  step 6 was replaced by one call of the kit's generator per device (sky130::deep_nwell_draw
+  on a box 3 um beyond the device cell: the well, its n-well ring and the ring's n-tap in
+  local interconnect), each around its own device (Mrs, then Msf), so the two p-wells are
+  apart; the ring's n-tap is tied to vdd by a li-viali patch, a via stack and a riser from
+  the middle of the ring's left side, under the channel. The gaps after Mrp, Mrs, the sink
+  and Msf grew to 9, 6, 6 and 6 um to clear the rings. The pair was redrawn at 1.2x (Mh 76
+  fingers a row in four rows, Mp 12, Mn 76 fingers, Ccn 13 and Ccp 5 units). The cell grew to
+  547.6 x 243.6 um; Magic's and KLayout's DRC report no violation, LVS matches and the
+  extraction runs (`signoff run signoff/elm_core.toml --only drc,lvs,pex`, 2026-12-23). With
+  the wells drawn, the extracted fb to vdd capacitance is 84.0 fF (42.7 fF without them);
+  the junction's remaining part is Cw_dnw in design/lna.spice (Core section). The two layout
+  planted faults were re-made for the script's shifted lines.
 
 ## Known limits of the tools met here
 
