@@ -497,8 +497,10 @@ not kept in the project.
   IIP3 -11.65 dBm at ss_cold (the aim -11.5, the locked row -12); further trials of that tree
   on that circuit were not recorded. On the kept point (NF attempt 18, Core section) 0.72 pF
   left a fall of 2.28 dB at ss_cold and 0.97 pF 1.38 dB; IIP3 at ss_cold -10.78 dBm with
-  0.97 pF (the core, CG and CS at fb -7.45, -6.91 and -7.45 dBm with 0.72 pF). The CG's and
-  the CS's V_DS at ff_hot and at the crossing ff_hot_1v7 are in doc/crossings.md.
+  0.97 pF (the core, CG and CS at fb -7.45, -6.91 and -7.45 dBm with 0.72 pF). The bypass
+  leaves the sides' DC as it was: V_DS against V_DSAT (scratch `op` copies of the `ac` deck of
+  `signoff sim` at each corner, 2026-12-23, commit a17c48c) CG 387 / 210 mV and CS 592 / 227 mV
+  at ff_hot, CG 355 / 207 mV and CS 519 / 224 mV at the crossing ff_hot_1v7.
 
 ## Whole amplifier (design/lna.spice)
 
