@@ -80,6 +80,16 @@ def test_a_value_that_is_not_a_number_fails(tmp_path):
         nr.read_data(str(bad))
 
 
+def test_a_source_without_its_circuit_fails(tmp_path):
+    text = open(nr.DATA).read()
+    i = text.index("circuit = ")
+    j = text.index("\n", i)
+    bad = tmp_path / "data.toml"
+    bad.write_text(text[:i] + text[j + 1:])
+    with pytest.raises(nr.StudyError, match="circuit"):
+        nr.read_data(str(bad))
+
+
 def test_an_unreadable_change_fails():
     with pytest.raises(nr.StudyError):
         nr.parse_change("balun:k=one")

@@ -6,7 +6,11 @@ extracted core) and changes one part of the copy:
 
   balun:k=K,d=D   the balun's current times K at the same densities (device counts,
                   couplers and loads times K), its degeneration gm*R times D
-                  (Reg and Res times D/K); the replicas that set ret and cga follow D
+                  (Reg and Res times D/K); the bypasses across them (XCeg, XCes)
+                  times K/D, so each bypass's zero R C stays where it is; the
+                  replicas that set the CS's and the CG's gates follow D
+  bypass:f=F      the bypass capacitors across the balun's degenerations (XCeg, XCes)
+                  times F, all else kept: each bypass's zero times 1/F
   load:r=R        a linear R ohm from fb to vss through 100 pF (ideal, diagnosis only):
                   the CG's input resistance changed alone
   pair:c=C,n=N    the head Mh times C (the pair's current), each Mn finger times N
@@ -37,28 +41,69 @@ CORE = "xa.xdut.xopen.xcore."
 BALUN = "xa.xdut.xopen.xbalun."
 
 
+def _m(line):
+    m = re.search(r"\bm=([0-9.eE+-]+)", line.split(";")[0])
+    return float(m.group(1)) if m else 1.0
+
+
 def _scale_m(line, factor):
-    m = re.search(r"\bm=([0-9.eE+-]+)", line)
+    body, semi, comment = line.rstrip("\n").partition(";")
+    m = re.search(r"\bm=([0-9.eE+-]+)", body)
     if m:
-        return line[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + line[m.end(1):]
-    return line.rstrip("\n") + f" m={factor:.6g}\n"
+        body = body[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + body[m.end(1):]
+    else:
+        body = body.rstrip() + f" m={factor:.6g}" + (" " if semi else "")
+    return body + semi + comment + "\n"
+
+
+# the balun's devices each edit moves; every one must be there once
+TIMES_K = ("XMsk", "XMcg", "XMrt", "XMcs", "XCcg", "XCcs", "XCret", "XRLp", "XRLn")
+DEGENERATION = ("XReg", "XRes")
+BYPASS = ("XCeg", "XCes")
+CS_REPLICA = ("XRrc0", "XRrch")
+CG_REPLICA = "XRrg6"
 
 
 def change_balun(lines, k, d):
     start, end = block(lines, "elm_balun")
-    times_k = ("XMsk", "XMcg", "XMrt", "XMcs", "XCcg", "XCcs", "XCret", "XRLp", "XRLn")
+    at = {}
     for i in range(start, end):
         word = lines[i].split()[0] if lines[i].strip() else ""
-        if word in times_k:
-            lines[i] = _scale_m(lines[i], k)
-        elif word in ("XReg", "XRes"):
-            lines[i] = _scale_m(lines[i], k / d)
-        elif word in ("XRrc0", "XRrch"):
-            # replica of the CS's source drop: 1.5 RU becomes 1.5 D RU
-            lines[i] = _scale_m(lines[i], 1 / d)
-        elif word == "XRrg6":
-            # replica of the CG's gate: 2.5 (D - 1) RU more, so the sink keeps its V_DS
-            lines[i] = _scale_m(lines[i], 1 / (1 + 2.5 * (d - 1)))
+        at.setdefault(word, []).append(i)
+    for name in TIMES_K + DEGENERATION + BYPASS + CS_REPLICA + (CG_REPLICA,):
+        if len(at.get(name, [])) != 1:
+            raise SystemExit(f"joint_decks: {name} not found once in elm_balun")
+    line = {name: lines[at[name][0]] for name in at}
+    # the replicas carry I_u, the degenerations the sides' currents (counts of NU):
+    # the CS's source drop is m(XMcs)/m(XRes) I_u RU, one RU of the replica each;
+    # the CG's is m(XMsk)/m(XReg) I_u RU
+    cs_drop = _m(line["XMcs"]) / _m(line["XRes"])
+    if abs(cs_drop - len(CS_REPLICA)) > 1e-9:
+        raise SystemExit(f"joint_decks: the CS's source drop is {cs_drop:g} RU, "
+                         f"its replica {len(CS_REPLICA)} RU")
+    cg_drop = _m(line["XMsk"]) / _m(line["XReg"])
+    for name in TIMES_K:
+        lines[at[name][0]] = _scale_m(lines[at[name][0]], k)
+    for name in DEGENERATION:
+        lines[at[name][0]] = _scale_m(lines[at[name][0]], k / d)
+    for name in BYPASS:
+        lines[at[name][0]] = _scale_m(lines[at[name][0]], k / d)
+    for name in CS_REPLICA:
+        # the CS's source drop times D: its replica's RU times D
+        lines[at[name][0]] = _scale_m(lines[at[name][0]], 1 / d)
+    # the CG's gate replica: (D - 1) times the CG's source drop more, so the sink keeps its V_DS
+    i = at[CG_REPLICA][0]
+    lines[i] = _scale_m(lines[i], 1 / (1 + cg_drop * (d - 1)))
+    return lines
+
+
+def change_bypass(lines, f):
+    start, end = block(lines, "elm_balun")
+    for name in BYPASS:
+        hits = [i for i in range(start, end) if lines[i].split()[:1] == [name]]
+        if len(hits) != 1:
+            raise SystemExit(f"joint_decks: {name} not found once in elm_balun")
+        lines[hits[0]] = _scale_m(lines[hits[0]], f)
     return lines
 
 
@@ -181,8 +226,8 @@ def main(argv):
     for change in changes:
         kind, _, args = change.partition(":")
         kw = {k: float(v) for k, v in (a.split("=") for a in args.split(",") if a)}
-        cells = {"balun": change_balun, "load": change_load, "pair": change_pair,
-                 "rl": change_rl, "rf": change_rf,
+        cells = {"balun": change_balun, "bypass": change_bypass, "load": change_load,
+                 "pair": change_pair, "rl": change_rl, "rf": change_rf,
                  "cin": change_cin}[kind](cells, **kw)
     with open(os.path.join(dest, "cells.spice"), "w") as f:
         f.writelines(cells)

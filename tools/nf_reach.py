@@ -17,9 +17,11 @@ The knobs:
   c    pair current at fixed gm: the head Mh times c with Mn narrowed; gm, g_o, the
        current and the stack from the operating points at c = 1 and 1.25
   r    R_L times r
-  k, d the balun's current times k at the same densities, its degeneration gm R times d:
-       its noise, the CG's input resistance R_CG = (d R_eg + 1/(gm + gmb))/k that loads
-       fb (the follower's r_o and a_sf with it), and each side's intercept
+  k, d the balun's current times k at the same densities, its degeneration gm R times d,
+       the bypass capacitors across the degenerations times k/d so each bypass's zero
+       stays where it is: its noise, the CG's input resistance
+       R_CG = (d R_eg + 1/(gm + gmb))/k that loads fb (the follower's r_o and a_sf with
+       it; R_eg the DC figure, the bypass aside), and each side's intercept
   dc   the movable input wiring taken off C_in
 
 and at every point each code's R_F is scaled by (1 + A_new)/(1 + A) at 200 MHz, so
@@ -38,6 +40,7 @@ import argparse
 import copy
 import math
 import os
+import subprocess
 import sys
 import tomllib
 
@@ -142,6 +145,10 @@ def read_data(path=DATA):
     out["check"] = list(_entries(data, "check", ("s11_max_db", "s11_base_db")).values()) \
         if "check" in data else []
     out["confirm"] = data.get("confirm", [])
+    out["source"] = data.get("source", {})
+    for key in ("commit", "date", "circuit"):
+        if not isinstance(out["source"].get(key), str) or not out["source"][key]:
+            raise StudyError(f"sensitivities: [source] has no {key}")
     for entry in out["confirm"]:
         for key in ("corner", "bench", "change", "run", "date") + tuple(GRID):
             if key not in entry:
@@ -458,18 +465,58 @@ def checks(params, data):
     return rows
 
 
+def tree_state(commit):
+    """Whether the circuit and its benches in this tree are those of the data's commit."""
+    try:
+        out = subprocess.run(["git", "diff", "--stat", commit, "--", "design", "layout", "benches"],
+                             cwd=ROOT, capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.SubprocessError) as err:
+        return f"whether this tree's design, layout and benches are those of {commit} was not checked ({err})"
+    if out.returncode != 0:
+        return (f"whether this tree's design, layout and benches are those of {commit} could not be "
+                f"checked (git: {out.stderr.strip()})")
+    if out.stdout.strip():
+        return (f"this tree's design, layout or benches differ from {commit} "
+                "(git diff), so the model bench and the transistor figures are not of one circuit")
+    return f"this tree's design, layout and benches are those of {commit} (git diff empty)"
+
+
+def pair_gm(data, change, corner="ss_cold"):
+    op = data["op"][(corner, change)]
+    return 1e3 * (op["gm_n"] + op["gm_p"])
+
+
+def slope_words(data):
+    """fb's IM3 slope over the iip3 runs at each corner, and the runs past 3 +- 0.3 dB/dB."""
+    words = []
+    for c in IIP3_CORNERS:
+        slopes = [run["slope_fb"] for (corner, _), run in data["iip3"].items() if corner == c]
+        out = sum(abs(v - 3) > 0.3 for v in slopes)
+        words.append(f"At {c} it sits at {min(slopes):.2f}-{max(slopes):.2f} dB/dB"
+                     + (f", {out} of {len(slopes)} runs past 3 +- 0.3, where the bench prints no core "
+                        "figure; the study reads them at the lower level all the same." if out else
+                        f", every run within 3 +- 0.3."))
+    return " ".join(words)
+
+
 def document(rows, intercepts, params, data, args):
     best_pt, best = rows[0]
     met = [r for r in rows if not r[1]["misses"]]
+    source = data["source"]
+    base = {c: intercepts[c].base for c in IIP3_CORNERS}
     lines = [
         "# NF and IIP3 together: the joint study",
         "",
-        "The amplifier misses two rows on the extracted core: NF at ss_hot and IIP3 at ss_cold",
-        "and ss_hot. Each single repair spends what the other needs. A larger balun lowers its",
-        "noise but loads fb and lowers the core's intercept, more pair current competes for the",
-        "stack's few millivolts at ss_hot_rclow, and both spend the same power at tt. This study",
-        "judges every candidate point on all of them at once, so you can see which point, if any,",
-        "holds NF <= 3.9 dB and IIP3 >= -11.5 dBm with S11, the stack and the power kept.",
+        "On the unchanged circuit the transistors read NF "
+        f"{data['transistors']['nf_ss_hot_db']:.2f} dB at ss_hot (aim {NF_AIM_DB}, limit {NF_LIMIT_DB}),",
+        f"IIP3 {base['ss_cold']['whole_dbm']:.2f} dBm at ss_cold and {base['ss_hot']['whole_dbm']:.2f} dBm at "
+        f"ss_hot (aim {IIP3_AIM_DBM}, limit {IIP3_LIMIT_DBM:g}) and S11",
+        f"{data['transistors']['s11_ff_hot_db']:.2f} dB at ff_hot (the runs below). Each single repair",
+        "spends what the other row needs. A larger balun lowers its noise but loads fb and",
+        "lowers the core's intercept, more pair current competes for the stack's few millivolts",
+        "at ss_hot_rclow, and both spend the same power at tt. This study judges every",
+        "candidate point on all of them at once, so you can see which point, if any, holds",
+        f"NF <= {NF_AIM_DB} dB and IIP3 >= {IIP3_AIM_DBM} dBm with S11, the stack and the power kept.",
         "",
         "It is generated by `make reach` (tools/nf_reach.py) from two inputs:",
         "",
@@ -480,9 +527,10 @@ def document(rows, intercepts, params, data, args):
         "  decks (tools/joint_decks.py) with one part changed, extracted core, each entry naming",
         "  its run.",
         "",
-        "The transistor figures were measured on the circuit before the tracking tap for Mp's",
-        "gate, the follower at 45 units and the balun's degeneration of 1.33x (commit 96dcdc3).",
-        "The circuit built after the study is judged by its whole run (README), not by this table.",
+        f"The transistor figures were all taken on commit {source['commit']} ({source['date']}):",
+        f"{source['circuit']}. Every entry names its run; the `signoff sim` runs each went into",
+        f"their own folder under build/rb. When this file was written, {tree_state(source['commit'])}.",
+        "The circuit is signed off by its whole run (README), not by this study.",
         "",
         "## How a point is judged",
         "",
@@ -516,9 +564,8 @@ def document(rows, intercepts, params, data, args):
         "## Sensitivities (transistors, extracted core)",
         "",
         "Each scratch run changes one part; the `iip3` figures are the bench's split at the",
-        "lower level (-40 dBm a tone), with fb's worst IM3 slope beside them. At ss_cold that",
-        "slope sits at 3.25-3.35 dB/dB in every run, the unchanged one included, where the bench",
-        "prints no core figure past 3.3; the study reads it at the lower level all the same.",
+        "lower level (-40 dBm a tone), with fb's worst IM3 slope beside them. "
+        + slope_words(data),
         "",
         "| corner | change | dG (dB, model) | dL (dB) | core (dBm) | CG (dBm) | CS (dBm) | whole (dBm) | IM3 slope at fb |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -539,9 +586,16 @@ def document(rows, intercepts, params, data, args):
         f"The rule reads the unchanged parts as {rule}, the bench's own figure.",
         "",
         "The changes: `balun:k=K,d=D` is the balun's current times K at the same densities",
-        "with gm R times D; `load:r=R` a linear R from fb to vss through 100 pF (ideal, a",
-        "diagnosis of R_CG alone); `pair:c=C,n=N` the head Mh times C with each Mn finger times",
-        "N, which holds gm_n + gm_p at ss_cold; `rl:f=F` R_L times F. Derived from them:",
+        "with gm R times D, and the bypass capacitors across the degenerations (XCeg, XCes)",
+        "times K/D, so each bypass's zero R C stays where it is and the degeneration's",
+        "impedance scales by D/K at every frequency; `load:r=R` a linear R from fb to vss",
+        "through 100 pF (ideal, a diagnosis of R_CG alone); `pair:c=C,n=N` the head Mh times",
+        "C with each Mn finger times N (gm_n + gm_p at ss_cold "
+        f"{pair_gm(data, 'none'):.1f} mS unchanged, {pair_gm(data, PAIR):.1f} mS",
+        "with the change, operating points); `rl:f=F` R_L times F. R_CG is",
+        "the DC figure (R_eg from the operating point); towards 1 GHz the bypass lowers it,",
+        "which the model's fb load leaves out and the balun's own `iip3` runs hold.",
+        "Derived from them:",
         "",
         "| corner | R_CG (ohm) | S_swing (dB/dB) | S_load (dB/dB) | S_current (dB/dB) | core, CG, CS per dB of d |",
         "|---|---|---|---|---|---|",
@@ -708,6 +762,20 @@ def document(rows, intercepts, params, data, args):
             "element in the copies).",
         ]
         lines.append("")
+    lines += [
+        "## What the study does not sweep",
+        "",
+        "The model (elm/model.py) carries parameters that no knob here moves: the couplers'",
+        "dividers k_n and k_p (Ccn, Ccp), the pair's excess delay tau_gm, the follower's pole",
+        "f_sf, output inductance l_o and noise s_ef (Msf's size, the sink's gate filter), the",
+        "bias's noise at x and fb (s_ix_bias, s_ef_bias), C_F and the array's c_e, and the",
+        "balun's gain G_b and pole f_b. The bypass capacitors across the balun's degenerations",
+        "(XCeg, XCes) act through the last: they lift the balun's gain towards 1 GHz, lower the",
+        "CG's input impedance on fb there and give each side less degeneration, and the model has",
+        "no term for them (G_b has a pole and no zero; R_CG is the DC figure). The scratch",
+        "edit `bypass:f=F` (tools/joint_decks.py) scales them alone; the study does not read it.",
+        "",
+    ]
     return "\n".join(lines) + "\n"
 
 
