@@ -458,8 +458,8 @@ not kept in the project.
   3.29 dB ff_hot; IIP3 -8.02 tt, -10.78 ss_cold, -10.75 ss_hot, -9.74 dBm ff_hot (ff_cold was
   run for NF and IIP3 with 0.72 pF only: 2.32 dB, -7.68 dBm); S11 over 0.2-0.8
   GHz -15.71 tt, -21.32 ss_cold, -16.12 ss_hot, -12.34 ff_cold, -12.04 dB ff_hot; the least
-  gain 27.33 dB (ff_hot); the gain's fall from 0.2 to 1 GHz 0.01 tt, 1.38 ss_cold, 0.24
-  ss_hot, -0.14 ff_cold, -0.93 dB ff_hot; loop margin at code 11 51.5 deg at ss_cold and 68.4
+  gain 27.33 dB (ff_hot); the gain's fall from 0.2 to 1 GHz 0.01 tt, 1.38 ss_cold, -0.14
+  ss_hot, 0.24 ff_cold, -0.93 dB ff_hot; loop margin at code 11 51.5 deg at ss_cold and 68.4
   at ff_hot; power 24.93 mW at tt; start-up 1.48 us tt, 1.59 us ss_cold; head margin 175.7 mV
   at ss_cold; bias loop 83.3 deg at ss_cold. Before the bypass, F - 1 at ss_hot, 1 GHz was
   core 1.170, balun 0.317, bias 0.0006. The whole run of this point is in the README.
@@ -886,6 +886,14 @@ not kept in the project.
   about 32 dB under the balun's own noise; the self-bias resistors of the
   transconductor (Mohm, behind 7-10 pF couplers) less. The noise figures are
   therefore slightly low by that much; no bench adds it back.
+- **Magic writes the date into the GDS.** `make layout` run twice on the same
+  script gives two GDS files that differ in their header (byte 20 on), so
+  their hashes differ. `make datasheet` checks that `make codes` ran on the
+  sources the whole run hashed, GDS included, and refused the codes run in
+  another folder than the whole run (2026-12-23, the whole run in a clean
+  clone by `.ci/run`). Fix used: the whole run's GDS and magic.log copied into
+  build/layout before `make datasheet`, so `make codes` ran on that GDS. The
+  GDS itself was not made date-free.
 
 ## Drawability (design review R7)
 
