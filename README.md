@@ -305,9 +305,10 @@ runs the amplifier; en low turns every current off.
   joint study, by the levers of doc/failures.md, NF attempts 14-18: the
   follower's sink filtered, its body tied to fb over deep n-well, the pair at
   1.2x and the balun's degenerations bypassed towards 1 GHz. The stretch row
-  nf_500 (2.64 dB against 2.5 at tt) is printed and gates nothing. IIP3 paid
-  for it on the balun's sides (R34 in doc/design_review.rst): -10.78 dBm
-  worst (ss_cold) against -12, where the study aimed at -11.5.
+  nf_500 (2.64 dB against 2.5 at tt) is printed and gates nothing. The
+  balun's sides lost intercept to the gain added ahead of fb while the core
+  gained (R34 in doc/design_review.rst): IIP3 -10.78 dBm worst (ss_cold)
+  against -12, within the study's aim of -11.5.
 - The crossings (`make crossings` on commit e49aee0, doc/crossings.md): every
   row printed is met there but power (judged at tt only) and the stretch row
   nf_500; NF 3.66 dB worst (ss_hot_rclow). The head device and Mp keep their
