@@ -25,17 +25,22 @@ def block(lines, name):
     raise ValueError(f".subckt {name} has no .ends")
 
 
+def in_group(nodes, cell, group):
+    """Whether a device of this kit cell on these nodes (drain, gate, source, body) is a
+    finger of the group."""
+    g_cell, gate, channel, _ = GROUPS[group]
+    return (cell == g_cell and len(nodes) == 4 and nodes[1] == gate
+            and {nodes[0], nodes[2]} == set(channel))
+
+
 def fingers(lines, group):
     """Indices of the lines of elm_core that are fingers of the group; none found fails."""
-    cell, gate, channel, _ = GROUPS[group]
     start, end = block(lines, "elm_core")
     found = []
     for i in range(start + 1, end):
         parts = lines[i].split()
-        if len(parts) > 5 and parts[0].upper().startswith("X") and parts[5] == cell:
-            d, g, s, _ = parts[1:5]
-            if g == gate and {d, s} == set(channel):
-                found.append(i)
+        if len(parts) > 5 and parts[0].upper().startswith("X") and in_group(parts[1:5], parts[5], group):
+            found.append(i)
     if not found:
         raise ValueError(f"no finger of {group} in elm_core")
     return found

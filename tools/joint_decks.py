@@ -64,46 +64,47 @@ CS_REPLICA = ("XRrc0", "XRrch")
 CG_REPLICA = "XRrg6"
 
 
-def change_balun(lines, k, d):
+def balun_lines(lines, names):
+    """{name: index} of the named devices in elm_balun; each must be there once."""
     start, end = block(lines, "elm_balun")
     at = {}
     for i in range(start, end):
-        word = lines[i].split()[0] if lines[i].strip() else ""
-        at.setdefault(word, []).append(i)
-    for name in TIMES_K + DEGENERATION + BYPASS + CS_REPLICA + (CG_REPLICA,):
+        at.setdefault(lines[i].split()[0] if lines[i].strip() else "", []).append(i)
+    for name in names:
         if len(at.get(name, [])) != 1:
             raise SystemExit(f"joint_decks: {name} not found once in elm_balun")
-    line = {name: lines[at[name][0]] for name in at}
+    return {name: at[name][0] for name in names}
+
+
+def change_balun(lines, k, d):
+    at = balun_lines(lines, TIMES_K + DEGENERATION + BYPASS + CS_REPLICA + (CG_REPLICA,))
     # the replicas carry I_u, the degenerations the sides' currents (counts of NU):
     # the CS's source drop is m(XMcs)/m(XRes) I_u RU, one RU of the replica each;
     # the CG's is m(XMsk)/m(XReg) I_u RU
-    cs_drop = _m(line["XMcs"]) / _m(line["XRes"])
+    cs_drop = _m(lines[at["XMcs"]]) / _m(lines[at["XRes"]])
     if abs(cs_drop - len(CS_REPLICA)) > 1e-9:
         raise SystemExit(f"joint_decks: the CS's source drop is {cs_drop:g} RU, "
                          f"its replica {len(CS_REPLICA)} RU")
-    cg_drop = _m(line["XMsk"]) / _m(line["XReg"])
+    cg_drop = _m(lines[at["XMsk"]]) / _m(lines[at["XReg"]])
     for name in TIMES_K:
-        lines[at[name][0]] = _scale_m(lines[at[name][0]], k)
-    for name in DEGENERATION:
-        lines[at[name][0]] = _scale_m(lines[at[name][0]], k / d)
-    for name in BYPASS:
-        lines[at[name][0]] = _scale_m(lines[at[name][0]], k / d)
+        lines[at[name]] = _scale_m(lines[at[name]], k)
+    # each degeneration's R times D/K (its parallel count times K/D) and its bypass's C times
+    # K/D: the same factor on m
+    for name in DEGENERATION + BYPASS:
+        lines[at[name]] = _scale_m(lines[at[name]], k / d)
     for name in CS_REPLICA:
         # the CS's source drop times D: its replica's RU times D
-        lines[at[name][0]] = _scale_m(lines[at[name][0]], 1 / d)
+        lines[at[name]] = _scale_m(lines[at[name]], 1 / d)
     # the CG's gate replica: (D - 1) times the CG's source drop more, so the sink keeps its V_DS
-    i = at[CG_REPLICA][0]
+    i = at[CG_REPLICA]
     lines[i] = _scale_m(lines[i], 1 / (1 + cg_drop * (d - 1)))
     return lines
 
 
 def change_bypass(lines, f):
-    start, end = block(lines, "elm_balun")
+    at = balun_lines(lines, BYPASS)
     for name in BYPASS:
-        hits = [i for i in range(start, end) if lines[i].split()[:1] == [name]]
-        if len(hits) != 1:
-            raise SystemExit(f"joint_decks: {name} not found once in elm_balun")
-        lines[hits[0]] = _scale_m(lines[hits[0]], f)
+        lines[at[name]] = _scale_m(lines[at[name]], f)
     return lines
 
 

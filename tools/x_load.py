@@ -26,15 +26,17 @@ sys.path.insert(0, ROOT)
 from elm import MeasurementError  # noqa: E402
 from elm.data import at_frequency, column, read_wrdata  # noqa: E402
 from elm.modelbench import AMP_PINS, _preamble, run_ngspice  # noqa: E402
+from tools.core_cells import in_group  # noqa: E402
 
 FREQS = (500e6, 1e9)
 
 # groups of elm_core's extracted elements by the node probed, the device and its
-# other terminals (design/transconductor.spice, design/buffer.spice)
+# other terminals (design/transconductor.spice, design/buffer.spice); Mn and Mp as
+# tools/core_cells.py finds their fingers
 X_GROUPS = (
-    ("mn", "Mn, drains", lambda e: e.model.startswith("sky130_fd_pr__nfet_01v8_lvt") and "xtc_gn" in e.nodes and e.w == 7),
+    ("mn", "Mn, drains", lambda e: in_group(e.nodes, e.model, "Mn")),
     ("mcl", "the clamp Mcl", lambda e: e.model.startswith("sky130_fd_pr__nfet_01v8_lvt") and "xtc_gn" in e.nodes),
-    ("mp", "Mp, drains", lambda e: e.model.startswith("sky130_fd_pr__pfet_01v8_lvt") and "xtc_gp" in e.nodes),
+    ("mp", "Mp, drains", lambda e: in_group(e.nodes, e.model, "Mp")),
     ("csf", "the follower's coupler Csf, and all behind it", lambda e: e.model.startswith("sky130_fd_pr__cap_mim") and "xbuf_gsf" in e.nodes),
     ("rl", "R_L and its return", lambda e: e.model.startswith("sky130_fd_pr__res_high_po")),
     ("rgn", "Mn's self-bias resistor Rgn", lambda e: e.model.startswith("sky130_fd_pr__res_xhigh_po")),
@@ -55,13 +57,11 @@ class Element:
         words = line.split()
         self.name = words[0]
         self.kind = words[0][0].lower()
-        params = {}
         nodes = []
         model_name = ""
         for w in words[1:]:
             if "=" in w:
-                k, v = w.split("=", 1)
-                params[k.lower()] = v
+                continue
             elif self.kind == "x" and w.startswith("sky130_"):
                 model_name = w
             else:
@@ -74,7 +74,6 @@ class Element:
             raise MeasurementError(f"unparsed element line: {line.strip()}")
         self.nodes = nodes
         self.model = model_name
-        self.w = float(params["w"]) if "w" in params else None
         self.words = words
 
     def renamed(self, node, new):
