@@ -222,7 +222,7 @@ each result names its run and view.
    * - R28
      - The record and tool repairs of the last review were half done: datasheet.py and results.py imported each other, joint_decks.py and im3_split.py each carried a finder of the pair's fingers
      - low
-     - one reader of a whole run (tools/run_record.py) that results.py and datasheet.py both import, neither importing the other; one finder of the core's device groups (tools/core_cells.py) that joint_decks.py and im3_split.py import
+     - one reader of a whole run (tools/run_record.py) that results.py and datasheet.py both import, neither importing the other; one finder of the core's device groups (tools/core_cells.py) that joint_decks.py and im3_split.py import, and x_load.py since commit b1b4705
      - done, by reading the imports on commit 86f65a7; the look for import circles by a separate tool was not run. tools/ is 3.5k lines and elm/ 1.9k
    * - R29
      - ``make run`` passed when a bench could not run: tee dropped each ``signoff sim``'s exit status

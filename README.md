@@ -290,7 +290,7 @@ bench at ss_cold, ss_hot and ff_hot and from tools/nf_reach_data.toml).
 | elm/ | measurement code: S11 and gain, NF, IIP3 from the FFT, loop gain and phase margin, settling, the R_F code map's reader (rf_codes.py); model.py (the loop's equations) and modelbench.py (the `model` bench) |
 | tests/ | pytest cases of known answer for elm/; tests/cases/ holds their hand-written inputs |
 | signoff/ | elm.toml (the amplifier's configuration), elm.blocks.toml (its blocks and benches), elm_core.toml (the drawn core, kind analog), the two limits files (copies of the lock), crossings.toml (`make crossings`), pending (open items) |
-| tools/ | x's load taken apart by part (x_load.py, `make xload`, doc/x_load.md); the reader of a whole run (run_record.py) used by the README's tables and plots (results.py, plots.py, model_curves.py) and the datasheet (datasheet.py, datasheet_template.md); `make run`'s table (results_table.py); the joint study (nf_reach.py, its transistor figures nf_reach_data.toml, and joint_decks.py, which writes the scratch decks they came from); the crossings' record (crossings.py); the layout's picture (core_layout_png.py); the core's IM3 split by mechanism (im3_split.py, `make im3split`); the extracted core's device groups (core_cells.py), used by joint_decks.py and im3_split.py |
+| tools/ | x's load taken apart by part (x_load.py, `make xload`, doc/x_load.md); the reader of a whole run (run_record.py) used by the README's tables and plots (results.py, plots.py, model_curves.py) and the datasheet (datasheet.py, datasheet_template.md); `make run`'s table (results_table.py); the joint study (nf_reach.py, its transistor figures nf_reach_data.toml, and joint_decks.py, which writes the scratch decks they came from); the crossings' record (crossings.py); the layout's picture (core_layout_png.py); the core's IM3 split by mechanism (im3_split.py, `make im3split`); the extracted core's device groups (core_cells.py), used by joint_decks.py, im3_split.py and x_load.py |
 | [doc/datasheet.md](doc/datasheet.md) | the datasheet: pins, R_F codes, operating conditions, every row as typ/min/max marked model or extracted, the model's figures, plots; written by `make datasheet` (tools/datasheet.py, tools/datasheet_template.md) from the last whole run |
 | doc/ | failures.md (design failures, causes, fixes), design_review.rst (review findings, their tests and latest results), crossings.md, nf_reach.md, core_im3.md, x_load.md, curves.png, model_noise.png, core_layout.png |
 
