@@ -7,7 +7,7 @@
 #   make datasheet  after a whole run: doc/datasheet.md (tools/datasheet.py), with
 #               `make codes` (the ac and noise benches at every R_F code and corner)
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; doc/crossings.md
-#   make layout the drawn core (build/layout/elm_core.gds)
+#   make layout the drawn leaves (build/layout/elm_core.gds, elm_bias.gds, elm_balun.gds)
 #   make reach  the joint study of NF, S11, IIP3, the stack and the power (doc/nf_reach.md)
 #   make xload  x's capacitance by part on the extracted core (doc/x_load.md)
 #   make im3split  the core's third-order product split by mechanism at ss_cold and ss_hot
@@ -115,7 +115,7 @@ CODE_BENCHES := ac noise
 codes: layout
 	@rm -rf build/codes
 	@mkdir -p build/codes
-	@sha256sum design/*.spice benches/*.sp benches/lib/*.spice build/layout/elm_core.gds > build/codes/sources.sha256
+	@sha256sum design/*.spice benches/*.sp benches/lib/*.spice $(GDS) > build/codes/sources.sha256
 	@for c in $(ALL_CORNERS); do for r in 0 1 2 3; do for b in $(CODE_BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 --at rfsel=$$r > build/codes/$$b.$$c.$$r.sim.log 2>&1; \
 	  logs=$$(ls build/signoff/elm.sim.$$b/spec/$$b/*/post.log 2>/dev/null); \
@@ -149,18 +149,20 @@ crossings: layout
 	done
 	$(PYTHON) tools/crossings.py build/crossings/crossings.log doc/crossings.md
 
-# the drawn core: layout/core.tcl run headless in Magic with the kit's device
-# generators; writes build/layout/elm_core.gds and .mag (never committed). The GDS
-# is rebuilt only when the script changes, because Magic stamps the time into it and
+# the drawn leaves: layout/LEAF.tcl run headless in Magic with the kit's device
+# generators (layout/draw.tcl holds the painting primitives); each writes
+# build/layout/elm_LEAF.gds and .mag (never committed) and its log LEAF.log. A GDS is
+# rebuilt only when its script changes, because Magic stamps the time into it and
 # the datasheet checks that `make codes` ran on the GDS of the whole run.
-GDS := build/layout/elm_core.gds
+LEAVES := core bias balun
+GDS := $(foreach b,$(LEAVES),build/layout/elm_$(b).gds)
 layout: $(GDS)
-	@grep "^elm_core: " build/layout/magic.log
+	@for b in $(LEAVES); do grep "^elm_$$b: " build/layout/$$b.log; done
 
-$(GDS): layout/core.tcl
+build/layout/elm_%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 </dev/null
-	@grep -q "^elm_core: " build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $(GDS); exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl > build/layout/$*.log 2>&1 </dev/null
+	@grep -q "^elm_$*: " build/layout/$*.log || { tail -20 build/layout/$*.log; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -16,12 +16,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let balun_cg_ma = 1e3*@m.xa.xdut.xopen.xbalun.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
-let balun_cs_ma = 1e3*@m.xa.xdut.xopen.xbalun.xmcs.msky130_fd_pr__nfet_01v8_lvt[id]
-let bias_iu_ua = 0.25e6*(@m.xa.xdut.xopen.xbias.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xa.xdut.xopen.xbias.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xa.xdut.xopen.xbias.xm1c.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xa.xdut.xopen.xbias.xm1d.msky130_fd_pr__nfet_01v8_lvt[id])
-let bias_irb_mv = 1e3*(v(xa.xdut.xopen.rba) - v(xa.xdut.xopen.rbb))
+* no device inside a drawn leaf is probed: extraction renumbers them
+let bias_irb_mv = 1e3*(v(xa.xdut.xopen.rba) - v(xa.vss))
 let idd_ma = 1e3*i(v.xa.xs.vidd)
-print balun_cg_ma balun_cs_ma bias_iu_ua bias_irb_mv idd_ma
+print bias_irb_mv idd_ma
 ac dec 200 10meg 3g
 * write the port, the outputs, and the core's input, x and fb
 wrdata ac.dat v(src) v(pin) v(outp) v(outn) v(xa.rfin) v(xa.xdut.xopen.xcore.x) v(xa.xdut.xopen.fb)

@@ -57,7 +57,6 @@ XRrg7 rg6 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 XCg vss ncg vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 m=80 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; ~9.3 pF holds the CG gate at AC ground
 
 * estimated wire loads
-Cw_in in vss 50f ; fb run from the core to the couplers
 Cw_cga cga vss 10f
 Cw_scg scg vss 10f
 Cw_scs scs vss 10f

@@ -1,5 +1,5 @@
 * elm_bias: constant-gm bias
-.subckt elm_bias en rba rbb vbp vbn lpo lpi vdd vss
+.subckt elm_bias en rba vbp vbn lpo lpi vdd vss
 
 * beta multiplier core
 * Four NU against eight, each its own instance, so the pair's offset averages over separate
@@ -18,8 +18,6 @@ XM2E  d2  vbn rba vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=
 XM2F  d2  vbn rba vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2G  d2  vbn rba vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2H  d2  vbn rba vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* R_B's cold end, a short metal wire (estimate)
-Rw_rbb rbb vss 0.1
 * P1, P2: four PU a side, 1:1 mirror on lpi
 XP1A  vbn lpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XP1B  vbn lpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -7,9 +7,10 @@
 * both loops brought out for the loop benches
 .subckt elm_lna_open rfin fbk lpo lpi outp outn rf0 rf1 en vdd vss
 * drawn core
-xcore rfin fbk fb rf0 rf1 vbp vbn rba rbb vdd vss elm_core
-* constant-gm bias, R_B through rba and rbb
-xbias en rba rbb vbp vbn lpo lpi vdd vss elm_bias
+* R_B's cold end (rbb) goes to vss here: the top draws it as a Kelvin strap to M1's source bar.
+xcore rfin fbk fb rf0 rf1 vbp vbn rba vss vdd vss elm_core
+* constant-gm bias, R_B through rba
+xbias en rba vbp vbn lpo lpi vdd vss elm_bias
 * balun
 xbalun fb outp outn vbp vbn vdd vss elm_balun
 * supply decap
@@ -20,6 +21,7 @@ XCdec vss vdcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 m=30 ad=11.6 as=11.6 pd
 XRdamp vdd vdcp sky130_fd_pr__res_generic_po w=36 l=2
 * estimated wire loads
 Cw_rfin rfin vss 100f ; estimate: pad to core
+Cw_fb fb vss 50f ; estimate: core to the balun's couplers
 Cw_vbp vbp vss 50f ; estimate: between blocks
 Cw_vbn vbn vss 50f ; estimate: between blocks
 Cw_rba rba vss 50f ; estimate: between blocks

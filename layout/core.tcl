@@ -51,70 +51,14 @@ set WR 0.4             ;# riser width (metal3/metal4)
 # ---------------------------------------------------------------------------
 # Drawing helpers: painting only, no routing.
 # ---------------------------------------------------------------------------
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc r {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-# a via between two metals over a rectangle; the cut area is inset as the rules ask
-proc via {lo x1 y1 x2 y2} {
-    set up [dict get {m1 m2 m2 m3 m3 m4} $lo]
-    set cut [dict get {m1 via1 m2 via2 m3 via3} $lo]
-    set in [dict get {m1 0.03 m2 0.05 m3 0.04} $lo]
-    set vmin [dict get {m1 0.26 m2 0.28 m3 0.32} $lo]
-    set ix [expr {max(0.0, min($in, (abs($x2-$x1) - $vmin)/2.0))}]
-    set iy [expr {max(0.0, min($in, (abs($y2-$y1) - $vmin)/2.0))}]
-    r $lo $x1 $y1 $x2 $y2
-    r $up $x1 $y1 $x2 $y2
-    r $cut [expr {min($x1,$x2) + $ix}] [expr {min($y1,$y2) + $iy}] [expr {max($x1,$x2) - $ix}] [expr {max($y1,$y2) - $iy}]
-}
-# a 0.5 um via stack from metal1 up to metal `top` centred at (x, y)
-proc stack {x y top} {
-    set h 0.25
-    foreach lo {m1 m2 m3} {
-        if {$lo eq $top} break
-        via $lo [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
+
 set RISERS {}
 # a riser of net from (x, y) to the net's track: row A (metal3) or B (metal4)
 proc riser {net x y row {w ""}} {
     global RISERS WR
     if {$w eq ""} { set w $WR }
     lappend RISERS [list $net $x $y $row $w]
-}
-
-# place a generator cell so that its fixed box has its left edge at x and its top
-# (row A) or bottom (row B) at y; returns {origin_x origin_y bbox_llx bbox_lly bbox_urx bbox_ury}
-proc place {inst gen x y edge args} {
-    box 0 0 0 0
-    magic::gencell sky130::$gen $inst {*}$args
-    set ab [instance list abutment $inst]
-    set fx [cellname property [instance list celldef $inst] FIXED_BBOX]
-    select cell $inst
-    set bb [box values]
-    set dx [expr {$x*200 - [lindex $ab 0]}]
-    if {$edge eq "top"} { set dy [expr {$y*200 - [lindex $ab 3]}] } else { set dy [expr {$y*200 - [lindex $ab 1]}] }
-    move to [g [expr {([lindex $bb 0]+$dx)/200.0}]]um [g [expr {([lindex $bb 1]+$dy)/200.0}]]um
-    select clear
-    set ab [instance list abutment $inst]
-    set ddx [expr {$x*200 - [lindex $ab 0]}]
-    set ox [expr {([lindex $ab 0] - [lindex $fx 0]) / 200.0}]
-    set oy [expr {([lindex $ab 1] - [lindex $fx 1]) / 200.0}]
-    set res [list $ox $oy]
-    foreach v [list [lindex $bb 0] [lindex $bb 1] [lindex $bb 2] [lindex $bb 3]] k {0 1 0 1} {
-        lappend res [expr {($v + ($k ? $dy : $dx)) / 200.0}]
-    }
-    return $res
-}
-
-proc shift {inst dx dy} {
-    select cell $inst
-    set bb [box values]
-    move to [g [expr {[lindex $bb 0]/200.0 + $dx}]]um [g [expr {[lindex $bb 1]/200.0 + $dy}]]um
-    select clear
 }
 
 # A MOS in its guard ring at the row A cursor: terminals D (odd stripes), G, S (even
@@ -143,11 +87,11 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38} {sdgap 1.0}} {
     set yb2 [expr {$oy + $hw - $boff}] ; set yb1 [expr {$yb2 - $bw}]
     # gate straps over the poly contacts, top and bottom, joined at both ends
     set gy1 [expr {$hw + 0.21}] ; set gy2 [expr {$hw + 0.385}]
-    r m1 [expr {$x0-0.655}] [expr {$oy+$gy1}] [expr {$xn+0.655}] [expr {$oy+$gy2}]
-    r m1 [expr {$x0-0.655}] [expr {$oy-$gy1}] [expr {$xn+0.655}] [expr {$oy-$gy2}]
+    rect m1 [expr {$x0-0.655}] [expr {$oy+$gy1}] [expr {$xn+0.655}] [expr {$oy+$gy2}]
+    rect m1 [expr {$x0-0.655}] [expr {$oy-$gy1}] [expr {$xn+0.655}] [expr {$oy-$gy2}]
     set gl [expr {$x0-0.465}] ; set gr [expr {$xn+0.465}]
     foreach gx [list $gl $gr] {
-        r m1 [expr {$gx-0.19}] [expr {$oy-$gy2}] [expr {$gx+0.19}] [expr {$oy+$gy2}]
+        rect m1 [expr {$gx-0.19}] [expr {$oy-$gy2}] [expr {$gx+0.19}] [expr {$oy+$gy2}]
     }
     via m1 [expr {$gl-0.19}] [expr {$oy-$gy2}] [expr {$gl+0.19}] [expr {$oy+$gy2}]
     via m2 [expr {$gl-0.19}] [expr {$oy-$gy2}] [expr {$gl+0.19}] [expr {$oy+$gy2}]
@@ -174,8 +118,8 @@ proc mos {inst gen size x ytop d gn s b {wsd 0.4} {wg 0.38} {sdgap 1.0}} {
         if {$k % 2 == 0} { set y1 $ya1 ; set y2 $ya2 } else { set y1 $yb1 ; set y2 $yb2 }
         via m1 [expr {$xk-0.13}] $y1 [expr {$xk+0.13}] $y2
     }
-    r m2 [expr {$x0-0.13}] $ya1 [expr {$rs+$wsd/2.0}] $ya2
-    r m2 [expr {$x0-0.13}] $yb1 [expr {$rd+$wsd/2.0}] $yb2
+    rect m2 [expr {$x0-0.13}] $ya1 [expr {$rs+$wsd/2.0}] $ya2
+    rect m2 [expr {$x0-0.13}] $yb1 [expr {$rd+$wsd/2.0}] $yb2
     set yac [expr {($ya1+$ya2)/2.0}] ; set ybc [expr {($yb1+$yb2)/2.0}]
     foreach {rx yc net term} [list $rs $yac $s S $rd $ybc $d D] {
         if {"$inst/$term" in $::JOINED} continue
@@ -207,18 +151,18 @@ proc res {inst gen w l n x ybot mode nets} {
         lassign $nets na nb
         for {set i 0} {$i < $n-1} {incr i} {
             set y [expr {$i % 2 == 0 ? $yt : $yb}]
-            r m1 [expr {[lindex $xs $i]-$ph}] [expr {$y-0.7}] [expr {[lindex $xs $i+1]+$ph}] [expr {$y+0.7}]
+            rect m1 [expr {[lindex $xs $i]-$ph}] [expr {$y-0.7}] [expr {[lindex $xs $i+1]+$ph}] [expr {$y+0.7}]
         }
         set x0 [lindex $xs 0]
-        r m1 [expr {$x0-0.25}] [expr {$yb-0.25}] [expr {$x0+0.25}] [expr {$yb+0.25}]
+        rect m1 [expr {$x0-0.25}] [expr {$yb-0.25}] [expr {$x0+0.25}] [expr {$yb+0.25}]
         stack $x0 $yb m4 ; riser $na $x0 $yb B 0.5
         set xl [lindex $xs end]
         if {$n % 2 == 0} {
-            r m1 [expr {$xl-0.25}] [expr {$yb-0.25}] [expr {$xl+0.25}] [expr {$yb+0.25}]
+            rect m1 [expr {$xl-0.25}] [expr {$yb-0.25}] [expr {$xl+0.25}] [expr {$yb+0.25}]
             stack $xl $yb m4 ; riser $nb $xl $yb B 0.5
         } else {
             set xt [expr {$bx2 + 0.6}]
-            r m1 [expr {$xl-$ph}] [expr {$yt-0.25}] [expr {$xt+0.25}] [expr {$yt+0.25}]
+            rect m1 [expr {$xl-$ph}] [expr {$yt-0.25}] [expr {$xt+0.25}] [expr {$yt+0.25}]
             stack $xt $yt m4 ; riser $nb $xt $yt B 0.5
         }
         return [expr {$bx2 + 1.8}]
@@ -267,24 +211,24 @@ proc mim {inst m side x ybot top bot {topcol 0} {flip 0}} {
     foreach col $cols { lassign $col ox yb yt ; set ytop [expr {max($ytop, $yt)}] }
     foreach col $cols {
         lassign $col ox yb yt
-        r m4 [expr {$ox-$s*0.99}] [expr {($yb+$yt)/2.0}] [expr {$ox-$s*0.47}] [expr {$ytop+1.5}]
+        rect m4 [expr {$ox-$s*0.99}] [expr {($yb+$yt)/2.0}] [expr {$ox-$s*0.47}] [expr {$ytop+1.5}]
     }
     set ex [list [expr {$ox0-$s*0.99}] [expr {$ox0-$s*0.47}] [expr {$oxn-$s*0.99}] [expr {$oxn-$s*0.47}]]
     set ::MIMTOP($inst) [list [tcl::mathfunc::min {*}$ex] [expr {$ytop+0.9}] [tcl::mathfunc::max {*}$ex] [expr {$ytop+1.5}]]
-    r m4 {*}$::MIMTOP($inst)
+    rect m4 {*}$::MIMTOP($inst)
     if {[llength $cols] > 1} {
-        r m3 [expr {$ox0}] [expr {$yb0+0.6}] [expr {$oxn}] [expr {$yb0+1.6}]
+        rect m3 [expr {$ox0}] [expr {$yb0+0.6}] [expr {$oxn}] [expr {$yb0+1.6}]
     }
     # risers: the top plate's drawn down from its column's centre (a column of one
     # unit has no stub of its own), the bottom plate's from its column's stripe
     if {$topcol ne "-"} {
         lassign [lindex $cols $topcol] oxt ybt ytt
         set xt [expr {$oxt-$s*0.73}]
-        r m4 [expr {$xt-0.26}] [expr {$ybt-0.8}] [expr {$xt+0.26}] [expr {($ybt+$ytt)/2.0}]
+        rect m4 [expr {$xt-0.26}] [expr {$ybt-0.8}] [expr {$xt+0.26}] [expr {($ybt+$ytt)/2.0}]
         riser $top $xt [expr {$yb0-0.5}] B 0.52
     }
     set xb [expr {$ox0 + $s*($side/2.0 + 0.93 - 0.26)}]
-    r m4 [expr {$xb-0.26}] [expr {$yb0-0.8}] [expr {$xb+0.26}] $yb0
+    rect m4 [expr {$xb-0.26}] [expr {$yb0-0.8}] [expr {$xb+0.26}] $yb0
     riser $bot $xb [expr {$yb0-0.5}] B 0.52
     return [expr {$oxr + $colw/2.0 + 2.5}]
 }
@@ -299,11 +243,11 @@ proc dnw {inst} {
     select clear
     set x1 [expr {$bx1/200.0 - $DNW_D}] ; set y1 [expr {$by1/200.0 - $DNW_D}]
     set x2 [expr {$bx2/200.0 + $DNW_D}] ; set y2 [expr {$by2/200.0 + $DNW_D}]
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     sky130::deep_nwell_draw
     set xv [expr {$x1 - 0.03}] ; set yv [expr {($y1 + $y2)/2.0}]
-    r locali [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
-    r viali [expr {$xv-0.13}] [expr {$yv-0.13}] [expr {$xv+0.13}] [expr {$yv+0.13}]
+    rect locali [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
+    rect viali [expr {$xv-0.13}] [expr {$yv-0.13}] [expr {$xv+0.13}] [expr {$yv+0.13}]
     via m1 [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
     via m2 [expr {$xv-0.25}] [expr {$yv-0.25}] [expr {$xv+0.25}] [expr {$yv+0.25}]
     riser vdd $xv $yv A 0.5
@@ -368,7 +312,7 @@ lassign $MOSINFO(xmn) -> noy ngl ngy2 -> -> -> -> ->
 if {$cya1 < $noy - $ngy2 || $cya2 > $noy + $ngy2} {
     error "the clamp's source band does not meet Mn's gate column: join it another way"
 }
-r m2 [expr {$crs - $cw/2.0}] $cya1 [expr {$ngl + 0.19}] $cya2
+rect m2 [expr {$crs - $cw/2.0}] $cya1 [expr {$ngl + 0.19}] $cya2
 
 # A device drawn as rows of fingers under one another, each row its own generator
 # cell from x, the first row's top at y (row A's top unless given); size is {w l
@@ -419,7 +363,7 @@ set bx [mim xccp $CCP_M $MIM_W [expr {$bx + 1.0}] $YB in gp -]
 set bx [res xrgp sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RGP_L/[segs $RGP_L]}] [segs $RGP_L] $bx $YB chain {gp ptap}]
 set bx [mim xccn $CCN_M $MIM_W [expr {$bx + 1.0}] $YB in gn 0 1]
 # the input couplers' top plates (`in`) joined over Rgp
-r m4 [lindex $MIMTOP(xccp) 2] [lindex $MIMTOP(xccp) 1] [lindex $MIMTOP(xccn) 0] [lindex $MIMTOP(xccn) 3]
+rect m4 [lindex $MIMTOP(xccp) 2] [lindex $MIMTOP(xccp) 1] [lindex $MIMTOP(xccn) 0] [lindex $MIMTOP(xccn) 3]
 set bx [res xrhold sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RHOLD_L/[segs $RHOLD_L]}] [segs $RHOLD_L] $bx $YB chain {nf vss}]
 set bx [mim xcf $CF_M $MIM_W [expr {$bx + 1.0}] $YB fb nf]
 set bx [res xrg0 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RG0_L/[segs $RG0_L]}] [segs $RG0_L] $bx $YB chain {rf0 g0}]
@@ -475,7 +419,7 @@ foreach rz $RISERS {
     if {$row ne "A"} continue
     lassign [nearest_track $net $y] n ty tw
     set h [expr {max($w/2.0, 0.19)}]
-    r m3 [expr {$x-$w/2.0}] $y [expr {$x+$w/2.0}] [expr {$ty+$tw/2.0}]
+    rect m3 [expr {$x-$w/2.0}] $y [expr {$x+$w/2.0}] [expr {$ty+$tw/2.0}]
     via m2 [expr {$x-$h}] [expr {$ty-max($tw/2.0,0.19)}] [expr {$x+$h}] [expr {$ty+max($tw/2.0,0.19)}]
     lappend SHAPES [list m3 $net [expr {$x-$h}] $y [expr {$x+$h}] [expr {$ty+max($tw/2.0,0.19)}]]
     span $n $ty $tw $x
@@ -514,8 +458,8 @@ foreach rz $RISERS {
             [clear m4 $net $jx1 [expr {$ty-0.25}] $jx2 [expr {$ty+0.25}]]} { set xs $xv ; break }
     }
     if {$xs eq ""} { error "no room for the $net riser at x $x on its track at y $ty" }
-    r m4 [expr {$x-$h}] [expr {$ty-0.25}] [expr {$x+$h}] $y
-    r m4 [expr {min($x,$xs)-$h}] [expr {$ty-0.25}] [expr {max($x,$xs)+$h}] [expr {$ty+0.25}]
+    rect m4 [expr {$x-$h}] [expr {$ty-0.25}] [expr {$x+$h}] $y
+    rect m4 [expr {min($x,$xs)-$h}] [expr {$ty-0.25}] [expr {max($x,$xs)+$h}] [expr {$ty+0.25}]
     via m3 [expr {$xs-0.25}] [expr {$ty-0.25}] [expr {$xs+0.25}] [expr {$ty+0.25}]
     via m2 [expr {$xs-0.25}] [expr {$ty-max($tw/2.0,0.25)}] [expr {$xs+0.25}] [expr {$ty+max($tw/2.0,0.25)}]
     lappend SHAPES [list m4 $net [expr {min($x,$xs)-$h}] [expr {$ty-0.25}] [expr {max($x,$xs)+$h}] [expr {$ty+0.25}]]
@@ -550,9 +494,9 @@ dict for {key sp} $SPAN {
     lassign $sp a b ty tw
     set net [lindex [split $key /] 0]
     if {$net eq "vss"} continue
-    r m2 $a [expr {$ty-$tw/2.0}] $b [expr {$ty+$tw/2.0}]
+    rect m2 $a [expr {$ty-$tw/2.0}] $b [expr {$ty+$tw/2.0}]
     if {$net in {in fbk fb rf0 rf1 vbp vbn rba rbb vdd vss}} {
-        box [g $a]um [g [expr {$ty-$tw/2.0}]]um [g [expr {$a+0.5}]]um [g [expr {$ty+$tw/2.0}]]um
+        box [ongrid $a]um [ongrid [expr {$ty-$tw/2.0}]]um [ongrid [expr {$a+0.5}]]um [ongrid [expr {$ty+$tw/2.0}]]um
         label $net c metal2
     }
 }
@@ -561,13 +505,13 @@ foreach t $TY {
     lassign $t net ty tw
     if {$net ne "vss"} continue
     lappend vssy $ty
-    r m2 [expr {$XL-2.0}] [expr {$ty-$tw/2.0}] [expr {$XR+2.0}] [expr {$ty+$tw/2.0}]
+    rect m2 [expr {$XL-2.0}] [expr {$ty-$tw/2.0}] [expr {$XR+2.0}] [expr {$ty+$tw/2.0}]
 }
-box [g [expr {$XL-2.0}]]um [g [expr {[lindex $vssy 0]-0.5}]]um [g [expr {$XL-1.5}]]um [g [expr {[lindex $vssy 0]+0.5}]]um
+box [ongrid [expr {$XL-2.0}]]um [ongrid [expr {[lindex $vssy 0]-0.5}]]um [ongrid [expr {$XL-1.5}]]um [ongrid [expr {[lindex $vssy 0]+0.5}]]um
 label vss c metal2
 set ylo [tcl::mathfunc::min {*}$vssy] ; set yhi [tcl::mathfunc::max {*}$vssy]
-r m3 [expr {$XL-2.0}] $ylo [expr {$XL-1.2}] $yhi
-r m3 [expr {$XR+1.2}] $ylo [expr {$XR+2.0}] $yhi
+rect m3 [expr {$XL-2.0}] $ylo [expr {$XL-1.2}] $yhi
+rect m3 [expr {$XR+1.2}] $ylo [expr {$XR+2.0}] $yhi
 foreach yv $vssy {
     via m2 [expr {$XL-2.0}] [expr {$yv-0.3}] [expr {$XL-1.2}] [expr {$yv+0.3}]
     via m2 [expr {$XR+1.2}] [expr {$yv-0.3}] [expr {$XR+2.0}] [expr {$yv+0.3}]
