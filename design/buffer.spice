@@ -36,7 +36,7 @@ XMsk fb vbs vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=45 ad=2.03 as=2.03 
 * ~10 kohm into ~11 pF of its own (corner ~1.5 MHz) keeps the bias's noise off fb. The sink's
 * gates alone would not do: their Cgd would put part of fb back onto them.
 XRfs vbn vbs vss sky130_fd_pr__res_xhigh_po_0p69 l=3.1
-XCfs vss vbs vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCfs vss vbs vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; channel ~19 ohm (V_ov ~0.15 V), far under XRfs
 
 * R_F array
 * The array is DC-isolated from fb by C_F and held at 0 V, so every switch sees V_GS = vdd.

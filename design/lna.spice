@@ -16,7 +16,7 @@ xbalun fb outp outn vbp vbn vdd vss elm_balun
 * supply decap
 * ~200 pF MOS cap (L 20 um, the longest model bin) behind ~2.7 ohm, sqrt(1.5 nH/200 pF), so the
 * resonance with the supply bond wires is damped and the signal current closes on chip.
-XCdec vss vdcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 m=30 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XCdec vss vdcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 m=30 ad=11.6 as=11.6 pd=81.16 ps=81.16 ; channel ~4 ohm (V_ov ~1.3 V)
 * poly 36 um wide, 2 um long, ~2.7 ohm
 XRdamp vdd vdcp sky130_fd_pr__res_generic_po w=36 l=2
 * estimated wire loads
@@ -29,7 +29,7 @@ Cw_outp outp vss 50f ; estimate: balun to pin
 Cw_outn outn vss 50f ; estimate: balun to pin
 * The follower's p-well junction to its deep n-well (on vdd) is drawn, but the extraction gives
 * only part of the kit's junction model: the rest is added here as a linear estimate.
-Cw_dnw fb vdd 63f ; estimate: the follower's well junction beyond the extracted part
+Cw_dnw fb vdd 33f ; estimate: the follower's well junction beyond the extracted part
 .ends elm_lna_open
 
 * IP pins, both loops closed

@@ -51,5 +51,5 @@ XCL xl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * C_S
 * ~125 pF MOS decap on hs, gate at hs in inversion, so the RF current loop closes on chip
-XCs vss hs vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=200 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCs vss hs vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 m=200 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; channel ~0.3 ohm (V_ov ~0.9 V)
 .ends elm_tc

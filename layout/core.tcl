@@ -43,9 +43,13 @@ set DNW_D 3.0   ;# deep n-well under the follower and its replica: its margin ro
 set TRACKS {
   vss 2.0  fb 0.6  vss 0.6  fbk 0.6  n1 0.6  n2 0.6  g0 0.6  g1 0.6  rf0 0.6  rf1 0.6
   nf 0.6  vbn 0.6  vbs 0.6  sref 0.6  stap 0.6  pg 0.6  gsf 0.6  vdd 2.0  hs 2.0  x 1.0  vss 0.6
-  ptap 0.6  pr 0.6  xl 0.6  vbp 0.6  rba 0.6  rbb 0.6  in 0.6  gp 0.6  gn 0.6
+  ptap 0.6  pr 0.6  xl 0.6  vbp 0.6  in 0.6  gp 0.6  gn 0.6
 }
 set TRACK_GAP 0.6
+# R_B's ends (rba over the top heads, rbb under the bottom heads): metal5 bars of this
+# width out to their pins at the left edge, off the channel
+set BARS {rba rbb}
+set BAR_W 4.0
 set WR 0.4             ;# riser width (metal3/metal4)
 
 # ---------------------------------------------------------------------------
@@ -169,10 +173,25 @@ proc res {inst gen w l n x ybot mode nets} {
     }
     foreach xi $xs pair $nets {
         lassign $pair nt nbt
-        stack [expr {$xi+0.6}] $yt m4 ; riser $nt [expr {$xi+0.6}] $yt B 0.5
-        stack [expr {$xi-0.6}] $yb m4 ; riser $nbt [expr {$xi-0.6}] $yb B 0.5
+        foreach net [list $nt $nbt] xh [list [expr {$xi+0.6}] [expr {$xi-0.6}]] yh [list $yt $yb] {
+            if {$net in $::BARS} {
+                head_tap $net $xi $yh
+            } else {
+                stack $xh $yh m4 ; riser $net $xh $yh B 0.5
+            }
+        }
     }
     return [expr {$bx2 + 1.5}]
+}
+
+# A resistor head taken straight up to its net's metal5 bar: via fields over the head's
+# whole metal1 (2.6 x 1.8 um) up to metal4, one via4 onto the bar.
+proc head_tap {net x y} {
+    foreach lo {m1 m2 m3} {
+        via $lo [expr {$x-1.3}] [expr {$y-0.9}] [expr {$x+1.3}] [expr {$y+0.9}]
+    }
+    via m4 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    lappend ::BARTAPS($net) [list $x $y]
 }
 
 # A MIM coupler of m units in columns of up to MIM_NY: top plates joined in metal4
@@ -495,7 +514,7 @@ dict for {key sp} $SPAN {
     set net [lindex [split $key /] 0]
     if {$net eq "vss"} continue
     rect m2 $a [expr {$ty-$tw/2.0}] $b [expr {$ty+$tw/2.0}]
-    if {$net in {in fbk fb rf0 rf1 vbp vbn rba rbb vdd vss}} {
+    if {$net in {in fbk fb rf0 rf1 vbp vbn vdd vss}} {
         box [ongrid $a]um [ongrid [expr {$ty-$tw/2.0}]]um [ongrid [expr {$a+0.5}]]um [ongrid [expr {$ty+$tw/2.0}]]um
         label $net c metal2
     }
@@ -515,6 +534,20 @@ rect m3 [expr {$XR+1.2}] $ylo [expr {$XR+2.0}] $yhi
 foreach yv $vssy {
     via m2 [expr {$XL-2.0}] [expr {$yv-0.3}] [expr {$XL-1.2}] [expr {$yv+0.3}]
     via m2 [expr {$XR+1.2}] [expr {$yv-0.3}] [expr {$XR+2.0}] [expr {$yv+0.3}]
+}
+
+# R_B's bars, out to their pins at the left edge. R_B's path each end, estimated with the
+# kit's extraction values (metal5 0.029 ohm/sq; a cut of via1 4.5, via2 or via3 3.41, via4
+# 0.38 ohm; its high corner in brackets): a head's 40 via1, 24 via2, 24 via3 and one via4
+# cut 0.78 (1.93), eight heads in parallel 0.10 (0.24); the bar from its pin to eight equal
+# taps 5-45 um out 0.15 (0.18). rba and rbb together 0.5 (0.8) ohm, under R41's 1 ohm.
+foreach net $BARS {
+    set xs {}
+    foreach tap $BARTAPS($net) { lassign $tap x y ; lappend xs $x }
+    set xe [expr {[tcl::mathfunc::max {*}$xs] + 0.8}]
+    rect m5 [expr {$XL-2.0}] [expr {$y-$BAR_W/2.0}] $xe [expr {$y+$BAR_W/2.0}]
+    box [ongrid [expr {$XL-2.0}]]um [ongrid [expr {$y-$BAR_W/2.0}]]um [ongrid [expr {$XL-1.0}]]um [ongrid [expr {$y+$BAR_W/2.0}]]um
+    label $net c metal5
 }
 
 select top cell

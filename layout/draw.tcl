@@ -9,10 +9,10 @@ proc rect {layer x1 y1 x2 y2} {
 }
 # a via between two metals over a rectangle; the cut area is inset as the rules ask
 proc via {lo x1 y1 x2 y2} {
-    set up [dict get {m1 m2 m2 m3 m3 m4} $lo]
-    set cut [dict get {m1 via1 m2 via2 m3 via3} $lo]
-    set in [dict get {m1 0.03 m2 0.05 m3 0.04} $lo]
-    set vmin [dict get {m1 0.26 m2 0.28 m3 0.32} $lo]
+    set up [dict get {m1 m2 m2 m3 m3 m4 m4 m5} $lo]
+    set cut [dict get {m1 via1 m2 via2 m3 via3 m4 via4} $lo]
+    set in [dict get {m1 0.03 m2 0.05 m3 0.04 m4 0.12} $lo]
+    set vmin [dict get {m1 0.26 m2 0.28 m3 0.32 m4 1.18} $lo]
     set ix [expr {max(0.0, min($in, (abs($x2-$x1) - $vmin)/2.0))}]
     set iy [expr {max(0.0, min($in, (abs($y2-$y1) - $vmin)/2.0))}]
     rect $lo $x1 $y1 $x2 $y2

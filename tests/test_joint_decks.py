@@ -71,3 +71,12 @@ def test_bypass_alone():
     assert [b.split()[0] for _, b in changed] == ["XCes", "XCeg"]
     with pytest.raises(SystemExit, match="XCes"):
         joint_decks.change_bypass([ln for ln in balun() if not ln.startswith("XCes")], 0.5)
+
+
+def test_extracted_balun_refused():
+    joint_decks.require_balun_schematic(balun())
+    extracted = [".subckt elm_balun in outp outn vbp vbn vdd vss\n",
+                 "X0 outp a0 scg vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35\n",
+                 "C0 in vss 12f\n", ".ends\n"]
+    with pytest.raises(SystemExit, match="schematic only"):
+        joint_decks.require_balun_schematic(extracted)

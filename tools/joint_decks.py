@@ -22,6 +22,11 @@ extracted core) and changes one part of the copy:
 
 and writes the copy's control block: `iip3` keeps the bench's two transients,
 `op` prints the operating point the study reads (stack, pair, balun, supply).
+The study runs on schematics only where it edits or probes devices: it needs the balun as
+its schematic (XMcg, XMcs and the rest by name) and the core extracted (its finger groups,
+tools/core_cells.py). Since the balun is drawn, a `signoff sim` run of signoff/elm.toml
+carries the extracted balun, whose devices are renumbered; such a source folder is refused.
+
 Run: python3 tools/joint_decks.py SOURCE_FOLDER DEST_FOLDER CONTROL [CHANGE ...]
 then `ngspice -b run.sp` in DEST_FOLDER, and for an `iip3` copy
 python3 tools/joint_decks.py --read DEST_FOLDER: the split at the lower level
@@ -74,6 +79,14 @@ def balun_lines(lines, names):
         if len(at.get(name, [])) != 1:
             raise SystemExit(f"joint_decks: {name} not found once in elm_balun")
     return {name: at[name][0] for name in names}
+
+
+def require_balun_schematic(lines):
+    """Refuse a netlist whose balun is not its schematic (an extracted one renumbers XMcg)."""
+    start, end = block(lines, "elm_balun")
+    if not any(lines[i].split()[:1] == ["XMcg"] for i in range(start, end)):
+        raise SystemExit("joint_decks: runs on the balun's schematic only, and elm_balun here "
+                         "has no XMcg (extracted)")
 
 
 def change_balun(lines, k, d):
@@ -224,6 +237,7 @@ def main(argv):
     shutil.copytree(src, dest, ignore=shutil.ignore_patterns("*.dat", "*.raw"))
     with open(os.path.join(dest, "cells.spice")) as f:
         cells = f.readlines()
+    require_balun_schematic(cells)
     for change in changes:
         kind, _, args = change.partition(":")
         kw = {k: float(v) for k, v in (a.split("=") for a in args.split(",") if a)}
