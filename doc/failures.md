@@ -876,16 +876,72 @@ not kept in the project.
   the wells drawn, the extracted fb to vdd capacitance is 84.0 fF (42.7 fF without them);
   the junction's remaining part is Cw_dnw in design/lna.spice (Core section). The two layout
   planted faults were re-made for the script's shifted lines.
+- **R_B's path in the drawn core was about 13 ohm (estimate), never simulated** (design
+  review R41). Each of R_B's eight units reached its rba and rbb tracks through one 0.5 um
+  single-cut stack up to metal4 and down again (via1, via2 and via3 up, via3 and via2 down,
+  about 18 ohm a unit) and a 0.6 um metal2 channel track of 41 um (0.21 ohm/um), so each end
+  came to about 6.5 ohm, with the kit's extraction values (sky130A.tech, nominal). The
+  extraction is of capacitance only, so no run saw it; by R41's slope (0.11 dB of NF at ss_hot
+  for every 8 ohm in series with R_B) it cost about 0.18 dB. Fix: rba and rbb left the channel.
+  Each B unit's head is taken straight up by via fields over its whole metal1 (40 via1, 24
+  via2 and 24 via3 cuts, one via4, counted in the GDS) to a metal5 bar 4 um wide over the
+  array's heads (rba over the top heads, rbb under the bottom ones), which runs out to its pin
+  at the cell's left edge. Estimate beside the bars in layout/core.tcl: 0.25 ohm each end,
+  0.5 ohm both (0.8 ohm at the extraction's high corner). `signoff run
+  signoff/elm_core.toml --only drc,lvs,pex`: no DRC violation, LVS matches; the cell is now
+  547.6 x 241.2 um (two tracks fewer in the channel).
+
+## Layout of the bias (layout/bias.tcl)
+
+- **Contact spacing where the core's units share a ring side.** The 1:2 core is one
+  nfet_01v8_lvt cell a unit at a pitch where neighbours' guard rings overlap. The rings'
+  top contacts of neighbouring cells then stood too close (13 violations in KLayout's deck,
+  26 in Magic's full rules). Magic's own DRC of the .mag showed none; only signoff's check of
+  the written GDS did. Fix: the ring's metal1 and contacts only on the two dummies (the
+  generator's viagt 0 on the active units); the shared ring carries the tie.
+- **Metal1 minimum area on the gates' bottom pads.** The generator's bottom gate pads
+  (0.071 um2) were left unconnected (24 violations in KLayout, 72 in Magic). Fix: the bottom
+  pads strapped like the top ones.
+- **Wide metal3 spacing at the rba bar.** M2's metal3 source plates stood 0.34 um apart
+  where they join the 5 um rba bar (met3.3c, seen in Magic's DRC). Fix: the plates narrowed
+  to 1.38 um.
+- **CO's channel put a zero under the bias loop's crossing** (design review R40). CO is a
+  PMOS capacitor on lpi whose V_SG is only about 50 mV over threshold, so at L 10 um each
+  device's channel was about 15 kohm by hand (L/(12 W mu Cox V_ov), 8.9 kohm at ss_hot and
+  42 kohm at ff_cold), a zero near 16 MHz, under the loop's 21-25 MHz crossing, which the
+  kit's models (no non-quasi-static effect) do not show. With that resistance added by hand
+  to a scratch copy, the bias loop's margin at ff_cold fell from 83.5 to 64 deg. Fix: each
+  device four fingers of 20/2.5 um (the same area; 0.637 against 0.639 pF at tt), whose
+  channel is about 1 kohm (0.6-2.8 kohm over the corners); with that added the margin rose.
+- **The drawing's cost to the bias loop.** `signoff sim` of the bias_loop bench with the
+  extracted bias against the bias's schematic (everything else as in signoff/elm.toml, the
+  core extracted): pm_deg 82.30 against 86.60 at ss_cold and 85.85 against 88.87 at tt. The
+  crossing is at 25.1 MHz at ss_cold. By adding the extracted capacitances to a scratch
+  schematic one net at a time: na is the most sensitive (9 fF more cost 2.4 deg) and d2 (60
+  fF more, 3.6 deg). The switches on d2 and vbn were moved beside the loop pair, which took
+  d2 from 71 to 60 fF. Start-up with the extracted bias (startup bench, settle_us): 1.444 us
+  at tt (1.448 schematic), 1.732 ss_hot (1.728), 1.551 ss_cold (1.540); power within 0.01
+  mW. The cell is 142.6 x 38.6 um (5,507 um2); `signoff run signoff/elm_bias.toml` passed.
 
 ## Known limits of the tools met here
 
 - **res_xhigh_po's body is silent in ngspice .noise.** Its body is a
   voltage-dependent behavioural resistor; only its two head resistors appear
-  in the contribution list. Block test estimates: the follower's 20 kohm gate
-  resistor adds about 0.06 % of the output noise, the balun's CS bias resistor
-  about 32 dB under the balun's own noise; the self-bias resistors of the
-  transconductor (Mohm, behind 7-10 pF couplers) less. The noise figures are
-  therefore slightly low by that much; no bench adds it back.
+  in the contribution list. The follower's gate resistor XRgs (res_xhigh_po_0p69, l 2.1) is
+  7.60 kohm at ss_hot (1 mV across it, the kit's model). A scratch copy of the noise bench's
+  run at ss_hot on the schematic (`signoff sim signoff/elm.toml noise --corner ss_hot
+  --schematic` on commit 22eecc6's tree) read nf_max_db 3.4338; with XRgs replaced by a
+  plain, noisy 7.6 kohm it read 3.4371 (design review R39: an earlier note here sized it on
+  a 20 kohm resistor). Block test estimates: the balun's CS bias resistor about 32 dB under
+  the balun's own noise; the self-bias resistors of the transconductor (Mohm, behind 7-10 pF
+  couplers) less. The noise figures are therefore slightly low by that much; no bench adds
+  it back.
+- **m= on the fixed-width resistor wrapper depends on the rest of the deck.** In plain
+  ngspice 45 with the combined models (tt), a deck holding only
+  `sky130_fd_pr__res_high_po_2p85 l=8.5 m=8` read 1111.4 ohm, m ignored; the same line in a
+  deck that also holds `sky130_fd_pr__res_high_po w=2.85 l=8.5 m=8` read 138.9 ohm, as did
+  the generic form in either deck. The project never puts m= on the wrapper: the core's
+  R_B is eight instances and the balun's multiples use the generic form.
 - **Magic writes the date into the GDS.** `make layout` run twice on the same
   script gives two GDS files that differ in their header (byte 20 on), so
   their hashes differ. `make datasheet` checks that `make codes` ran on the
