@@ -57,13 +57,6 @@ set WR 0.4             ;# riser width (metal3/metal4)
 # ---------------------------------------------------------------------------
 source [file join [file dirname [info script]] draw.tcl]
 
-set RISERS {}
-# a riser of net from (x, y) to the net's track: row A (metal3) or B (metal4)
-proc riser {net x y row {w ""}} {
-    global RISERS WR
-    if {$w eq ""} { set w $WR }
-    lappend RISERS [list $net $x $y $row $w]
-}
 
 # A MOS in its guard ring at the row A cursor: terminals D (odd stripes), G, S (even
 # stripes), B (the ring). Stripes join metal2 bands (S low, D high) that run out to
@@ -390,117 +383,10 @@ set bx [res xrg1 sky130_fd_pr__res_xhigh_po_0p35 0.35 [expr {$RG1_L/[segs $RG1_L
 set bx [mim xcl $CL_M $MIM_W [expr {$bx + 1.0}] $YB xl vss]
 
 # risers and tracks
-proc track_of {net x} {
-    global TY
-    set best ""
-    foreach t $TY {
-        lassign $t n y w
-        if {$n eq $net} { lappend best $t }
-    }
-    if {$best eq ""} { error "no track for net $net" }
-    return $best
-}
-set SPAN [dict create]
-set SHAPES {}
-# is a rectangle on a metal clear (0.3 um) of every recorded shape of another net?
-# (a shape of the same net may overlap it, but not come near without touching)
-proc clear {layer net x1 y1 x2 y2} {
-    global SHAPES
-    foreach sh $SHAPES {
-        lassign $sh lb nb bx1 by1 bx2 by2
-        if {$lb ne $layer} continue
-        if {$x1 < $bx2 + 0.3 && $bx1 < $x2 + 0.3 && $y1 < $by2 + 0.3 && $by1 < $y2 + 0.3} {
-            if {$nb ne $net} { return 0 }
-            if {!($x1 <= $bx2 && $bx1 <= $x2 && $y1 <= $by2 && $by1 <= $y2)} { return 0 }
-        }
-    }
-    return 1
-}
-proc span {n ty tw x} {
-    global SPAN
-    set key "$n/$ty"
-    if {[dict exists $SPAN $key]} {
-        lassign [dict get $SPAN $key] a b
-        dict set SPAN $key [list [expr {min($a,$x-0.5)}] [expr {max($b,$x+0.5)}] $ty $tw]
-    } else {
-        dict set SPAN $key [list [expr {$x-0.5}] [expr {$x+0.5}] $ty $tw]
-    }
-}
-proc nearest_track {net y} {
-    set cands [track_of $net 0]
-    set t [lindex $cands 0]
-    foreach c $cands { if {abs([lindex $c 1]-$y) < abs([lindex $t 1]-$y)} { set t $c } }
-    return $t
-}
-# row A first: metal3 straight up to the track, via2 onto it
-foreach rz $RISERS {
-    lassign $rz net x y row w
-    if {$row ne "A"} continue
-    lassign [nearest_track $net $y] n ty tw
-    set h [expr {max($w/2.0, 0.19)}]
-    rect m3 [expr {$x-$w/2.0}] $y [expr {$x+$w/2.0}] [expr {$ty+$tw/2.0}]
-    via m2 [expr {$x-$h}] [expr {$ty-max($tw/2.0,0.19)}] [expr {$x+$h}] [expr {$ty+max($tw/2.0,0.19)}]
-    lappend SHAPES [list m3 $net [expr {$x-$h}] $y [expr {$x+$h}] [expr {$ty+max($tw/2.0,0.19)}]]
-    span $n $ty $tw $x
-}
-# self-check: the row A risers of different nets keep their spacing
-set na [llength $SHAPES]
-for {set i 0} {$i < $na} {incr i} {
-    lassign [lindex $SHAPES $i] la na1 ax1 ay1 ax2 ay2
-    for {set j [expr {$i+1}]} {$j < $na} {incr j} {
-        lassign [lindex $SHAPES $j] lb nb bx1 by1 bx2 by2
-        if {$na1 ne $nb && $ax1 < $bx2 + 0.3 && $bx1 < $ax2 + 0.3 && $ay1 < $by2 + 0.3 && $by1 < $ay2 + 0.3} {
-            error "risers of $na1 and $nb too close near x $ax1"
-        }
-    }
-}
-# row B: metal4 straight down to the track; where a row A riser passes there, the
-# via stack steps aside along the track by whole pitches (metal4 jog)
-foreach rz $RISERS {
-    lassign $rz net x y row w
-    if {$row ne "B"} continue
-    lassign [nearest_track $net $y] n ty tw
-    lappend SHAPES [list m4 $net [expr {$x-$w/2.0}] [expr {$ty-0.25}] [expr {$x+$w/2.0}] $y]
-}
-foreach rz $RISERS {
-    lassign $rz net x y row w
-    if {$row ne "B"} continue
-    lassign [nearest_track $net $y] n ty tw
-    set h [expr {$w/2.0}]
-    set xs ""
-    set steps {0}
-    for {set k 1} {$k <= 60} {incr k} { lappend steps $k -$k }
-    foreach k $steps {
-        set xv [expr {$x + $k*0.5}]
-        set jx1 [expr {min($x,$xv)-$h}] ; set jx2 [expr {max($x,$xv)+$h}]
-        if {[clear m3 $net [expr {$xv-0.25}] [expr {$ty-0.25}] [expr {$xv+0.25}] [expr {$ty+0.25}]] &&
-            [clear m4 $net $jx1 [expr {$ty-0.25}] $jx2 [expr {$ty+0.25}]]} { set xs $xv ; break }
-    }
-    if {$xs eq ""} { error "no room for the $net riser at x $x on its track at y $ty" }
-    rect m4 [expr {$x-$h}] [expr {$ty-0.25}] [expr {$x+$h}] $y
-    rect m4 [expr {min($x,$xs)-$h}] [expr {$ty-0.25}] [expr {max($x,$xs)+$h}] [expr {$ty+0.25}]
-    via m3 [expr {$xs-0.25}] [expr {$ty-0.25}] [expr {$xs+0.25}] [expr {$ty+0.25}]
-    via m2 [expr {$xs-0.25}] [expr {$ty-max($tw/2.0,0.25)}] [expr {$xs+0.25}] [expr {$ty+max($tw/2.0,0.25)}]
-    lappend SHAPES [list m4 $net [expr {min($x,$xs)-$h}] [expr {$ty-0.25}] [expr {max($x,$xs)+$h}] [expr {$ty+0.25}]]
-    lappend SHAPES [list m3 $net [expr {$xs-0.25}] [expr {$ty-0.25}] [expr {$xs+0.25}] [expr {$ty+0.25}]]
-    span $n $ty $tw $xs
-}
-
-# self-check: risers of different nets on one metal keep 0.3 um apart
-set clash 0
-set ns [llength $SHAPES]
-for {set i 0} {$i < $ns} {incr i} {
-    lassign [lindex $SHAPES $i] la na ax1 ay1 ax2 ay2
-    for {set j [expr {$i+1}]} {$j < $ns} {incr j} {
-        lassign [lindex $SHAPES $j] lb nb bx1 by1 bx2 by2
-        if {$la ne $lb || $na eq $nb} continue
-        if {$ax1 < $bx2 + 0.3 && $bx1 < $ax2 + 0.3 && $ay1 < $by2 + 0.3 && $by1 < $ay2 + 0.3} {
-            puts "CLASH $la $na ($ax1 $ay1 $ax2 $ay2) $nb ($bx1 $by1 $bx2 $by2)"
-            incr clash
-        }
-    }
-}
-if {$clash} { puts "elm_core: $clash riser clashes" }
+risers_up
+check_apart
+risers_down
+check_apart
 dict for {key sp} $SPAN { puts [format "track %-8s %7.1f .. %7.1f" $key [lindex $sp 0] [lindex $sp 1]] }
 set XL 1e9 ; set XR -1e9
 dict for {key sp} $SPAN {

@@ -419,7 +419,8 @@ def fake_run(tmp_path, drop=None):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     (run / "netlists").mkdir()
-    (run / "netlists" / "elm_core.spice").write_text("* elm_core, extracted by Magic\n")
+    for cell in ("elm_core", "elm_bias", "elm_balun"):
+        (run / "netlists" / f"{cell}.spice").write_text(f"* {cell}, extracted by Magic\n")
     specs = ds.limits()
     lines = ["row,where,value,unit,netlist"]
     items = []
@@ -448,9 +449,7 @@ def fake_run(tmp_path, drop=None):
               "figures": {g["figure"]: 1.0 for g in ds.goals()},
               "checks": {"goals": {"items": [{"name": g["figure"], "status": "pass"}
                                              for g in ds.goals()]},
-                         "spec": {"items": items,
-                                  "notes": ["elm_bias, elm_balun: simulated from the SPICE "
-                                            "netlist, with no layout extracted"]}}}
+                         "spec": {"items": items, "notes": []}}}
     (run / "report.json").write_text(json.dumps(report))
     gain = {c: specs["gain"]["min"] + 1 for c in ds.CORNERS}
     codes = tmp_path / "codes"
