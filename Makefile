@@ -1,19 +1,21 @@
 # ELM Broadband: make targets.
-#   make test   what CI runs: the drawn core's layout, the measurement code's tests,
-#               then the whole sign-off of the amplifier and of the drawn core
-#   make run    the drawn core, then the main benches at tt through `signoff sim`, and their table
+#   make test   what CI runs: the drawn leaves, the measurement code's tests, then the
+#               whole sign-off of the amplifier and of each drawn leaf
+#   make run    the drawn leaves, then the main benches at tt through `signoff sim`, and their table
 #   make pytest the measurement code's tests alone
 #   make results  after a whole run: the README's tables, doc/curves.png and doc/model_noise.png
 #   make datasheet  after a whole run: doc/datasheet.md (tools/datasheet.py), with
 #               `make codes` (the ac and noise benches at every R_F code and corner)
 #   make crossings  the crossings (signoff/crossings.toml), once, outside CI; doc/crossings.md
 #   make layout the drawn leaves (build/layout/elm_core.gds, elm_bias.gds, elm_balun.gds)
+#   make wiring the extracted capacitance between the leaves, into the README
+#   make pictures  the leaves' pictures (doc/LEAF_layout.png)
 #   make reach  the joint study of NF, S11, IIP3, the stack and the power (doc/nf_reach.md)
 #   make xload  x's capacitance by part on the extracted core (doc/x_load.md)
 #   make im3split  the core's third-order product split by mechanism at ss_cold and ss_hot
 #               (scratch decks under build/im3, table for doc/core_im3.md)
 CONFIG   := signoff/elm.toml
-CORE_CONFIG := signoff/elm_core.toml
+LEAF_CONFIGS := signoff/elm_core.toml signoff/elm_bias.toml signoff/elm_balun.toml
 CORNER   ?= tt
 BENCHES  := ac noise iip3 headroom startup tran stability bias_loop
 PYTHON   ?= python3
@@ -23,18 +25,17 @@ PDK_ROOT ?= /opt/pdk
 corners = $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(1)','rb'))['corner']))")
 ALL_CORNERS = $(call corners,signoff/elm.limits.toml)
 
-.PHONY: test pytest signoff run dc results codes datasheet pending clean crossings layout reach im3split xload
+.PHONY: test pytest signoff run dc results codes datasheet pending clean crossings layout reach im3split xload wiring pictures
 
 test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run, whole, even when the first fails; either failing fails
+# every configuration runs, whole, even when one before it fails; any failing fails
 signoff: layout
 	@rc=0; \
-	signoff run $(CONFIG) || rc=1; \
-	signoff run $(CORE_CONFIG) || rc=1; \
+	for c in $(CONFIG) $(LEAF_CONFIGS); do signoff run $$c || rc=1; done; \
 	exit $$rc
 
 pending:
@@ -56,6 +57,14 @@ run: layout
 	@echo "== table"
 	@$(PYTHON) tools/results_table.py $(foreach b,$(BENCHES),$(RUN_DIR)/$(b).log)
 
+# the extracted capacitance of the nets between the leaves, into the README's wiring table
+wiring: layout
+	@for c in $(LEAF_CONFIGS); do \
+	  cell=$$(basename $$c .toml); signoff extract $$c $$cell > build/extract.$$cell.log 2>&1 || \
+	    { tail -5 build/extract.$$cell.log; exit 1; }; \
+	done
+	$(PYTHON) tools/wiring.py --readme "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- layout design || echo ' with uncommitted changes')"
+
 # the DC point of every named node at the five corners (headroom bench)
 dc: layout
 	@mkdir -p build/dc
@@ -63,6 +72,10 @@ dc: layout
 	  signoff sim $(CONFIG) headroom --corner $$c --samples 0 > build/dc/$$c.sim.log || exit 1; \
 	  cp build/signoff/elm.sim.headroom/spec/headroom/$$c/run.log build/dc/$$c.log; \
 	done
+
+# the leaves' pictures for the README (doc/LEAF_layout.png)
+pictures: layout
+	klayout -zz -r tools/layout_png.py
 
 # rewrite the README's tables from the last whole run and `make dc`
 results: dc

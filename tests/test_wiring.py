@@ -1,6 +1,6 @@
 import pytest
 
-from tools.wiring import WiringError, parse_value, wiring
+from tools.wiring import WiringError, net_rows, parse_value, table, wiring
 
 CASES = "tests/cases/"
 
@@ -30,3 +30,16 @@ def test_garbled_and_missing_fail():
         wiring(CASES + "wiring_garbled.spice")
     with pytest.raises(WiringError):
         wiring(CASES + "wiring_missing.spice")
+
+
+def test_net_rows_to_vss_and_total():
+    w = wiring(CASES + "wiring_ok.spice")
+    rows = net_rows("cell", w, ("g", "in"))
+    assert rows[0][2] == pytest.approx(250e-15) and rows[0][3] == pytest.approx(270e-15)
+    assert rows[1][2] == pytest.approx(40e-15) and rows[1][3] == pytest.approx(40e-15)
+    assert "| cell | g | 250.0 | 270.0 |" in table(rows)
+
+
+def test_net_with_no_capacitance_fails():
+    with pytest.raises(WiringError, match="outp"):
+        net_rows("cell", wiring(CASES + "wiring_ok.spice"), ("g", "outp"))

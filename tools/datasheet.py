@@ -67,12 +67,16 @@ MODEL_PARAMS = [("gm_n", "gm_n", 1e3, "mS"), ("gm_p", "gm_p", 1e3, "mS"),
                 ("a_sf", "a_sf (follower gain)", 1.0, ""), ("c_in", "C_in", 1e12, "pF"),
                 ("gamma", "gamma (drain noise)", 1.0, "")]
 PLOTS = [("doc/curves.png", "Gain, S11 and NF against frequency at the five corners",
-          "extracted core (bias and balun as schematics), `ac` and `noise` benches of the whole "
-          "run at the last `make results`, drawn by tools/plots.py"),
+          "the extracted leaves, `ac` and `noise` benches of the whole run at the last "
+          "`make results`, drawn by tools/plots.py"),
          ("doc/model_noise.png", "The model's noise temperature and sensitivity per R_F code",
           "model (elm/model.py), parameters from the `model` bench's block simulations"),
          ("doc/core_layout.png", "The drawn core (elm_core)",
-          "layout/core.tcl as drawn by `make layout`, pictured by tools/core_layout_png.py")]
+          "layout/core.tcl as drawn by `make layout`, pictured by `make pictures`"),
+         ("doc/bias_layout.png", "The drawn bias (elm_bias)",
+          "layout/bias.tcl as drawn by `make layout`, pictured by `make pictures`"),
+         ("doc/balun_layout.png", "The drawn balun (elm_balun)",
+          "layout/balun.tcl as drawn by `make layout`, pictured by `make pictures`")]
 
 
 class DatasheetError(RunError):

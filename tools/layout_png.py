@@ -28,7 +28,7 @@ def picture(leaf):
         lp.visible = (lp.source_layer, lp.source_datatype) in SHOWN
         it.next()
     view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
     width = 1200
     height = max(200, min(1200, int(width * box.height() / max(box.width(), 1e-9))))
     view.save_image(out, width, height)
