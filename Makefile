@@ -17,7 +17,7 @@
 CONFIG   := signoff/elm.toml
 LEAF_CONFIGS := signoff/elm_core.toml signoff/elm_bias.toml signoff/elm_balun.toml
 CORNER   ?= tt
-BENCHES  := ac noise iip3 headroom startup tran stability bias_loop
+BENCHES  := ac noise iip3 headroom startup tran stability rfmap bias_loop
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 
@@ -157,7 +157,9 @@ crossings: layout
 	    signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 2>&1 | tee -a build/crossings/crossings.log; \
 	  done; \
 	  for r in 0 1 2 3; do \
-	    signoff sim signoff/crossings.toml stability --corner $$c --samples 0 --at rfsel=$$r 2>&1 | tee -a build/crossings/crossings.log; \
+	    for b in stability rfmap; do \
+	      signoff sim signoff/crossings.toml $$b --corner $$c --samples 0 --at rfsel=$$r 2>&1 | tee -a build/crossings/crossings.log; \
+	    done; \
 	  done; \
 	done
 	$(PYTHON) tools/crossings.py build/crossings/crossings.log doc/crossings.md
@@ -169,8 +171,19 @@ crossings: layout
 # the datasheet checks that `make codes` ran on the GDS of the whole run.
 LEAVES := core bias balun
 GDS := $(foreach b,$(LEAVES),build/layout/elm_$(b).gds)
-layout: $(GDS)
+MERGED := $(foreach b,$(LEAVES),build/merged/elm_$(b).spice)
+layout: $(GDS) $(MERGED)
 	@for b in $(LEAVES); do grep "^elm_$$b: " build/layout/$$b.log; done
+
+# each leaf's extraction (`signoff extract`, Magic) with its parallel MOS fingers as one
+# instance each (tools/merge_fingers.py): the netlist that the configurations simulate
+# (their `extracted` keys), since a finger a kit instance made the transients several
+# times slower
+build/merged/elm_%.spice: build/layout/elm_%.gds $(wildcard design/*.spice) tools/merge_fingers.py
+	@mkdir -p build/merged
+	@signoff extract signoff/elm_$*.toml elm_$* > build/merged/extract_$*.log 2>&1 || \
+	  { tail -5 build/merged/extract_$*.log; exit 1; }
+	@$(PYTHON) tools/merge_fingers.py build/extracted/elm_$*.spice $@
 
 build/layout/elm_%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout

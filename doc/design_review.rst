@@ -264,6 +264,46 @@ each result names its run and view.
      - medium
      - not rebased this round: its edits carry the balun's bypass (tools/joint_decks.py: balun:k,d scales the bypass by K/D; bypass:f alone; tests/test_joint_decks.py), and doc/nf_reach.md names the commit its transistor figures were taken on (96dcdc3) and says whether the tree is that circuit
      - open: ``make reach`` on commit 2c0a526 wrote doc/nf_reach.md with today's model and commit 96dcdc3's transistor figures, and says they are not of one circuit; power at tt 24.93 mW (whole run of 2026-12-23 on commit 86f65a7, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, extracted core). The kept circuit is judged by its whole run, not by the study
+   * - R37
+     - Cw_dnw counted the replica's well: the 63 fF came from both p-wells (301 um2), but Mrs's well sits on sref, not fb
+     - low
+     - Cw_dnw is Msf's well alone: the kit's pw2dn model gives 74.1 fF for its 205 um2, 67 um at 1.1 V reverse (tt), less the 41.3 fF that extraction already has on fb to vdd: 33 fF (design/lna.spice); ac at ss_hot before and after
+     - ac at ss_hot (``signoff sim``, core extracted, bias and balun schematic, commit 22eecc6): s11_max -16.105 to -16.069 dB, s11_1g -13.341 to -13.325, gain_min 28.886 both
+   * - R38
+     - The balun's coupler bottom plates were missing from its schematic (10 fF on cga and gcs)
+     - medium
+     - closed by the drawn balun, whose extraction carries them (layout/balun.tcl; the bottom plates on cga and gcs, the low-impedance side)
+     - extracted to vss: cga 368.6 fF, gcs 84.5 fF (``signoff extract signoff/elm_balun.toml``); with the balun extracted, nf at ss_hot 3.763 to 3.744 dB and iip3 at ss_cold -10.755 to -11.259 dBm, the bottom plates about 0.3 dB of that (doc/failures.md, Layout of the balun); the whole run: CIRUN_R38
+   * - R39
+     - The res_xhigh_po noise note sized the silent body on a 20 kohm follower gate resistor
+     - low
+     - the note gives XRgs's value (7.60 kohm at ss_hot, 1 mV across, the kit's model) and the figure of a noisy stand-in (doc/failures.md, Known limits)
+     - noise at ss_hot on the schematic (commit 22eecc6's tree): nf_max 3.4338 dB, 3.4371 with a noisy 7.6 kohm in XRgs's place
+   * - R40
+     - A MOS capacitor's channel resistance is not in the models (no non-quasi-static effect)
+     - medium
+     - each MOS capacitor's estimate beside it (design/*.spice); short fingers where one decouples a signal: the balun's XCg and XCgr at l 1 um (about 0.4 and 2 ohm), the bias's CO at l 2.5 um (its 15 kohm channel at l 10 had put a zero under the bias loop's crossing); the top's decap is the top's (R45)
+     - bias_pm at the five corners and nf on the drawn leaves: CIRUN_R40
+   * - R41
+     - Resistance in series with R_B, and an offset at its cold end, were never simulated
+     - high
+     - R_B's ends in the core on metal5 bars over whole-head via fields (about 13 ohm before, by hand; 0.5 ohm now, 0.8 at the extraction's high corner, estimate beside the bars in layout/core.tcl); the bias's rba bar 0.18 ohm (estimate beside it in layout/bias.tcl); M1's source bar landed at the bias's left edge for the top's Kelvin strap; rbb tied to vss in elm_lna_open until the top draws it
+     - with 1 ohm added in series with R_B (scratch copies of ``signoff sim`` runs, three leaves extracted, commit f9de4c6's tree): nf at ss_hot 3.7439 to 3.7575 dB; at tt power 24.961 to 24.653 mW and settle 1.496 to 1.499 us
+   * - R42
+     - The bias could not pass LVS: Rw_rbb, an ideal element, joined rbb to vss inside elm_bias
+     - high
+     - rbb left elm_bias's ports; the core's rbb is tied to vss in elm_lna_open (design/lna.spice)
+     - ``signoff run signoff/elm_bias.toml``: LVS matches (39 devices, 8 ports), CIRUN_R42
+   * - R43
+     - The ac bench probed devices inside the bias and the balun, which extraction renumbers
+     - high
+     - the ac bench probes no device inside a leaf (only the nets rba and vss and the bench's ammeter); the joint study's deck writer refuses an extracted balun and says it runs on the balun's schematic only (tools/joint_decks.py, tests/test_joint_decks.py)
+     - CIRUN_R43
+   * - W1
+     - The drawn core's wire resistance is never simulated: signoff extracts capacitance only, and the core's input, gate, supply and ground wiring is narrow (0.6 um metal2 tracks, single-cut risers)
+     - high
+     - open: the core's wiring redrawn for resistance (input and gate paths, vss and the stack current) and judged on an extraction with resistance (``parasitics = "rc"``); it stands in signoff/pending as core_wire_resistance
+     - the noise bench at ss_hot on a scratch configuration with ``parasitics = "rc"`` on elm_core (bias and balun extracted with capacitance, commit f9de4c6's tree): nf_max 8.07 dB, against 3.74 dB with capacitance only; F - 1 at 1 GHz 5.41, of which the wiring's own noise 1.58 (vss 0.40, Mn's gate 0.32, ``in`` 0.27, Mp's gate 0.17) and the rest the devices' noise referred through a lower gain
    * - M1
      - The model's input network took the R_F array's body capacitance across R_F: the first cut of elm/model.py read S11 3-4 dB above the transistors' at tt while NF agreed (doc/failures.md, Model)
      - medium

@@ -40,7 +40,7 @@ I_BUDGET_A = 13.5e-3
 I_DEAD_A = 0.1 * I_BUDGET_A
 
 # R_F codes (rfsel = 2*rf1 + rf0): the ratio of each code's R_F to code 01 is
-# stated in design/rf_codes.toml. The stability bench reads the impedance into
+# stated in design/rf_codes.toml. The rfmap bench reads the impedance into
 # the open fbk node and prints how far each code is from it (the project's row
 # rf_code_map holds it within 10 %).
 def stated_rf_ratios(path=RF_CODES):
@@ -237,7 +237,7 @@ def loop_margins(dv, di, cases):
     return out
 
 
-def stability_figures(dv, di, dz, rfsel, stated):
+def stability_figures(dv, di):
     cases = {c: (f"v(a_{c})", f"v(b_{c})", f"i_ab_{c}") for c in ("open", "short", "l10n")}
     res = loop_margins(dv, di, cases)
     fig = {}
@@ -245,19 +245,21 @@ def stability_figures(dv, di, dz, rfsel, stated):
         fig[f"pm_{c}_deg"] = -1.0 if pm is None else pm
         fig[f"crossings_{c}"] = float(len(margins))
         fig[f"peak_{c}_db"] = 20 * math.log10(peak)
-    # the code map: impedance into the open fbk node, this code against code 01, at 100 MHz
-    fz = column(dz, "frequency")
-    ratio = abs(at_frequency(fz, column(dz, "v(z_code)"), 100e6)) / \
-        abs(at_frequency(fz, column(dz, "v(z_01)"), 100e6))
-    if rfsel not in stated:
-        raise MeasurementError(f"rfsel {rfsel} is not a code")
-    fig["rf_ratio"] = ratio
-    fig["rf_ratio_error_pct"] = 100 * abs(ratio / stated[rfsel] - 1)
     if res["open"][0] is None:
         fig["loop_pm_deg"] = 0.0
     else:
         fig["loop_pm_deg"] = min(pm for pm, _, _ in res.values() if pm is not None)
     return fig
+
+
+def rfmap_figures(dz, rfsel, stated):
+    """The code map: impedance into the open fbk node, this code against code 01, at 100 MHz."""
+    fz = column(dz, "frequency")
+    ratio = abs(at_frequency(fz, column(dz, "v(z_code)"), 100e6)) / \
+        abs(at_frequency(fz, column(dz, "v(z_01)"), 100e6))
+    if rfsel not in stated:
+        raise MeasurementError(f"rfsel {rfsel} is not a code")
+    return {"rf_ratio": ratio, "rf_ratio_error_pct": 100 * abs(ratio / stated[rfsel] - 1)}
 
 
 def bias_loop_figures(dv, di):
@@ -285,12 +287,12 @@ def run(bench, folder):
     if bench == "startup":
         return startup_figures(read_wrdata(p("startup.dat")))
     if bench == "stability":
+        return stability_figures(read_wrdata(p("stab_v.dat")), read_wrdata(p("stab_i.dat")))
+    if bench == "rfmap":
         rfsel = os.environ.get("SIGNOFF_RFSEL")
         if rfsel is None:
             raise MeasurementError("SIGNOFF_RFSEL is not set")
-        return stability_figures(read_wrdata(p("stab_v.dat")), read_wrdata(p("stab_i.dat")),
-                                 read_wrdata(p("stab_z.dat")), int(float(rfsel)),
-                                 stated_rf_ratios())
+        return rfmap_figures(read_wrdata(p("stab_z.dat")), int(float(rfsel)), stated_rf_ratios())
     if bench == "bias_loop":
         return bias_loop_figures(read_wrdata(p("bias_v.dat")), read_wrdata(p("bias_i.dat")))
     raise MeasurementError(f"no bench {bench!r}")

@@ -45,3 +45,9 @@ def test_missing_group_or_block_fails():
         fingers(cells, "Mp")
     with pytest.raises(ValueError, match="elm_core"):
         fingers([ln for ln in lines() if "elm_core" not in ln], "Mn")
+
+
+def test_merged_fingers_refused():
+    cells = [ln.rstrip("\n") + " mult=2 m=2\n" if ln.startswith("X0 ") else ln for ln in lines()]
+    with pytest.raises(ValueError, match="merged"):
+        fingers(cells, "Mn")

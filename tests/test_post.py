@@ -6,7 +6,7 @@ import pytest
 
 from elm import MeasurementError
 from elm.data import read_wrdata
-from elm.post import (FB_NET, RFIN_NET, X_NET, ac_figures, startup_figures, stability_figures,
+from elm.post import (FB_NET, RFIN_NET, X_NET, ac_figures, rfmap_figures, startup_figures, stability_figures,
                       tran_figures)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -167,17 +167,26 @@ def stab_data(rfsel_ratio, peak=10.0):
 
 def test_stability_margin_and_code_map():
     dv, di, dz = stab_data(2.0)
-    fig = stability_figures(dv, di, dz, 0, STATED)
+    fig = stability_figures(dv, di)
     assert 30 < fig["loop_pm_deg"] < 120
+    fig = rfmap_figures(dz, 0, STATED)
     assert fig["rf_ratio"] == pytest.approx(2.0)
     assert fig["rf_ratio_error_pct"] == pytest.approx(0.0, abs=1e-9)
     # code 10 that equals code 00 (its switch never conducts): 200 % off its 2/3
-    assert stability_figures(dv, di, dz, 2, STATED)["rf_ratio_error_pct"] == pytest.approx(200.0)
+    assert rfmap_figures(dz, 2, STATED)["rf_ratio_error_pct"] == pytest.approx(200.0)
     # 11 reading 0.55 against 0.5 is 10 % off; 0.45 is 10 % off the other way
     for got in (0.55, 0.45):
-        dv3, di3, dz3 = stab_data(got)
-        fig3 = stability_figures(dv3, di3, dz3, 3, STATED)
-        assert fig3["rf_ratio_error_pct"] == pytest.approx(10.0)
+        _, _, dz3 = stab_data(got)
+        assert rfmap_figures(dz3, 3, STATED)["rf_ratio_error_pct"] == pytest.approx(10.0)
     # a loop that never reaches unity with the pin open reads 0
-    dv2, di2, dz2 = stab_data(1.0, peak=0.5)
-    assert stability_figures(dv2, di2, dz2, 1, STATED)["loop_pm_deg"] == 0.0
+    dv2, di2, _ = stab_data(1.0, peak=0.5)
+    assert stability_figures(dv2, di2)["loop_pm_deg"] == 0.0
+
+
+def test_rfmap_fails_on_an_unknown_code_or_a_missing_column():
+    _, _, dz = stab_data(1.0)
+    with pytest.raises(MeasurementError, match="not a code"):
+        rfmap_figures(dz, 5, STATED)
+    del dz["v(z_01)"]
+    with pytest.raises(MeasurementError):
+        rfmap_figures(dz, 1, STATED)

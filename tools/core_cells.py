@@ -43,4 +43,7 @@ def fingers(lines, group):
             found.append(i)
     if not found:
         raise ValueError(f"no finger of {group} in elm_core")
+    if any(" m=" in lines[i] for i in found):
+        raise ValueError(f"{group}'s fingers are merged (tools/merge_fingers.py): these "
+                         "studies read Magic's extraction a finger a line")
     return found

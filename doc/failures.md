@@ -923,6 +923,43 @@ not kept in the project.
   at tt (1.448 schematic), 1.732 ss_hot (1.728), 1.551 ss_cold (1.540); power within 0.01
   mW. The cell is 142.6 x 38.6 um (5,507 um2); `signoff run signoff/elm_bias.toml` passed.
 
+## Layout of the balun (layout/balun.tcl)
+
+- **MIM bottom-plate spacing.** Metal3 of another net stood 0.4 um from a bypass capacitor's
+  bottom plate, where the rules ask 1.2 um (1.34 um to the capm layer; capm.2b_a, capm.11).
+  Fix: a 1.4 um gap round every bottom plate.
+- **Same-net notches on wide metal.** A riser 0.3 um from its own plate wider than 3 um
+  (met3.3d asks 0.4 um there), a landing pad 0.02 um from its own capacitor's metal4 stripe
+  and a wide metal4 strap 0.3 um from the couplers' top-plate stubs (met4.2, met4.5b). Fix:
+  each shape abutted, bridged or kept 0.45 um off.
+- **Metal3 minimum area on unused body vias.** The MOS capacitors' rings carried 0.38 um
+  via pads up to metal3 with nothing on them (met3.6). Fix: a body via stops at metal2
+  unless a riser leaves it.
+- **A substrate tie below the via minimum passed LVS.** The resistor array's ring tie was
+  drawn 0.24 um tall, under the via's minimum, and still passed DRC and LVS, because Magic
+  merges every substrate tap into one net, so an open tie is not seen. Fix: drawn 0.5 um
+  tall; an open substrate tie has to be looked for in the drawing, not in LVS.
+- **MOS capacitors with long fingers on a signal path** (design review R40). XCg holds the
+  CG's gate at AC ground; at l 3 um its 80 fingers had about 3.7 ohm of channel (by hand,
+  R_on/12 a finger from the kit model's g_ds at V_DS = 0 at each corner's gate voltage)
+  against 17.6 ohm of reactance at 1 GHz. XCgr, which filters the CS gate's replica, had
+  about 17.6 ohm. Fix: both in fingers of w 5, l 1 um at the same total area (XCg 240
+  fingers, about 0.4 ohm at ss_hot; XCgr 60, about 2 ohm). XCf (l 3 um, 62-77 ohm, barely
+  inverted at ss_cold) stays: it sits behind XRf's 54 kohm.
+- **The drawing's cost, by row and corner.** `signoff sim` runs of 2026-12-24 with the
+  core extracted, the balun as its schematic (signoff/elm.toml before the balun's layout
+  key) against the balun extracted (a scratch configuration with its layout key): nf at
+  ss_hot 3.763 to 3.744 dB; iip3 at ss_cold -10.755 to -11.259 dBm (the core's figure at fb
+  -7.67 to -8.86); at ff_hot s11_max -12.02 to -12.15 dB and gain_min 27.34 to 27.20 dB;
+  balun_gain at ff_hot 27.55 dB (its own configuration, the core as a schematic). Deleting
+  groups of the extracted balun's capacitors from the ss_cold iip3 deck by hand: all of
+  them -10.74 dBm, those on `in` only -11.17, the bottom plates on cga and gcs only -10.93.
+  The couplers' bottom plates (design review R38: about 370 fF on cga and 85 fF on gcs
+  extracted, where the schematic had 10 fF) cost about 0.3 dB of it, the rest is spread
+  over the other wiring. IIP3 keeps 0.74 dB of margin at ss_cold. The extracted `in` has
+  67.8 fF to vss; outp and outn 86.7 and 90.4 fF in all (4.2 % apart). The cell is 404.2 x
+  254.1 um (102,703 um2).
+
 ## Known limits of the tools met here
 
 - **res_xhigh_po's body is silent in ngspice .noise.** Its body is a
