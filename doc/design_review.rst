@@ -11,9 +11,13 @@ the revised plan for the margins, and R24-R36 in the round that brought NF
 within its row (where the noise grows across the band, and two readings of
 that round's plan). Severity is high where a locked row or a
 part could fail, medium where a margin or a record is at stake, and low for
-a record alone. Since the core is drawn, every whole-amplifier bench
-simulates the extracted core with the bias and the balun as schematics, and
-each result names its run and view.
+a record alone. R37-R43 come from the review of the plan to draw the bias,
+the balun and the top (R44 and R45 belong to the top, not drawn yet), and W1
+from a run made while drawing them. Since all three leaves are drawn, every
+whole-amplifier bench simulates them extracted; each result names its run
+and view, and rows whose latest result names an earlier run (the core
+extracted, the bias and the balun schematics) were not rerun on the three
+extracted leaves beyond the whole run.
 
 .. list-table::
    :header-rows: 1

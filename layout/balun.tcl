@@ -257,13 +257,7 @@ load elm_balun -silent
 select top cell
 
 # channel: track centres from y = 0 up
-set TY {}
-set y 0.0
-foreach {net tw} $TRACKS {
-    set y [expr {$y + $tw/2.0}]
-    lappend TY [list $net $y $tw]
-    set y [expr {$y + $tw/2.0 + $TRACK_GAP}]
-}
+lassign [channel $TRACKS $TRACK_GAP] TY y
 set YA -2.5
 set YB [expr {$y + 2.0}]
 

@@ -65,6 +65,18 @@ set RISERS {}
 set SHAPES {}
 set SPAN [dict create]
 
+# the tracks {net width ...} stacked from y = 0 up with gap between them: {TY, the y above}
+proc channel {tracks gap} {
+    set ty {}
+    set y 0.0
+    foreach {net tw} $tracks {
+        set y [expr {$y + $tw/2.0}]
+        lappend ty [list $net $y $tw]
+        set y [expr {$y + $tw/2.0 + $gap}]
+    }
+    return [list $ty $y]
+}
+
 # a riser of net from (x, y) to the net's track: row A (metal3, up) or B (metal4, down)
 proc riser {net x y row {w ""}} {
     global RISERS WR

@@ -623,7 +623,7 @@ def core_section(run_report, core_run=CORE_RUN):
                 f"{r.get('verdict')}, commit {commit[:7]}, on the GDS the figures above "
                 f"simulated). That run's checks:\n\n" + "\n".join(f"- {s}" for s in said))
     text = open(os.path.join(ROOT, "README.md")).read()
-    m = re.search(r"Area\s+([\d,]+)\s+um2", text)
+    m = re.search(r"^\| elm_core \| [^|]+\| ([\d,]+) \|$", text, re.M)
     if not m:
         raise DatasheetError("no run of signoff/elm_core.toml and no area in the README")
     return (f"Area of the drawn core: {m.group(1)} um2, reported only (taken from the README: "
@@ -700,7 +700,7 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES
               f"tools/datasheet_template.md) from the whole sign-off run {run_name}. "
               f"The commit is the newest one made before the run whose files have the hashes "
               f"the run recorded for its inputs ({len(hashed)} files of design/, benches/ and "
-              f"the planted faults' patches; the drawn core's GDS is built, not committed).*")
+              f"the planted faults' patches; the drawn leaves' GDS are built, not committed).*")
     fields = {
         "header": header,
         "run": run_name,
@@ -713,7 +713,7 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES
         "codes_run": (f"`make codes` of {utc(codes_time)} UTC (`signoff sim signoff/elm.toml "
                       f"BENCH --corner C --samples 0 --at rfsel=N`, the ac and noise benches at "
                       f"every code and corner; the {codes_files} source files it hashed, the "
-                      f"drawn core's GDS among them, are those of the whole run)"),
+                      f"drawn leaves' GDS among them, are those of the whole run)"),
         "figures": figures_table(specs, values, said, pend, view_run),
         "model": model_table(model_runs),
         "pending": pending_section(items),

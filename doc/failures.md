@@ -1039,6 +1039,38 @@ not kept in the project.
   vss in design/buffer.spice and in the drawing), and the fault builds the
   layout again; on a patched copy rf_code_map read 179 % at ss_cold, code 10
   (signoff sim, extracted).
+- **The whole run on three extracted leaves ran out of memory and time.** `.ci/run` on a
+  clean clone of commit 57c7e40 (2026-12-24) took 3812 s and failed: ngspice was killed by
+  the kernel's out-of-memory handler in five stability runs at ss_hot and ff_cold (each
+  process held 3.4-3.7 GB), so loop_pm and rf_code_map had no value there and the fault
+  rf1_switch_gate_to_vss could catch nothing. The transients ran 5-8 times longer than
+  before (iip3 about 1,000 s a corner, tran 450-800 s). Cause: Magic's extraction gives one
+  kit instance a finger (1,347 MOS instances in the three leaves, 412 in the balun alone,
+  320 of them its MOS capacitors' fingers), and ngspice expands each kit instance with its
+  own copy of the model's bins: by hand, in a stability run, 291 s of subcircuit and
+  parameter expansion against 8 s of analysis, and 2.7 GB. The stability deck also held
+  five copies of the amplifier (three loop cases and two code-map copies) and expanded them
+  twice (its second injection run after a reset). Fix: the whole amplifier simulates each
+  leaf's extraction with its parallel fingers merged into one instance (tools/merge_fingers.py:
+  m and mult on the instance, the junction areas and the perimeters beyond the gate edge
+  kept); on the iip3 bench at tt the merged netlist read -8.1409 dBm as the per-finger one
+  did, in 74 s against 479 s. The code map went into a bench of its own (rfmap, two copies,
+  one sweep), and the stability bench alters its injection sources in place; at tt, code
+  01, it read the same margins (73.26 deg pin open, 81.05 with 10 nH) in 34 s.
+- **The drawing of the bias and the balun, row by row** (`signoff sim` at one corner,
+  2026-12-24, the core extracted throughout). The balun extracted against its schematic,
+  the bias a schematic: nf at ss_hot 3.763 to 3.744 dB; iip3 at ss_cold -10.755 to -11.259
+  dBm; S11 at ff_hot -12.02 to -12.15 dB and gain_min 27.34 to 27.20 dB. The bias extracted
+  against its schematic: startup at tt 1.448 to 1.444 us, power 24.973 to 24.974 mW;
+  bias_pm at ss_cold 86.60 to 82.30 deg and at tt 88.87 to 85.85. All three extracted: nf
+  at ss_hot 3.7439 dB.
+- **Cw_dnw counted the replica's well** (design review R37). The 63 fF came from the
+  kit's pw2dn model for both p-wells (301 um2, 77 um) less what extraction has, but Mrs's
+  well sits on sref. Msf's well alone (205 um2, 67 um) gives 74.1 fF at 1.1 V reverse (the
+  kit's model in plain ngspice; it has no temperature term), and extraction already has
+  41.3 fF of it on fb to vdd, so Cw_dnw is 33 fF. ac at ss_hot (`signoff sim`, core
+  extracted, commit 22eecc6): s11_max -16.105 to -16.069 dB, s11_1g -13.341 to -13.325 dB,
+  gain_min 28.886 dB both.
 
 ## Top level (design/lna.spice)
 

@@ -31,9 +31,9 @@ Its blocks (hand-written SPICE on the kit's devices, `design/`):
 - bias with start-up (elm_bias): the constant-gm beta multiplier, its
   drain-equalising loop and a static start-up gated by en.
 
-The transconductor, the follower, the R_F array and R_B (elm_core) are drawn
-(`layout/core.tcl`); every whole-amplifier figure below ran on the extracted
-core with the bias and the balun as schematics.
+The three leaves (elm_core, elm_bias, elm_balun) are drawn (`layout/*.tcl`);
+every whole-amplifier figure below ran on their extractions, with the top
+level (design/lna.spice) a schematic with estimated wire loads between them.
 
 ## Pins
 
@@ -95,14 +95,14 @@ How to read it:
   is in bold. A row over the four R_F codes shows at tt the code nearest its
   limit. A mismatch row (30 fixed-seed samples at tt) shows the samples'
   mean as typ and their spread in the mismatch column.
-- view: "extracted" means the drawn elm_core, extracted, with the other
-  blocks as schematics ({{view_run}}); "model" means the Python model
+- view: "extracted" means the drawn leaves, extracted by Magic with
+  capacitance only ({{view_run}}); "model" means the Python model
   (elm/model.py) with its parameters from block simulations of the corner.
   The view is taken as tools/results.py takes it, from the blocks with a
   layout in `signoff/elm.blocks.toml` and the run's note on the blocks that
-  stayed schematic: signoff's own lines say "on the schematic" for rows that
-  simulated the extracted core (signoff/pending, view_label), and the run's
-  netlist of each drawn block is checked to be the extracted one.
+  stayed schematic: signoff's own table says "configured", not
+  "extracted" (signoff/pending, view_label), and the run's netlist of each
+  drawn block is checked to be the extracted one.
 - verdict is the run's own word on the row; a row missed and listed in
   `signoff/pending` shows its best figure, and its whole entry is under
   "What is open".
@@ -116,8 +116,7 @@ corners: the rows gain_500_low and gain_500_high above pick its two ends):
 
 ### Every R_F code
 
-Gain, S11 and NF at each code, from {{codes_run}}; extracted core, bias and
-balun as schematics. Each cell is the figure at tt, and in brackets the
+Gain, S11 and NF at each code, from {{codes_run}}; the leaves extracted. Each cell is the figure at tt, and in brackets the
 worst over the five corners (for the gain at 500 MHz, its range). The
 specification's limits are for code 01 alone; the other codes are reported,
 not judged.
