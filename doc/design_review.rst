@@ -277,7 +277,7 @@ extracted leaves beyond the whole run.
      - The balun's coupler bottom plates were missing from its schematic (10 fF on cga and gcs)
      - medium
      - closed by the drawn balun, whose extraction carries them (layout/balun.tcl; the bottom plates on cga and gcs, the low-impedance side)
-     - extracted to vss: cga 368.6 fF, gcs 84.5 fF (``signoff extract signoff/elm_balun.toml``); with the balun extracted, nf at ss_hot 3.763 to 3.744 dB and iip3 at ss_cold -10.755 to -11.259 dBm, the bottom plates about 0.3 dB of that (doc/failures.md, Layout of the balun); the whole run: CIRUN_R38
+     - extracted to vss: cga 368.6 fF, gcs 84.5 fF (``signoff extract signoff/elm_balun.toml``); with the balun extracted, nf at ss_hot 3.763 to 3.744 dB and iip3 at ss_cold -10.755 to -11.259 dBm, the bottom plates about 0.3 dB of that (doc/failures.md, Layout of the balun); the whole run: nf 3.744 dB worst (ss_hot), iip3 -11.25 dBm worst (ss_cold) (whole run of 2026-12-24 on commit 835096a, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, three leaves extracted)
    * - R39
      - The res_xhigh_po noise note sized the silent body on a 20 kohm follower gate resistor
      - low
@@ -287,7 +287,7 @@ extracted leaves beyond the whole run.
      - A MOS capacitor's channel resistance is not in the models (no non-quasi-static effect)
      - medium
      - each MOS capacitor's estimate beside it (design/*.spice); short fingers where one decouples a signal: the balun's XCg and XCgr at l 1 um (about 0.4 and 2 ohm), the bias's CO at l 2.5 um (its 15 kohm channel at l 10 had put a zero under the bias loop's crossing); the top's decap is the top's (R45)
-     - bias_pm at the five corners and nf on the drawn leaves: CIRUN_R40
+     - bias_pm at the five corners and nf on the drawn leaves: bias_pm 82.34 deg worst (ss_cold), nf 3.744 dB worst (ss_hot) (whole run of 2026-12-24 on commit 835096a, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, three leaves extracted)
    * - R41
      - Resistance in series with R_B, and an offset at its cold end, were never simulated
      - high
@@ -297,12 +297,12 @@ extracted leaves beyond the whole run.
      - The bias could not pass LVS: Rw_rbb, an ideal element, joined rbb to vss inside elm_bias
      - high
      - rbb left elm_bias's ports; the core's rbb is tied to vss in elm_lna_open (design/lna.spice)
-     - ``signoff run signoff/elm_bias.toml``: LVS matches (39 devices, 8 ports), CIRUN_R42
+     - ``signoff run signoff/elm_bias.toml``: LVS matches (39 devices, 8 ports), SIGNOFF PASS elm_bias in the same ``.ci/run`` of commit 835096a (DRC, LVS, extraction, bias_startup 1.73 us worst at ss_hot)
    * - R43
      - The ac bench probed devices inside the bias and the balun, which extraction renumbers
      - high
      - the ac bench probes no device inside a leaf (only the nets rba and vss and the bench's ammeter); the joint study's deck writer refuses an extracted balun and says it runs on the balun's schematic only (tools/joint_decks.py, tests/test_joint_decks.py)
-     - CIRUN_R43
+     - every ac row measured at every corner and in all 30 mismatch samples (s11_mismatch -12.72 dB and gain_mismatch 27.64 dB at the worst sample), on the three extracted leaves (whole run of 2026-12-24 on commit 835096a, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, three leaves extracted)
    * - W1
      - The drawn core's wire resistance is never simulated: signoff extracts capacitance only, and the core's input, gate, supply and ground wiring is narrow (0.6 um metal2 tracks, single-cut risers)
      - high

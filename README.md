@@ -124,7 +124,7 @@ runs), from runs of 2026-12-23:
 | `make results` | 175 s | measured on commit 835096a, `make dc` included |
 | `make wiring` | about 20 s | measured on commit 835096a |
 | `make reach` | 132 s | measured on commit 2c0a526, while `make crossings` ran |
-| `make datasheet` | 614 s | measured on commit 86f65a7 (`make codes`: the ac and noise benches at four codes and five corners) |
+| `make datasheet` | about 23 min | measured on commit 835096a while other runs shared the machine (`make codes`: the ac and noise benches at four codes and five corners, one after another) |
 | `make xload`, `make im3split` | not measured here | |
 
 ## How the bias holds the match
@@ -253,7 +253,10 @@ Each leaf has a configuration of kind analog (signoff/elm_core.toml,
 elm_bias.toml, elm_balun.toml) that judges DRC in Magic's full rules and the
 kit's KLayout deck, LVS, extraction and its one locked row (core_s11,
 bias_startup, balun_gain) on Magic's extraction of that leaf, with the other
-leaves as schematics. The whole amplifier's configuration simulates all three
+leaves as schematics. In the `.ci/run` of commit 835096a each passed:
+core_s11 -12.02 dB worst (ff_hot), bias_startup 1.73 us worst (ss_hot),
+balun_gain 27.55 dB worst (ff_hot), and the planted layout fault (fb drawn
+over the input couplers) failed core_s11 at -2.55 dB (ff_hot), as it must. The whole amplifier's configuration simulates all three
 leaves extracted: each is Magic's extraction (`signoff extract`, capacitance
 only) with its parallel MOS fingers merged into one instance each by
 tools/merge_fingers.py (`make layout`), given to signoff through the
