@@ -29,7 +29,7 @@ XRrch rch rr1 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 XRrr1 rr1 rr2 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 XRrr2 rr2 rr3 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 XRrr3 rr3 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.5
-XCgr vss gcr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; filters the replica's noise; fingers of l 1 (the area of 20 at l 3), channel ~2 ohm (estimate)
+XCgr vss gcr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; filters the replica's noise; short fingers, channel ~2 ohm (estimate)
 XRcs gcr gcs vss sky130_fd_pr__res_xhigh_po_0p69 l=17 ; ~54 kohm, its noise current negligible at the gate
 
 * CG path
@@ -55,6 +55,6 @@ XRrg5 rg4 rg5 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 XRrg6 rg5 rg6 vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 XRrg7 rg6 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 * The models carry no channel resistance; XCg's short fingers keep it well under the gate's
-* reactance in band, where l 3 fingers were not.
-XCg vss ncg vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=240 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; ~9 pF holds the CG gate at AC ground; fingers of l 1 (the area of 80 at l 3), channel ~0.4 ohm (estimate)
+* reactance in band.
+XCg vss ncg vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=240 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; ~9 pF holds the CG gate at AC ground; short fingers, channel ~0.4 ohm (estimate)
 .ends elm_balun

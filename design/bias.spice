@@ -39,8 +39,8 @@ XMB   lpo vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203
 XPA   na  na  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB   lpo na  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * CO: dominant pole at lpi, a MOS cap to vdd so the mirror's V_SG holds under supply steps
-* Fingers of L 2.5, four a device (the area of one 20/10): V_SG sits only tens of mV over V_T,
-* so at L 10 the channel (~15 kohm, 42 at ff_cold) put a zero under the loop's crossing.
+* Short fingers, four a device: V_SG sits only tens of mV over V_T, so a long finger's channel
+* resistance (not in the models) would put a zero under the loop's crossing.
 XCOA  vdd lpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; channel ~1 kohm (V_ov ~50 mV; 0.6-2.8 kohm over the corners)
 XCOB  vdd lpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; channel ~1 kohm (V_ov ~50 mV; 0.6-2.8 kohm over the corners)
 

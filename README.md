@@ -85,7 +85,7 @@ tests:
     make test    # make layout, pytest, then `signoff run` on signoff/elm.toml and each leaf's configuration
 
 `.ci/run` does the same from a clean clone. On a clean clone of commit
-835096a with an empty HOME it took 509 s on 8 cores while nothing else ran
+11cb8b5 with an empty HOME it took 584 s on 8 cores while nothing else ran
 (2026-12-24: elm, elm_core, elm_bias and elm_balun SIGNOFF PASS;
 signoff/pending held the two 'tool:' items, the top cell not drawn and the
 core's wire resistance).
@@ -111,15 +111,15 @@ others have run. After a whole run, `make results` rewrites the tables and
 the plot above (`make dc` runs the headroom bench at each corner for the DC
 table).
 
-How long the targets take on this machine (8 cores, shared with other
-runs), from runs of 2026-12-23:
+How long the targets take on this machine (8 cores), from runs of
+2026-12-23 and 2026-12-24:
 
 | target | time | run |
 |---|---|---|
-| `make layout` | LAYOUT_TIME | measured on commit 835096a (Magic, headless, three leaves, and `signoff extract` of each) |
+| `make layout` | 65 s | measured on a clean clone of commit 11cb8b5 (`make -B layout`: Magic, headless, three leaves, and `signoff extract` and the merge of each) |
 | `make pytest` | 6 s | measured by `.ci/run` on commit 835096a (257 tests) |
-| `make run` | 344 s | measured at tt on commit 8329540: ac about 19 s, noise 16, iip3 133, headroom 12, startup 30, tran 74, stability 42 (its four codes at once), bias_loop 18 |
-| `make test` | 509 s | by `.ci/run` on a clean clone of commit 835096a |
+| `make run` | 473 s | measured at tt on a clean clone of commit 11cb8b5 after `.ci/run`, the benches one after another: ac about 90 s (its first run after the layout), noise 49, iip3 100, headroom 42, startup 53, tran 70, stability 41 and rfmap 36 (each its four codes at once), bias_loop 36; every bench gave its rows |
+| `make test` | 584 s | by `.ci/run` on a clean clone of commit 11cb8b5 (509 s on commit 835096a) |
 | `make crossings` | about 29 min | measured on commit e49aee0, layout included, while nothing else ran |
 | `make results` | 175 s | measured on commit 835096a, `make dc` included |
 | `make wiring` | about 20 s | measured on commit 835096a |
