@@ -58,11 +58,8 @@ run: layout
 	@$(PYTHON) tools/results_table.py $(foreach b,$(BENCHES),$(RUN_DIR)/$(b).log)
 
 # the extracted capacitance of the nets between the leaves, into the README's wiring table
+# (`make layout` extracts each leaf into build/extracted on the way to its merged netlist)
 wiring: layout
-	@for c in $(LEAF_CONFIGS); do \
-	  cell=$$(basename $$c .toml); signoff extract $$c $$cell > build/extract.$$cell.log 2>&1 || \
-	    { tail -5 build/extract.$$cell.log; exit 1; }; \
-	done
 	$(PYTHON) tools/wiring.py --readme "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- layout design || echo ' with uncommitted changes')"
 
 # the DC point of every named node at the five corners (headroom bench)

@@ -158,10 +158,12 @@ def areas_table(signoff_dir=os.path.join(ROOT, "build", "signoff"),
 
 
 def replace(text, marker, body):
+    """The text with what stands between the marker's begin and end lines replaced; the
+    markers must stand there once each."""
     begin, end = f"<!-- {marker}:begin -->", f"<!-- {marker}:end -->"
     pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
-    if not pattern.search(text):
-        raise SystemExit(f"README has no {marker} markers")
+    if text.count(begin) != 1 or text.count(end) != 1 or not pattern.search(text):
+        raise SystemExit(f"README has not the {marker} markers once each")
     return pattern.sub(lambda _: f"{begin}\n{body}\n{end}", text)
 
 

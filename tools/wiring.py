@@ -2,7 +2,11 @@
 import argparse
 import collections
 import math
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from tools.results import replace  # noqa: E402
 
 # the input side's nets, as the extracted core names them
 INPUT_PAIRS = (("vss", "xtc_gn"), ("vss", "xtc_gp"), ("in", "vss"), ("x", "xtc_gn"), ("x", "xtc_gp"))
@@ -60,7 +64,6 @@ LEAF_NETS = {
     "elm_balun": ("in", "cga", "outp", "outn", "vbn", "vbp"),
 }
 README = "README.md"
-BEGIN, END = "<!-- wiring:begin -->", "<!-- wiring:end -->"
 
 
 def net_rows(leaf, w, nets):
@@ -82,12 +85,10 @@ def table(rows):
 
 
 def write_readme(block, path=README):
-    text = open(path).read()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise WiringError(f"{path}: the wiring markers are not there once each")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    open(path, "w").write(head + BEGIN + "\n" + block + "\n" + END + tail)
+    with open(path) as f:
+        text = f.read()
+    with open(path, "w") as f:
+        f.write(replace(text, "wiring", block))
 
 
 def main(argv=None):
