@@ -7,17 +7,19 @@
 XMh hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=304 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pair
-* Mp, 12 fingers of 20 um, kept small because its Cgg per mS is about 1.5x Mn's
+* Mp, 16 fingers of 20 um. At 12 its V_DSAT left it little room at fast, hot and 1.7 V, where its
+* output conductance, most of the x load, rose. Wider costs S11 at 1 GHz (its Cgg per mS is about
+* 1.5x Mn's) and noise in its gate wiring.
 * Its body is on its own source, in its own n-well, so hs keeps room for the head.
-XMp x gp hs hs sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMp x gp hs hs sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Mn, 76 NU; more units cost S11 at the fast corners through the input's capacitance
 XMn x gn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 m=76 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * input couplers
 * about 25x Mn's Cgg, under 5 % divider loss
 XCcn in gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13
-* about 20x Mp's Cgg
-XCcp in gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+* about 16x Mp's Cgg
+XCcp in gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * Mn self-bias
 * ~5.9 Mohm gate to drain, divided by the x/in gain at gn, so its corner with Ccn sits far
@@ -35,12 +37,12 @@ XMcl x x gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XRd1 vdd pd vss sky130_fd_pr__res_high_po_2p85 l=8.5
 XRd2 pd pr vss sky130_fd_pr__res_high_po_2p85 l=8.5
 * Mp's width per I_u, body on its source as Mp's is
-XMpr ptap ptap pr pr sky130_fd_pr__pfet_01v8_lvt w=3.17 l=0.35 ad=0.919 as=0.919 pd=6.92 ps=6.92
+XMpr ptap ptap pr pr sky130_fd_pr__pfet_01v8_lvt w=4.21 l=0.35 ad=1.221 as=1.221 pd=9 ps=9
 * one NU on vbn
 XMpk ptap vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* The tap's branch stops while en is low and ptap rises, so Rgp is short (~74 kohm) and gp comes
+* The tap's branch stops while en is low and ptap rises, so Rgp is short (~59 kohm) and gp comes
 * back within the start-up time; its corner with Ccp stays well under the dominant one.
-XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+XRgp ptap gp vss sky130_fd_pr__res_xhigh_po_0p35 l=8
 
 * load
 * R_L is one RU; the pair's g_o is most of the x load, so one RU rather than two keeps the loop

@@ -13,10 +13,10 @@ set RU_L    8.5     ;# resistor unit RU: res_high_po_2p85, l 8.5 um
 # as L pairs around the middle.
 set RU_ORDER {D B F0 B F2 B B L B B F2 B F1 B D}
 set MH  {20 0.35 76 4} ;# head Mh: w, l, fingers a row, rows (76 x PH, four fingers each)
-set MP  {20 0.35 12}   ;# Mp
+set MP  {20 0.35 16}   ;# Mp
 set MN  {7 0.35 76}    ;# Mn (76 x NU)
 set MCL {2 0.15 1}     ;# start-up clamp (nfet_01v8_lvt)
-set MPR {3.17 0.35 1}  ;# Mp's gate tap: diode at Mp's density
+set MPR {4.21 0.35 1}  ;# Mp's gate tap: diode at Mp's density
 set MPK {7 0.35 1}     ;#   its sink (NU on vbn)
 set MSF {5 0.15 45}    ;# follower
 set MSK {7 0.35 45}    ;# its sink (45 x NU)
@@ -30,12 +30,12 @@ set S0  {10 0.15 2}    ;# switch of branch 0 (w 20 in all)
 set S1  {10 0.15 4}    ;# switch of branch 1 (w 40 in all)
 set CS  {20 4 50 4}    ;# C_S: w, l, fingers a row, rows (200 fingers)
 # MIM couplers: units (cap_mim_m3_1), unit side (um); columns hold MIM_NY units.
-set CCN_M 13 ; set CCP_M 5 ; set CL_M 6 ; set CF_M 9 ; set CSF_M 2
+set CCN_M 13 ; set CCP_M 6 ; set CL_M 6 ; set CF_M 9 ; set CSF_M 2
 set MIM_W 30 ; set CSF_W 25 ; set MIM_NY 3
 # res_xhigh_po lengths (um), drawn as equal straight segments in series (LVS merges them)
 set SEG_L 50
 set RGN_L 800 ; set RHOLD_L 400
-set RGP_L 10 ; set RG0_L 20 ; set RG1_L 20
+set RGP_L 8 ; set RG0_L 20 ; set RG1_L 20
 set RGS_L 2.1 ; set RGS_W 0.69   ;# follower's gate resistor (res_xhigh_po of that width)
 set RFS_L 3.1 ; set RFS_W 0.69   ;# sink's gate filter resistor
 set DNW_D 3.0   ;# deep n-well under the follower and its replica: its margin round the cell (um)

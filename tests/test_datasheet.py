@@ -96,7 +96,16 @@ def test_garbled_or_missing_values_fail(name):
         rr.read_values(case(name), CORNERS)
 
 
-@pytest.mark.parametrize("where", ["tt rfsel=", "tt sample", "tt  rfsel=1", "", "rfsel=1"])
+@pytest.mark.parametrize("where, parsed", [
+    ("ff_hot temp=85 vdd=1.7", ("ff_hot", None, None)),
+    ("ss_cold temp=-40.0 vdd=1.9", ("ss_cold", None, None)),
+    ("tt rfsel=2", ("tt", 2, None)), ("tt sample 7", ("tt", None, 7))])
+def test_place_parsed(where, parsed):
+    assert rr.parse_where(where, CORNERS) == parsed
+
+
+@pytest.mark.parametrize("where", ["tt rfsel=", "tt sample", "tt  rfsel=1", "", "rfsel=1",
+                                   "tt temp=", "tt vdd=1.7x", "tt cload=1p", "hot_ss temp=85"])
 def test_unparsed_place_fails(where):
     with pytest.raises(RunError):
         rr.parse_where(where, CORNERS)
@@ -525,14 +534,52 @@ def test_core_area_from_its_run_on_the_same_gds(tmp_path):
         ds.core_section(report, str(core))
 
 
+TABLE = [{"name": "tt", "process": "tt"}, {"name": "ss_cold", "process": "ss"},
+         {"name": "ss_hot", "process": "ss"}, {"name": "ff_cold", "process": "ff"},
+         {"name": "ff_hot", "process": "ff"}]
+AB = {"a": {"name": "a", "figure": "ac.g", "max": 60}, "b": {"name": "b", "figure": "ac.g", "min": 18}}
+
+
 def test_goal_with_its_figure_and_verdict():
     goal = [{"figure": "gain_500_spread_db", "value": "spec.a - spec.b", "max": 3}]
     report = {"figures": {"gain_500_spread_db": 2.5504},
               "checks": {"goals": {"items": [{"name": "gain_500_spread_db", "status": "pass"}]}}}
-    out = ds.goals_section(report, "elm_core extracted", goal)
-    assert "| gain_500_spread_db | `spec.a - spec.b` | <= 3 | 2.55 | extracted | met |" in out
+    out = ds.goals_section(report, "elm_core extracted", AB, goal, TABLE)
+    assert ("| gain_500_spread_db | `spec.a - spec.b` | tt, ss_cold, ss_hot, ff_cold, ff_hot | <= 3 | "
+            "2.55 | extracted | met |") in out
+    report["checks"]["goals"]["items"][0].update(status="fail", pending="x")
+    assert "| 2.55 | extracted | missed (signoff/pending) |" in ds.goals_section(
+        report, "elm_core extracted", AB, goal, TABLE)
     del report["figures"]["gain_500_spread_db"]
     with pytest.raises(DatasheetError):
-        ds.goals_section(report, "elm_core extracted", goal)
+        ds.goals_section(report, "elm_core extracted", AB, goal, TABLE)
     with pytest.raises(DatasheetError):
-        ds.goals_section({"figures": {"gain_500_spread_db": 2.55}}, "x", goal)
+        ds.goals_section({"figures": {"gain_500_spread_db": 2.55}}, "x", AB, goal, TABLE)
+
+
+def test_goal_over_supply_and_temperature_names_them():
+    at = {"vdd": [1.7, 1.9], "temp": [-40, 85]}
+    specs = {k: dict(v, at=at) for k, v in AB.items()}
+    goal = {"figure": "g", "value": "spec.a - spec.b", "max": 3}
+    assert rr.goal_corners(goal, specs, TABLE) == ("tt, ss and ff, each at 1.7 and 1.9 V and at "
+                                                   "-40 and 85 C (passives as at the locked corners)")
+    # a row at the slow corners alone names its one process
+    specs["a"]["corners"] = specs["b"]["corners"] = ["ss_cold", "ss_hot"]
+    assert rr.goal_corners(goal, specs, TABLE).startswith("ss, each at 1.7 and 1.9 V")
+
+
+@pytest.mark.parametrize("value, rows", [
+    ("spec.a - spec.c", AB),                        # a row that no configuration holds
+    ("1.0", AB),                                    # no row at all
+    ("spec.a - spec.b", {"a": AB["a"], "b": dict(AB["b"], at={"vdd": [1.7]})}),  # rows that differ
+])
+def test_goal_whose_rows_cannot_be_placed_fails(value, rows):
+    with pytest.raises(RunError):
+        rr.goal_corners({"figure": "g", "value": value, "max": 3}, rows, TABLE)
+
+
+@pytest.mark.parametrize("spec, word", [
+    ({"samples": 30}, "samples"), ({"at": {"rfsel": [0, 1]}}, "codes"),
+    ({"at": {"vdd": [1.7, 1.9], "temp": [-40, 85]}}, "supply and temperature points")])
+def test_places_word(spec, word):
+    assert rr.places_word(spec) == word

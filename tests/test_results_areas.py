@@ -33,3 +33,19 @@ def test_missing_area_or_size_fails(tmp_path):
     (tmp_path / "b" / "layout" / "core.log").write_text("elm_core: garbled\n")
     with pytest.raises(RunError, match="core.log"):
         areas_table(signoff, layout)
+
+
+def test_goal_lines_name_where_and_the_word():
+    from tools.results import goal_lines
+    specs = {"a": {"name": "a", "figure": "ac.g", "max": 60, "at": {"vdd": [1.7, 1.9], "temp": [-40, 85]}},
+             "b": {"name": "b", "figure": "ac.g", "min": 18, "at": {"vdd": [1.7, 1.9], "temp": [-40, 85]}}}
+    goal = [{"figure": "spread", "value": "spec.a - spec.b", "max": 3}]
+    report = {"figures": {"spread": 3.243},
+              "checks": {"goals": {"items": [{"name": "spread", "status": "fail", "pending": "x"}]}}}
+    out = "\n".join(goal_lines(report, specs, "all extracted", goal))
+    assert "Goal spread (`spec.a - spec.b`, <= 3), over tt, ss and ff, each at 1.7 and 1.9 V" in out
+    assert ": 3.24, missed (signoff/pending); all extracted." in out
+    report["checks"]["goals"]["items"][0] = {"name": "spread", "status": "pass"}
+    assert ": 3.24, met; all extracted." in "\n".join(goal_lines(report, specs, "all extracted", goal))
+    with pytest.raises(SystemExit):
+        goal_lines({"figures": {}, "checks": {}}, specs, "v", goal)

@@ -42,9 +42,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from elm import MeasurementError, model  # noqa: E402
 from elm.rf_codes import SOURCE as RF_CODES, read_rf_codes  # noqa: E402
-from tools.run_record import (COMMAND, CORNERS, LOCK, RUN, RunError, bound, limits,  # noqa: E402
-                              read_model, read_report, read_values, run_stamp, run_view, verdicts,
-                              worst)
+from tools.run_record import (COMMAND, CORNERS, LOCK, RUN, RunError, bound, corner_table,  # noqa: E402
+                              goal_corners, goals, limits, places_word, read_model, read_report,
+                              read_values, run_stamp, run_view, verdicts, worst)
 
 CORE_RUN = os.path.join(ROOT, "build", "signoff", "elm_core")
 TEMPLATE = os.path.join(ROOT, "tools", "datasheet_template.md")
@@ -369,7 +369,7 @@ def figures_table(specs, values, said, pend, view_run, corners=CORNERS):
                          f"{esc(best or pend[name])} |")
             continue
         s = summarise(spec, got, corners)
-        note = f" (worst of {s['codes']} codes)" if s["codes"] > 1 else ""
+        note = f" (worst of {s['codes']} {places_word(spec)})" if s["codes"] > 1 else ""
         if s["samples"]:
             typ = f"{fmt(s['mean'])} (mean)"
             mm = (f"{s['n']} samples: mean {fmt(s['mean'])}, 1 sigma {fmt(s['sigma'])}, "
@@ -558,30 +558,30 @@ def pending_section(items):
     return "\n".join(out)
 
 
-def goals():
-    """The [[goal]] entries of the locked limits and the project's configuration."""
-    out = []
-    for path in (LOCK, os.path.join(ROOT, "signoff", "elm.toml")):
-        with open(path, "rb") as f:
-            out += tomllib.load(f).get("goal", [])
-    return out
-
-
-def goals_section(report, view_run, wanted=None):
-    """Each goal's figure, its bound and the run's word on it; a goal without them fails."""
+def goals_section(report, view_run, specs, wanted=None, table=None):
+    """Each goal's figure, where its rows ran, its bound and the run's word on it; a goal
+    without them fails."""
     wanted = goals() if wanted is None else wanted
+    table = corner_table() if table is None else table
     if not wanted:
         return "The configuration sets no goal."
     items = {it["name"]: it for it in report.get("checks", {}).get("goals", {}).get("items", [])}
     figs = report.get("figures", {})
-    out = ["| goal | from | limit | figure | view | verdict |", "|---|---|---|---|---|---|"]
+    out = ["| goal | from | over | limit | figure | view | verdict |",
+           "|---|---|---|---|---|---|---|"]
     for g in wanted:
         name = g["figure"]
         if name not in items or name not in figs:
             raise DatasheetError(f"goal {name}: the run gives no figure or no verdict")
+        try:
+            where = goal_corners(g, specs, table)
+        except RunError as err:
+            raise DatasheetError(str(err))
         word = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
-        out.append(f"| {name} | `{esc(g.get('value', ''))}` | {bound(g)} | {fmt(figs[name])} | "
-                   f"{'extracted' if 'extracted' in view_run else 'schematic'} | {word} |")
+        if "pending" in items[name]:
+            word += " (signoff/pending)"
+        out.append(f"| {name} | `{esc(g.get('value', ''))}` | {esc(where)} | {bound(g)} | "
+                   f"{fmt(figs[name])} | {'extracted' if 'extracted' in view_run else 'schematic'} | {word} |")
     return "\n".join(out)
 
 
@@ -718,7 +718,7 @@ def build(run=RUN, template_path=TEMPLATE, pending_path=PENDING, codes_dir=CODES
         "model": model_table(model_runs),
         "pending": pending_section(items),
         "faults": faults_section(report),
-        "goals": goals_section(report, view_run),
+        "goals": goals_section(report, view_run, specs),
         "core": core_section(report, core_run),
         "plots": plots,
         "missing_plots": ("every plot above is made" if not missing_plots else

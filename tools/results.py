@@ -13,8 +13,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools.run_record import (CORNERS, RUN, RunError, bench_lines, bound, limits,  # noqa: E402
-                              read_model, read_report, read_values, run_view, verdicts, worst)
+from tools.run_record import (CORNERS, RUN, RunError, bench_lines, bound, corner_table,  # noqa: E402
+                              goal_corners, goals, limits, places_word, read_model, read_report,
+                              read_values, run_view, verdicts, worst)
 
 DC_NODES = [("v_rfin", "rfin (in, fbk)"), ("v_x", "x"), ("v_gn", "gn (Mn gate)"),
             ("v_gp", "gp (Mp gate)"), ("v_ptap", "ptap (Mp's gate tap)"), ("v_pr", "pr (Mpr source, under the tap's drop)"),
@@ -54,7 +55,7 @@ def results_table(rows, specs, report):
             w = vals[0] if w is None else w
             note = ""
             if len(vals) > 1:
-                note = f" ({len(vals)} {'samples' if got[0]['sample'] is not None else 'codes'})"
+                note = f" ({len(vals)} {places_word(spec)})"
             cells.append(f"{w:.4g}{note}")
         out.append(f"| {name} | {bound(spec)} | " + " | ".join(cells)
                    + f" | {word} | {row_view} |")
@@ -65,12 +66,30 @@ def results_table(rows, specs, report):
         out.append("")
         for item in faults:
             out.append(f"- {item['name']}: {item['status']}, {item.get('text', '')}")
-    spread = report.get("figures", {}).get("gain_500_spread_db")
-    if spread is not None:
-        out.append("")
-        out.append(f"Goal gain_500_spread_db (gain at 500 MHz, highest less lowest over the "
-                   f"corners, at most 3 dB): {spread:.3g} dB, {view}.")
+    out += goal_lines(report, specs, view)
     return "\n".join(out)
+
+
+def goal_lines(report, specs, view, wanted=None):
+    """Each goal: what it reads, where its rows ran, its bound, the run's figure and word."""
+    wanted = goals() if wanted is None else wanted
+    items = {it["name"]: it for it in report.get("checks", {}).get("goals", {}).get("items", [])}
+    figs = report.get("figures", {})
+    out = []
+    for g in wanted:
+        name = g["figure"]
+        if name not in items or name not in figs:
+            raise SystemExit(f"goal {name}: the run gives no figure or no verdict")
+        word = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
+        if "pending" in items[name]:
+            word += " (signoff/pending)"
+        try:
+            where = goal_corners(g, specs, corner_table())
+        except RunError as err:
+            raise SystemExit(str(err))
+        out += ["", f"Goal {name} (`{g.get('value', '')}`, {bound(g)}), over {where}: "
+                    f"{figs[name]:.3g}, {word}; {view}."]
+    return out
 
 
 def model_view(view):

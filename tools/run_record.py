@@ -131,18 +131,78 @@ def verdicts(report):
 
 # ---- spec/values.csv --------------------------------------------------------
 
-WHERE = re.compile(r"^(?P<corner>\w+)(?: rfsel=(?P<code>\d+)| sample (?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>\w+)(?: rfsel=(?P<code>\d+)| sample (?P<sample>\d+)"
+                   r"|(?P<point>(?: (?:temp|vdd)=-?\d+(?:\.\d+)?)+))?$")
 
 
 def parse_where(where, corners=CORNERS):
     """'tt' -> ('tt', None, None); 'ss_cold rfsel=3' -> ('ss_cold', 3, None);
-    'tt sample 28' -> ('tt', None, 28). Anything else fails."""
+    'tt sample 28' -> ('tt', None, 28); 'ff_hot temp=85 vdd=1.7' (a row's own supply and
+    temperature) -> ('ff_hot', None, None). Anything else fails."""
     m = WHERE.match(where.strip())
     if not m or m.group("corner") not in corners:
         raise RunError(f"values: unknown place {where!r}")
     code = m.group("code")
     sample = m.group("sample")
     return m.group("corner"), int(code) if code else None, int(sample) if sample else None
+
+
+def places_word(spec):
+    """What a row's several values at one corner are: its samples, its R_F codes, or its
+    supply and temperature points."""
+    if "samples" in spec:
+        return "samples"
+    at = set(spec.get("at", {}))
+    if at and at <= {"temp", "vdd"}:
+        return "supply and temperature points"
+    return "codes"
+
+
+# ---- the goals ----------------------------------------------------------------
+
+def goals():
+    """The [[goal]] entries of the locked limits and the project's configuration."""
+    out = []
+    for path in (LOCK, os.path.join(ROOT, "signoff", "elm.toml")):
+        with open(path, "rb") as f:
+            out += tomllib.load(f).get("goal", [])
+    return out
+
+
+def corner_table():
+    """The locked corners as signoff reads them: name, process, vdd, temp."""
+    with open(LOCK, "rb") as f:
+        return tomllib.load(f)["corner"]
+
+
+def goal_corners(goal, specs, table):
+    """Where a goal's rows run, in words: the corners' names, or, for rows with their own
+    supply and temperature, the processes at every crossing of them. The rows that a goal
+    reads must all cover the same."""
+    names = re.findall(r"\bspec\.(\w+)", goal.get("value", ""))
+    if not names:
+        raise RunError(f"goal {goal.get('figure')}: its value reads no row")
+    words = set()
+    for name in names:
+        if name not in specs:
+            raise RunError(f"goal {goal.get('figure')}: no row {name}")
+        spec = specs[name]
+        where = spec.get("corners", [c["name"] for c in table])
+        at = spec.get("at", {})
+        if not set(at) & {"vdd", "temp"}:
+            words.add(", ".join(where))
+            continue
+        procs = []
+        for c in table:
+            if c["name"] in where and c["process"] not in procs:
+                procs.append(c["process"])
+        ends = [" and ".join(f"{v:g}" for v in at[k]) + unit
+                for k, unit in (("vdd", " V"), ("temp", " C")) if k in at]
+        listed = ", ".join(procs[:-1]) + " and " + procs[-1] if len(procs) > 1 else procs[0]
+        words.add(f"{listed}, each at {' and at '.join(ends)} (passives as at the locked corners)")
+    if len(words) != 1:
+        raise RunError(f"goal {goal.get('figure')}: its rows run at different places: {sorted(words)}")
+    return words.pop()
 
 
 def read_values(path, corners=CORNERS):

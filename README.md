@@ -403,9 +403,19 @@ runs the amplifier; en low turns every current off.
   and its power column still starts from 21.6 mW. The built point was judged
   by the whole run, not by the study. The CG's load on fb was not judged by a
   run of its own.
-- The pair's output conductance is most of the x load (the model's g_o share
-  per corner in the table above), not the architecture's third; the gain
-  spread at 500 MHz holds at 1.76 dB against 3.
+- The gain at 500 MHz is not held within 3 dB over the specification's
+  supply and temperature ranges. Over the five corners it spreads 1.59 dB
+  (goal gain_500_spread_db), but over tt, ss and ff at 1.7 and 1.9 V and at
+  -40 and 85 C (goal gain_500_all_spread_db) it spreads 3.24 dB against 3,
+  from 26.72 dB at ff, 1.7 V, 85 C to 29.96 dB at ss, 1.9 V, -40 C. That goal
+  stands in signoff/pending. The pair's output conductance is most of the x
+  load (the model's g_o share per corner in the table above), not the
+  architecture's third, and the constant-gm bias raises the stack's current
+  from cold to hot at the same gm, so the gain falls where the current is
+  highest; at ff, 85 C and 1.7 V, Mp also has little room over its V_DSAT.
+  The shunt RC at x that brings the spread to 2.78 dB costs the core's NF
+  with wire resistance 0.44 dB, and a wider Mp costs S11 at 1 GHz at ff_hot
+  (doc/failures.md, Gain spread attempts 1-3).
 - The bias holds gm, not current: the IP's supply current rises from the
   cold slow corner to the hot fast one (`startup` bench, whole run: 13.5 mW
   at ss_cold, 44.6 mW at ff_hot); power at tt is 24.96 mW.

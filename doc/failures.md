@@ -120,6 +120,47 @@ not kept in the project.
   pair's gds/I_D is high, and R_L scales with the current. Not fixed: a lower R_L (0.4 RU) cost NF
   at ss_hot (3.98 dB); longer devices would cost gm per capacitance at rfin. The share is stated
   beside R_L in design/transconductor.spice.
+- **The gain at 500 MHz spread 3.7 dB over the supply and temperature ends, against 3.** The
+  five locked corners pair slow transistors with 1.7 V and fast ones with 1.9 V, and their spread
+  read 1.81 dB; the specification's ranges also hold slow transistors at 1.9 V and fast ones at
+  1.7 V. The rows gain_500_all_low and gain_500_all_high (signoff/elm.toml) run the `ac` bench at
+  1.7 and 1.9 V and -40 and 85 C at each corner, and the goal gain_500_all_spread_db takes their
+  difference. On the circuit of commit 6951d70 (`signoff sim` of the `ac` bench at tt, ss_hot
+  and ff_hot with those points, three leaves extracted, 2026-12-24) it read 3.70 dB: 26.30 dB at
+  ff, 1.7 V, 85 C against 30.00 dB at ss, 1.9 V, 85 C. Cause: with g_o most of the x load, the
+  gain follows gm/g_o, and the constant-gm bias raises the stack's current 1.6-fold from cold
+  to hot at the same gm. At ff, 85 C, 1.7 V, Mp's V_DSAT (0.63 V at 12 fingers) left it 0.12 V
+  over, and its gds rose 29 % from its value at 1.9 V (schematic `op` copies of the `ac` deck);
+  that point sits 1.5 dB under its own 1.9 V value, where the other points lose 0.5-0.9 dB. The
+  balun adds 1.1 dB from slow to fast, mostly its bypass's R C product (0.5 dB with the bypasses
+  out, schematic). Each move below was judged against every row and two listed misses: nf_500
+  at tt and the core's NF with wire resistance (a scratch configuration with `parasitics = "rc"`
+  on elm_core, the `noise` bench at ss_hot: 8.07 dB on commit 6951d70). Runs are `signoff sim`
+  with the leaves extracted, in scratch working trees, 2026-12-24; "spread" is over those twelve
+  points.
+  - Gain spread attempt 1: Mp at 24 fingers (Ccp 9 units, Mpr at Mp's density, Rgp halved) and
+    a shunt RC at x (two RU in parallel into an 8 x 8 um MIM, about 0.13 pF), capacitive in band
+    so the x load leans less on g_o. Spread 2.41 dB; but nf 3.90 dB at ss_hot (3.74 before) and
+    the stretch row s11_band -9.70 dB at ff_hot (-10.78 before, met): not kept.
+  - Gain spread attempt 2: Mp at 16 fingers (Ccp 6) with the same shunt RC. Spread 2.78 dB, and
+    every row held at the five corners (nf 3.84 dB, s11_band -10.99 dB, iip3 -10.91 dBm at
+    ss_cold, loop_pm 50.1 deg at ss_cold, code 11). The core's NF with wire resistance read
+    8.51 dB (8.46 with the RC on the old pair): the RC takes gain at 1 GHz, and the balun's part
+    of F - 1 there grew from 0.93 to 1.28. Left out, since it worsens that listed miss by 0.44 dB.
+  - Gain spread attempt 3: Mp wider with no RC. At 20 fingers 3.00 dB with s11_band -9.59 dB at
+    ff_hot; at 24 fingers 2.84 dB with S11 at 1 GHz -8.9 dB at ff, 1.7 V, 85 C and the NF with
+    wire resistance 8.43 dB (the wider gate's wiring); at 24 fingers behind a smaller Ccp (3
+    units, so the input sees less of it) 2.97 dB and nf 3.81 dB. R_F 14 % higher (branch 0
+    lengthened in a scratch edit of the schematic and the extracted netlist), which lifts R_in at
+    ff, made S11 at 1 GHz worse there (-8.6 dB at 20 fingers) and cost IIP3 (-11.58 dBm at
+    ss_cold). None kept. The schematic trials of R_L at RU/2 and smaller balun bypasses traded
+    NF at 1 GHz for the spread at the same rate as the RC, about 1 dB of NF for 5 dB of spread.
+  Kept: Mp at 16 fingers alone (design/transconductor.spice, layout/core.tcl), which lifts the
+  point at ff, 1.7 V, 85 C and costs no row: spread 3.24 dB, nf 3.74 dB at ss_hot, nf_500 2.59 dB
+  at tt (2.63 before), the NF with wire resistance 8.12 dB, s11_band -10.25 dB at ff_hot. The
+  goal stands in signoff/pending with that figure. The way on is the shunt RC of attempt 2 once
+  the core's wiring is redrawn for resistance (W1), or a wider Mp once S11 at 1 GHz at ff_hot has
+  room.
 - **The core's own IIP3 misses its budget** (>= -8 dBm at the pin; R1, R11). The `iip3` bench
   copied to a scratch deck with fb saved (tones 500/510 MHz, -40 and -34 dBm, signoff's deck for
   the corner; schematic), fb's tones and IM3 referred to the pin:

@@ -109,8 +109,11 @@ How to read it:
 
 {{figures}}
 
-The goals of the configuration (the gain spread at 500 MHz over the
-corners: the rows gain_500_low and gain_500_high above pick its two ends):
+The goals of the configuration, each the gain spread at 500 MHz: over the
+five corners (the rows gain_500_low and gain_500_high above pick its two
+ends), and over every process at each end of the supply and temperature
+ranges (the rows gain_500_all_low and gain_500_all_high). The column "over"
+names where its rows ran:
 
 {{goals}}
 
