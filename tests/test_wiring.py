@@ -43,3 +43,14 @@ def test_net_rows_to_vss_and_total():
 def test_net_with_no_capacitance_fails():
     with pytest.raises(WiringError, match="outp"):
         net_rows("cell", wiring(CASES + "wiring_ok.spice"), ("g", "outp"))
+
+
+def test_crossings_view_names_the_drawn_and_the_schematic_leaves(tmp_path):
+    from tools.crossings import view
+    blocks = tmp_path / "blocks.toml"
+    blocks.write_text('[[cell]]\nname = "a"\nlayout = "a.gds"\n\n[[cell]]\nname = "b"\n'
+                      '\n[[cell]]\nname = "c"\nlayout = "c.gds"\n')
+    assert view(str(blocks)) == "a, c extracted; b as schematics"
+    blocks.write_text('[[bench]]\nname = "ac"\n')
+    with pytest.raises(SystemExit):
+        view(str(blocks))
