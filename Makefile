@@ -120,7 +120,8 @@ im3split: layout
 # per-code table: each run's figures (post.log) to build/codes/BENCH.CORNER.CODE.log
 # and the hashes of the sources they ran on to build/codes/sources.sha256. signoff
 # sim exits 1 when a row misses at a code other than 01 (the limits are code 01's),
-# so its status is not taken; tools/datasheet.py fails on a figure that is not there.
+# so its status is not taken; tools/datasheet.py fails on a figure that is not there. The ac
+# bench also runs its rows' own supply and temperature points; their folders are left out.
 CODE_BENCHES := ac noise
 codes: layout
 	@rm -rf build/codes
@@ -128,7 +129,7 @@ codes: layout
 	@sha256sum design/*.spice benches/*.sp benches/lib/*.spice $(GDS) > build/codes/sources.sha256
 	@for c in $(ALL_CORNERS); do for r in 0 1 2 3; do for b in $(CODE_BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner $$c --samples 0 --at rfsel=$$r > build/codes/$$b.$$c.$$r.sim.log 2>&1; \
-	  logs=$$(ls build/signoff/elm.sim.$$b/spec/$$b/*/post.log 2>/dev/null); \
+	  logs=$$(ls build/signoff/elm.sim.$$b/spec/$$b/*/post.log 2>/dev/null | grep -v -e _temp_ -e _vdd_); \
 	  [ $$(echo "$$logs" | grep -c post.log) -eq 1 ] || { echo "codes: $$b $$c rfsel=$$r left no single post.log"; exit 1; }; \
 	  cp $$logs build/codes/$$b.$$c.$$r.log; \
 	done; done; done

@@ -12,8 +12,8 @@ within its row (where the noise grows across the band, and two readings of
 that round's plan). Severity is high where a locked row or a
 part could fail, medium where a margin or a record is at stake, and low for
 a record alone. R37-R43 come from the review of the plan to draw the bias,
-the balun and the top (R44 and R45 belong to the top, not drawn yet), and W1
-from a run made while drawing them. Since all three leaves are drawn, every
+the balun and the top (R44 and R45 belong to the top, not drawn yet), W1
+from a run made while drawing them, and R46 from a report on the gain spread. Since all three leaves are drawn, every
 whole-amplifier bench simulates them extracted; each result names its run
 and view, and rows whose latest result names an earlier run (the core
 extracted, the bias and the balun schematics) were not rerun on the three
@@ -37,7 +37,7 @@ extracted leaves beyond the whole run.
      - The balun was DC-coupled to fb
      - high
      - both balun inputs AC-coupled in design/balun.spice; the ``ac`` bench prints the balun's DC currents (balun_cg_ma, balun_cs_ma); gain rows and the gain spread goal at every corner
-     - met: gain 27.33 dB worst (ff_hot), gain_500 spread 1.76 dB against 3 (whole run of 2026-12-23 on commit 86f65a7, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, extracted core)
+     - gain met, 27.35 dB worst (ff_hot); spread at 500 MHz 1.59 dB over the five corners, met, but 3.24 dB over every process at both supply and temperature ends, missed (R46) (whole run of 2026-12-24 on commit c2c4699, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, three leaves extracted)
    * - DR3
      - The balun budget could not close
      - high
@@ -52,7 +52,7 @@ extracted leaves beyond the whole run.
      - A is not a ratio of like parts if g_o loads x
      - medium
      - the g_o share of the x load measured and stated beside R_L in design/transconductor.spice (not the plan's third: R6); goal gain_500_spread_db; the model's g_o share per corner (``model`` bench, go_share_pct, from Y_x at 500 MHz less 1/R_L, R_L from R_B)
-     - spread 1.76 dB against 3 (whole run of 2026-12-23 on commit 86f65a7, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, extracted core); the model's g_o share 78.7 % tt, 72.3 ss_cold, 79.8 ss_hot, 77.4 ff_cold, 83.8 ff_hot (same run, model, core extracted): not a third (R6)
+     - spread 1.59 dB over the five corners, met; 3.24 dB against 3 over every process at both supply and temperature ends, missed and in signoff/pending (R46) (whole run of 2026-12-24 on commit c2c4699, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, three leaves extracted); the model's g_o share is not a third (R6)
    * - DR6
      - The noise source was not at 290 K
      - high
@@ -117,7 +117,7 @@ extracted leaves beyond the whole run.
      - DR5's stated fix was not held
      - low
      - the g_o share measured at every corner (gds of Mn and Mp from .op against R_L's resistance, the ``ac`` bench's schematic deck with probes added) and stated beside R_L in design/transconductor.spice
-     - the model bench reads 78.7, 72.3, 79.8, 77.4, 83.8 % on the extracted core (whole run of 2026-12-23 on commit 86f65a7, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, extracted core): still above a third; the spread goal keeps 1.24 dB (1.76 dB, same run)
+     - the model bench reads a share of 73-84 % over the five corners (the README's model table, whole run of 2026-12-24 on commit c2c4699, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, three leaves extracted): still above a third; the spread misses over the supply and temperature ends (R46)
    * - R7
      - The resistor unit and the large MIMs could not be drawn as netlisted
      - high
@@ -152,7 +152,7 @@ extracted leaves beyond the whole run.
      - More stack current raises the g_o share and the gain spread
      - medium
      - R_L scaled with the current (two RU), then one RU for S11 and NF on the extracted core (doc/failures.md, S11 attempt 2)
-     - spread 1.76 dB against 3 (whole run of 2026-12-23 on commit 86f65a7, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, extracted core); g_o share 72.3-83.8 % (the model's per corner, same run; R6)
+     - spread 1.59 dB over the five corners, 3.24 dB against 3 over the supply and temperature ends (R46) (whole run of 2026-12-24 on commit c2c4699, ``signoff run signoff/elm.toml`` by ``.ci/run`` on a clean clone, three leaves extracted)
    * - R14
      - The core's own intercept misses at the slow corners, and its mechanism was not known
      - high
@@ -307,7 +307,12 @@ extracted leaves beyond the whole run.
      - The drawn core's wire resistance is never simulated: signoff extracts capacitance only, and the core's input, gate, supply and ground wiring is narrow (0.6 um metal2 tracks, single-cut risers)
      - high
      - open: the core's wiring redrawn for resistance (input and gate paths, vss and the stack current) and judged on an extraction with resistance (``parasitics = "rc"``); it stands in signoff/pending as core_wire_resistance
-     - the noise bench at ss_hot on a scratch configuration with ``parasitics = "rc"`` on elm_core (bias and balun extracted with capacitance, commit f9de4c6's tree): nf_max 8.07 dB, against 3.74 dB with capacitance only; F - 1 at 1 GHz 5.41, of which the wiring's own noise 1.58 (vss 0.40, Mn's gate 0.32, ``in`` 0.27, Mp's gate 0.17) and the rest the devices' noise referred through a lower gain
+     - the noise bench at ss_hot on a scratch configuration with ``parasitics = "rc"`` on elm_core (bias and balun extracted with capacitance): nf_max 8.12 dB on commit 6735bbb's tree (8.07 on commit f9de4c6's), against 3.74 dB with capacitance only; on f9de4c6's tree F - 1 at 1 GHz 5.41, of which the wiring's own noise 1.58 (vss 0.40, Mn's gate 0.32, ``in`` 0.27, Mp's gate 0.17) and the rest the devices' noise referred through a lower gain
+   * - R46
+     - The spread goal read the locked corners only; ss at 1.9 V against ff at 1.7 V spread 3.70 dB
+     - high
+     - rows gain_500_all_low and gain_500_all_high with their goal; Mp at 16 fingers
+     - 3.24 dB, missed, signoff/pending (whole run, commit c2c4699)
    * - M1
      - The model's input network took the R_F array's body capacitance across R_F: the first cut of elm/model.py read S11 3-4 dB above the transistors' at tt while NF agreed (doc/failures.md, Model)
      - medium

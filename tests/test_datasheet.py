@@ -583,3 +583,15 @@ def test_goal_whose_rows_cannot_be_placed_fails(value, rows):
     ({"at": {"vdd": [1.7, 1.9], "temp": [-40, 85]}}, "supply and temperature points")])
 def test_places_word(spec, word):
     assert rr.places_word(spec) == word
+
+
+@pytest.mark.parametrize("where, words", [
+    ("ff_cold temp=85 vdd=1.7", "ff, 1.7 V, 85 C"), ("ss_hot temp=-40.0 vdd=1.9", "ss, 1.9 V, -40 C"),
+    ("tt rfsel=3", "tt rfsel=3"), ("ss_cold", "ss_cold")])
+def test_place_words(where, words):
+    assert rr.place_words(where, TABLE) == words
+
+
+def test_place_words_of_an_unknown_corner_fail():
+    with pytest.raises(RunError):
+        rr.place_words("hot_ss temp=85 vdd=1.7", TABLE)

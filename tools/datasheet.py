@@ -43,8 +43,9 @@ sys.path.insert(0, ROOT)
 from elm import MeasurementError, model  # noqa: E402
 from elm.rf_codes import SOURCE as RF_CODES, read_rf_codes  # noqa: E402
 from tools.run_record import (COMMAND, CORNERS, LOCK, RUN, RunError, bound, corner_table,  # noqa: E402
-                              goal_corners, goals, limits, places_word, read_model, read_report,
-                              read_values, run_stamp, run_view, verdicts, worst)
+                              goal_corners, goals, limits, place_words, places_word,
+                              read_model, read_report, read_values, run_stamp, run_view,
+                              verdicts, worst)
 
 CORE_RUN = os.path.join(ROOT, "build", "signoff", "elm_core")
 TEMPLATE = os.path.join(ROOT, "tools", "datasheet_template.md")
@@ -377,8 +378,9 @@ def figures_table(specs, values, said, pend, view_run, corners=CORNERS):
         else:
             typ = (fmt(s["typ"]) + note) if s["typ"] is not None else f"- ({', '.join(s['corners'])} only)"
             mm = "-"
-        lo = f"{fmt(s['least']['value'])} ({s['least']['where']})"
-        hi = f"{fmt(s['greatest']['value'])} ({s['greatest']['where']})"
+        table = corner_table()
+        lo = f"{fmt(s['least']['value'])} ({place_words(s['least']['where'], table)})"
+        hi = f"{fmt(s['greatest']['value'])} ({place_words(s['greatest']['where'], table)})"
         # the worst of the two, nearest the limit, in bold
         if s["side"] == "least":
             lo = f"**{lo}**"

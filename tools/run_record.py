@@ -147,6 +147,21 @@ def parse_where(where, corners=CORNERS):
     return m.group("corner"), int(code) if code else None, int(sample) if sample else None
 
 
+def place_words(where, table):
+    """A place as a reader wants it: 'ff_cold temp=85 vdd=1.7', which runs the corner's process
+    and passives at its own supply and temperature, reads 'ff, 1.7 V, 85 C'; any other place as
+    given."""
+    m = re.match(r"^(\w+)((?: (?:temp|vdd)=\S+)+)$", where.strip())
+    if not m:
+        return where
+    process = {c["name"]: c["process"] for c in table}.get(m.group(1))
+    if process is None:
+        raise RunError(f"values: unknown corner in {where!r}")
+    kv = dict(p.split("=") for p in m.group(2).split())
+    parts = [process] + [f"{float(kv[k]):g} {unit}" for k, unit in (("vdd", "V"), ("temp", "C")) if k in kv]
+    return ", ".join(parts)
+
+
 def places_word(spec):
     """What a row's several values at one corner are: its samples, its R_F codes, or its
     supply and temperature points."""
