@@ -13,7 +13,8 @@ that round's plan). Severity is high where a locked row or a
 part could fail, medium where a margin or a record is at stake, and low for
 a record alone. R37-R43 come from the review of the plan to draw the bias,
 the balun and the top (R44 and R45 belong to the top, not drawn yet), W1
-from a run made while drawing them, and R46 from a report on the gain spread. Since all three leaves are drawn, every
+from a run made while drawing them, and R46 and R47 from reports on the gain
+spread and on the sources the input is stable with. Since all three leaves are drawn, every
 whole-amplifier bench simulates them extracted; each result names its run
 and view, and rows whose latest result names an earlier run (the core
 extracted, the bias and the balun schematics) were not rerun on the three
@@ -313,6 +314,11 @@ extracted leaves beyond the whole run.
      - high
      - rows gain_500_all_low and gain_500_all_high with their goal; Mp at 16 fingers
      - 3.24 dB, missed, signoff/pending (whole run, commit c2c4699)
+   * - R47
+     - Microhenries from rfin to ground (a bias-tee choke) take the R_F loop's low crossing past its margin; the datasheet named only open, short and 10 nH
+     - medium
+     - datasheet and README: not supported
+     - words only; not simulated here
    * - M1
      - The model's input network took the R_F array's body capacitance across R_F: the first cut of elm/model.py read S11 3-4 dB above the transistors' at tt while NF agreed (doc/failures.md, Model)
      - medium

@@ -13,6 +13,12 @@ extracted, and every whole-amplifier bench simulates the three extracted
 leaves with the top level (design/lna.spice) still a schematic with estimated
 wire loads between them. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
+The input is stable with the 50 ohm port and with the pin open, shorted or
+on 10 nH (row loop_pm). An inductance of microhenries from rfin to ground
+with no resistance across it below the band (a bias-tee choke, or a
+transformer's magnetising inductance) is not supported: with it the R_F loop
+oscillates below the band.
+
 ```
  50R port - 1 nH/pad -+- rfin [TC: Mn+Mp, head Mh, C_S] -x-||- gsf [follower Msf] -fb-+-||-> [balun CG+CS] -> outp/outn
    (bench)            |                                                               |                               (to the mixer)

@@ -43,7 +43,7 @@ The IP's subcircuit is `elm_lna` in `design/lna.spice`.
 
 | pin | direction | what |
 |---|---|---|
-| `rfin` | input | RF input, 50 ohm, DC at 0 V (the R_F array holds it; no DC may be forced into it). The feedback end of R_F joins it inside the IP |
+| `rfin` | input | RF input, 50 ohm, DC at 0 V (the R_F array holds it; no DC may be forced into it). The feedback end of R_F joins it inside the IP. The input is stable with the 50 ohm port and with the pin open, shorted or on 10 nH (row loop_pm). An inductance of microhenries from rfin to ground with no resistance across it below the band (a bias-tee choke, or a transformer's magnetising inductance) is not supported: with it the R_F loop oscillates below the band. |
 | `outp` | output | differential output, non-inverting side (the balun's common-gate drain), about 0.3-0.75 V under vdd over the corners (the README's DC table); AC-couple the load |
 | `outn` | output | differential output, inverting side (the balun's common-source drain), about 0.3-0.75 V under vdd over the corners (the README's DC table); AC-couple the load |
 | `rf0` | static input | R_F code, low bit: at vdd (switch on) or vss, static |
@@ -84,6 +84,11 @@ The figures of the specification are at the default code 01.
 
 - Source: the 50 ohm port of `benches/lib/port.spice`: 50 ohm (noiseless; the noise figure holds the source at 290 K), bond wire 1 nH with 0.314 ohm in series, pad 200 fF to vss at the chip side. Gain and
   S11 are referred to the input pin, the port side of the bond wire.
+  The input is stable with the 50 ohm port and with the pin open, shorted or
+  on 10 nH (row loop_pm). An inductance of microhenries from rfin to ground
+  with no resistance across it below the band (a bias-tee choke, or a
+  transformer's magnetising inductance) is not supported: with it the R_F
+  loop oscillates below the band.
 - Supply bond wires 1.0 nH (vdd) and 0.5 nH (vss), Q 20, in every bench
   (`benches/lib/supply.spice`).
 - Load: the stand-in mixer of `benches/lib/mixer.spice`: a differential pair
