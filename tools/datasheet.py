@@ -36,14 +36,13 @@ import re
 import statistics
 import subprocess
 import sys
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from elm import MeasurementError, model  # noqa: E402
 from elm.rf_codes import SOURCE as RF_CODES, read_rf_codes  # noqa: E402
-from tools.run_record import (COMMAND, CORNERS, LOCK, RUN, RunError, bound, corner_table,  # noqa: E402
-                              goal_corners, goals, limits, place_words, places_word,
+from tools.run_record import (COMMAND, CORNERS, RUN, RunError, bound, corner_table,  # noqa: E402
+                              goal_records, goals, limits, place_words, places_word,
                               read_model, read_report, read_values, run_stamp, run_view,
                               verdicts, worst)
 
@@ -350,6 +349,7 @@ def figures_table(specs, values, said, pend, view_run, corners=CORNERS):
     unknown = sorted(set(by_row) - set(specs))
     if unknown:
         raise DatasheetError(f"values for rows that no configuration holds: {', '.join(unknown)}")
+    table = corner_table()
     head = ("| row | what | limit | typ (tt) | min | max | view | mismatch (tt) | verdict |\n"
             "|---|---|---|---|---|---|---|---|---|")
     lines = [head]
@@ -378,7 +378,6 @@ def figures_table(specs, values, said, pend, view_run, corners=CORNERS):
         else:
             typ = (fmt(s["typ"]) + note) if s["typ"] is not None else f"- ({', '.join(s['corners'])} only)"
             mm = "-"
-        table = corner_table()
         lo = f"{fmt(s['least']['value'])} ({place_words(s['least']['where'], table)})"
         hi = f"{fmt(s['greatest']['value'])} ({place_words(s['greatest']['where'], table)})"
         # the worst of the two, nearest the limit, in bold
@@ -417,8 +416,7 @@ def supply_table(run, corners=CORNERS):
 
 
 def corners_table():
-    with open(LOCK, "rb") as f:
-        cs = tomllib.load(f)["corner"]
+    cs = corner_table()
     out = ["| corner | process | supply (V) | temperature (C) | resistors, capacitors |",
            "|---|---|---|---|---|"]
     for c in cs:
@@ -563,27 +561,19 @@ def pending_section(items):
 def goals_section(report, view_run, specs, wanted=None, table=None):
     """Each goal's figure, where its rows ran, its bound and the run's word on it; a goal
     without them fails."""
-    wanted = goals() if wanted is None else wanted
-    table = corner_table() if table is None else table
-    if not wanted:
+    if not (goals() if wanted is None else wanted):
         return "The configuration sets no goal."
-    items = {it["name"]: it for it in report.get("checks", {}).get("goals", {}).get("items", [])}
-    figs = report.get("figures", {})
+    try:
+        records = goal_records(report, specs, corner_table() if table is None else table, wanted)
+    except RunError as err:
+        raise DatasheetError(str(err))
+    view = "extracted" if "extracted" in view_run else "schematic"
     out = ["| goal | from | over | limit | figure | view | verdict |",
            "|---|---|---|---|---|---|---|"]
-    for g in wanted:
-        name = g["figure"]
-        if name not in items or name not in figs:
-            raise DatasheetError(f"goal {name}: the run gives no figure or no verdict")
-        try:
-            where = goal_corners(g, specs, table)
-        except RunError as err:
-            raise DatasheetError(str(err))
-        word = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
-        if "pending" in items[name]:
-            word += " (signoff/pending)"
-        out.append(f"| {name} | `{esc(g.get('value', ''))}` | {esc(where)} | {bound(g)} | "
-                   f"{fmt(figs[name])} | {'extracted' if 'extracted' in view_run else 'schematic'} | {word} |")
+    for r in records:
+        g = r["goal"]
+        out.append(f"| {g['figure']} | `{esc(g.get('value', ''))}` | {esc(r['where'])} | {bound(g)} | "
+                   f"{fmt(r['figure'])} | {view} | {r['word']} |")
     return "\n".join(out)
 
 

@@ -14,7 +14,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from tools.run_record import (CORNERS, RUN, RunError, bench_lines, bound, corner_table,  # noqa: E402
-                              goal_corners, goals, limits, places_word, read_model, read_report,
+                              goal_records, limits, places_word, read_model, read_report,
                               read_values, run_view, verdicts, worst)
 
 DC_NODES = [("v_rfin", "rfin (in, fbk)"), ("v_x", "x"), ("v_gn", "gn (Mn gate)"),
@@ -72,23 +72,15 @@ def results_table(rows, specs, report):
 
 def goal_lines(report, specs, view, wanted=None):
     """Each goal: what it reads, where its rows ran, its bound, the run's figure and word."""
-    wanted = goals() if wanted is None else wanted
-    items = {it["name"]: it for it in report.get("checks", {}).get("goals", {}).get("items", [])}
-    figs = report.get("figures", {})
+    try:
+        records = goal_records(report, specs, corner_table(), wanted)
+    except RunError as err:
+        raise SystemExit(str(err))
     out = []
-    for g in wanted:
-        name = g["figure"]
-        if name not in items or name not in figs:
-            raise SystemExit(f"goal {name}: the run gives no figure or no verdict")
-        word = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
-        if "pending" in items[name]:
-            word += " (signoff/pending)"
-        try:
-            where = goal_corners(g, specs, corner_table())
-        except RunError as err:
-            raise SystemExit(str(err))
-        out += ["", f"Goal {name} (`{g.get('value', '')}`, {bound(g)}), over {where}: "
-                    f"{figs[name]:.3g}, {word}; {view}."]
+    for r in records:
+        g = r["goal"]
+        out += ["", f"Goal {g['figure']} (`{g.get('value', '')}`, {bound(g)}), over {r['where']}: "
+                    f"{r['figure']:.3g}, {r['word']}; {view}."]
     return out
 
 

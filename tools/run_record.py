@@ -38,10 +38,15 @@ class RunError(Exception):
 
 # ---- the rows and corners ---------------------------------------------------
 
+def corner_table():
+    """The locked corners as signoff reads them: name, process, vdd, temp, res, cap."""
+    with open(LOCK, "rb") as f:
+        return tomllib.load(f)["corner"]
+
+
 def corners():
     """The corner names, in the locked limits file's order."""
-    with open(LOCK, "rb") as f:
-        return [c["name"] for c in tomllib.load(f)["corner"]]
+    return [c["name"] for c in corner_table()]
 
 
 CORNERS = corners()
@@ -151,13 +156,13 @@ def place_words(where, table):
     """A place as a reader wants it: 'ff_cold temp=85 vdd=1.7', which runs the corner's process
     and passives at its own supply and temperature, reads 'ff, 1.7 V, 85 C'; any other place as
     given."""
-    m = re.match(r"^(\w+)((?: (?:temp|vdd)=\S+)+)$", where.strip())
-    if not m:
+    m = WHERE.match(where.strip())
+    if not m or not m.group("point"):
         return where
-    process = {c["name"]: c["process"] for c in table}.get(m.group(1))
+    process = {c["name"]: c["process"] for c in table}.get(m.group("corner"))
     if process is None:
         raise RunError(f"values: unknown corner in {where!r}")
-    kv = dict(p.split("=") for p in m.group(2).split())
+    kv = dict(p.split("=") for p in m.group("point").split())
     parts = [process] + [f"{float(kv[k]):g} {unit}" for k, unit in (("vdd", "V"), ("temp", "C")) if k in kv]
     return ", ".join(parts)
 
@@ -184,10 +189,23 @@ def goals():
     return out
 
 
-def corner_table():
-    """The locked corners as signoff reads them: name, process, vdd, temp."""
-    with open(LOCK, "rb") as f:
-        return tomllib.load(f)["corner"]
+def goal_records(report, specs, table, wanted=None):
+    """Each goal with the run's figure and word on it and where its rows ran:
+    [{goal, figure, word, where}]; a goal the run gives no figure or verdict for fails."""
+    wanted = goals() if wanted is None else wanted
+    items = {it["name"]: it for it in report.get("checks", {}).get("goals", {}).get("items", [])}
+    figs = report.get("figures", {})
+    out = []
+    for g in wanted:
+        name = g["figure"]
+        if name not in items or name not in figs:
+            raise RunError(f"goal {name}: the run gives no figure or no verdict")
+        word = {"pass": "met", "fail": "missed"}.get(items[name]["status"], items[name]["status"])
+        if "pending" in items[name]:
+            word += " (signoff/pending)"
+        out.append({"goal": g, "figure": figs[name], "word": word,
+                    "where": goal_corners(g, specs, table)})
+    return out
 
 
 def goal_corners(goal, specs, table):
