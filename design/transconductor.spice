@@ -7,9 +7,9 @@
 XMh hs vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=304 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pair
-* Mp, 16 fingers of 20 um. At 12 its V_DSAT left it little room at fast, hot and 1.7 V, where its
-* output conductance, most of the x load, rose. Wider costs S11 at 1 GHz (its Cgg per mS is about
-* 1.5x Mn's) and noise in its gate wiring.
+* Mp, 16 fingers of 20 um, so its V_DSAT leaves it room at fast, hot and 1.7 V, where its output
+* conductance, most of the x load, climbs as the room goes. Wider costs S11 at 1 GHz, its Cgg per
+* mS being about 1.5x Mn's, and noise in its gate wiring.
 * Its body is on its own source, in its own n-well, so hs keeps room for the head.
 XMp x gp hs hs sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Mn, 76 NU; more units cost S11 at the fast corners through the input's capacitance
